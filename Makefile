@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all channel test check signoff sizing clean
+
+all: logic-cosim logic-gates
+
+include logic/logic.mk
+
+# MAIN JOB
+channel: all
+	signoff sim signoff/merit_stamp.toml channel --corner tt
+
+# OWN TESTS, THEN SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-test
+
+check: test signoff
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "pending rows:"; cat signoff/pending
+
+sizing:
+	$(PYTHON) sizing/frontend.py
+	$(PYTHON) sizing/ring.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+merit-stamp whole channel at every corner, nominal trim code
+.include benches/tb.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/ms_channel.sp
+.include benches/logic_cosim.inc
+
+.param amp=0.2
+.param vcm=1.1 vth_offset=30m
+* Nominal trim code, estimated from the ring period at tt (2.43 ns at code 10)
+.param code=15
+.csparam ftmid={amp/2}
+.csparam vmid={vdd/2}
+
+* SUPPLY AND PINS
+VDD vdd 0 {vdd}
+XIREF iref 0 vdd tb_iref
+XVCM vcm 0 tb_level level={vcm}
+XVTH vth 0 tb_level level={vcm+vth_offset}
+XPU pu 0 tb_step t0=1n v0=0 v1={vdd}
+XRST rst_n 0 tb_step t0=5n v0=0 v1={vdd}
+XTEST test 0 tb_level level=0
+
+* STOP at 110 ns, inside the overflow-free period, so that a START just after STOP falls
+* still converts in range at the slowest untrimmed corner
+XSTOP stop 0 tb_clock delay=100n period=110n high=10n
+
+* TRIM PINS
+XT0 t0 0 tb_level level={vdd*(floor(code/1)-2*floor(code/2))}
+XT1 t1 0 tb_level level={vdd*(floor(code/2)-2*floor(code/4))}
+XT2 t2 0 tb_level level={vdd*(floor(code/4)-2*floor(code/8))}
+XT3 t3 0 tb_level level={vdd*(floor(code/8)-2*floor(code/16))}
+XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
+
+* FT PULSES
+* Window k is live from 110 + 110 k ns to the STOP rise at 210 + 110 k ns.
+XFT ft 0 tb_ft
+XP0 ft 0 tb_ft_pulse t0={210n-3n} amp={amp}
+XP1 ft 0 tb_ft_pulse t0={320n-25n} amp={amp}
+XP2 ft 0 tb_ft_pulse t0={430n-50n} amp={amp}
+XP3 ft 0 tb_ft_pulse t0={540n-75n} amp={amp}
+XP4 ft 0 tb_ft_pulse t0={650n-97n} amp={amp}
+* START at STOP falling + 0.2, 0.5 and 2 ns: no HIT, or a correct code
+XP5 ft 0 tb_ft_pulse t0={650n+10.2n} amp={amp}
+XP6 ft 0 tb_ft_pulse t0={760n+10.5n} amp={amp}
+XP7 ft 0 tb_ft_pulse t0={870n+12n} amp={amp}
+
+* CHANNEL AND LOGIC
+XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 ms_channel
+XLOGIC vdd 0 stop rst_n pu pud test start q0 q1 q2 q3 q4 q5 q6 q7 q8 en enb pre preb
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 hit ovf msb ms_logic
+
+CC0 code0 0 5f
+CC1 code1 0 5f
+CC2 code2 0 5f
+CC3 code3 0 5f
+CC4 code4 0 5f
+CC5 code5 0 5f
+CC6 code6 0 5f
+CC7 code7 0 5f
+CC8 code8 0 5f
+CC9 code9 0 5f
+CC10 code10 0 5f
+CHIT hit 0 5f
+COVF ovf 0 5f
+CMSB msb 0 5f
+
+.control
+set num_threads=1
+save v(ft) v(stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(code7) v(code8) v(code9) v(code10) v(hit) v(ovf) v(start)
+tran 2n 1.1u
+let nwin = 8
+let tfall0 = 110n
+let period = 110n
+.endc
+.include benches/readout.inc
+.end

@@ -1,0 +1,44 @@
+LOGIC_BUILD   ?= build/logic
+LOGIC_RTL     := rtl/ms_ctrl.sv rtl/ms_count.sv rtl/ms_decode.sv rtl/ms_logic.sv
+LOGIC_TESTS   := tests/rtl
+IVERILOG      ?= iverilog
+VVP           ?= vvp
+YOSYS         ?= yosys
+
+.PHONY: logic-cosim logic-gates logic-test logic-bench logic-reset
+
+logic-cosim: $(LOGIC_BUILD)/ms_cosim.vvp
+
+logic-gates: $(LOGIC_BUILD)/ms_logic_gates.sp
+
+logic-test: logic-bench logic-reset
+
+# D_COSIM IMAGE
+# The wrapper comes first so that its timescale holds for every module.
+$(LOGIC_BUILD)/ms_cosim.vvp: rtl/ms_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s ms_cosim -o $@ rtl/ms_cosim.sv $(LOGIC_RTL)
+
+# GATE NETLIST
+$(LOGIC_BUILD)/ms_logic_gates.json: logic/synth.tcl $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	LOGIC_BUILD=$(abspath $(LOGIC_BUILD)) $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c logic/synth.tcl
+
+$(LOGIC_BUILD)/ms_logic_gates.sp: $(LOGIC_BUILD)/ms_logic_gates.json logic/gates.py
+	python3 logic/gates.py $< $@
+
+# TESTBENCHES
+$(LOGIC_BUILD)/ms_logic_tb.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s ms_logic_tb -o $@ $^
+
+$(LOGIC_BUILD)/ms_logic_reset_tb.vvp: $(LOGIC_TESTS)/ms_logic_reset_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s ms_logic_reset_tb -o $@ $^
+
+# Each prints its figure (failures, unknown_outputs) and fails on a nonzero one.
+logic-bench: $(LOGIC_BUILD)/ms_logic_tb.vvp
+	$(VVP) -n $<
+
+logic-reset: $(LOGIC_BUILD)/ms_logic_reset_tb.vvp
+	$(VVP) -n $<

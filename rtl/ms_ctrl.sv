@@ -1,0 +1,100 @@
+// Conversion control: START/STOP enable, capture, re-arm and sleep gating.
+module ms_ctrl (
+    input  logic        stop,
+    input  logic        rst_n,
+    input  logic        pu,
+    input  logic        pud,
+    input  logic        test,
+    input  logic        start,
+    input  logic        q0_count,       // counter copy of Q0
+    input  logic [8:0]  ring,           // Q8..Q0, phase copy of Q0
+    input  logic        count_zero,
+    input  logic [10:0] code_next,
+    input  logic        overflow_next,
+    output logic        ring_clock,
+    output logic        count_clear,
+    output logic        run,
+    output logic        en,
+    output logic        en_b,
+    output logic        pre,
+    output logic        pre_b,
+    output logic [10:0] code,
+    output logic        hit,
+    output logic        ovf
+);
+
+  localparam logic [8:0] PRESET = 9'b010101011;  // fine state 0
+
+  logic awake;
+  logic stop_gated;
+  logic free_run;
+  logic armed;
+  logic en_clear;
+  logic en_flop;
+  logic capture_toggle;
+  logic start_toggle;
+  logic rearm;
+
+  // CLOCK GATING
+  // The ring clock is held high in sleep, the level of Q0 in preset, so that
+  // waking up makes no counter edge.
+  assign awake      = pu & rst_n;
+  assign stop_gated = stop & awake;
+  assign ring_clock = q0_count | ~awake;
+  assign free_run   = test & awake;
+
+  // ARMING
+  assign armed = rearm & (ring == PRESET) & count_zero & pud & awake & ~stop_gated;
+
+  // START/STOP FLOP
+  // Only a START edge sets EN, so a START still high when STOP falls sets nothing.
+  // Feeding EN back into D makes a second START in the window harmless.
+  assign en_clear = stop_gated | ~awake;
+
+  always_ff @(posedge start or posedge en_clear)
+    if (en_clear) en_flop <= 1'b0;
+    else          en_flop <= en_flop | armed;
+
+  // RE-ARM
+  // Re-arm is set at capture and held until EN rises. It holds the ring
+  // preset and the counter clear, and while it stands no START has been
+  // converted. It is kept as two toggles, so that each flop has one clock and
+  // one asynchronous control: capture makes them differ, EN rising makes
+  // them agree.
+  always_ff @(negedge stop_gated or negedge awake)
+    if (!awake) capture_toggle <= 1'b1;
+    else        capture_toggle <= ~start_toggle;
+
+  always_ff @(posedge en_flop or negedge awake)
+    if (!awake) start_toggle <= 1'b0;
+    else        start_toggle <= capture_toggle;
+
+  assign rearm = capture_toggle ^ start_toggle;
+
+  // RING CONTROL
+  // The ring stays enabled while it is preset, so its branch nodes sit at their running bias
+  // and every conversion starts from the same condition. The preset devices overpower the
+  // three starved branches of a stage.
+  assign run         = en_flop | free_run;
+  assign en          = run | (pre & awake);
+  assign en_b        = ~en;
+  assign pre         = rearm & ~free_run;
+  assign pre_b       = ~pre;
+  assign count_clear = pre | ~awake;
+
+  // OUTPUT REGISTER
+  // Loaded on STOP falling from the ring state frozen since STOP rose. Re-arm
+  // rises on the same edge, but its counter clear and ring preset reach the
+  // decoder inputs only after a clock-to-Q, an XOR and a reset or preset delay.
+  always_ff @(negedge stop_gated or negedge awake)
+    if (!awake) begin
+      code <= '0;
+      hit  <= 1'b0;
+      ovf  <= 1'b0;
+    end else begin
+      code <= rearm ? '0 : code_next;
+      hit  <= ~rearm;
+      ovf  <= ~rearm & overflow_next;
+    end
+
+endmodule

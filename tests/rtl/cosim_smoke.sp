@@ -1,0 +1,94 @@
+* merit-stamp logic through d_cosim, smoke run
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/logic_cosim.inc
+.param vdd=1.8
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* STIMULI
+* STOP rises at 150 ns and every 160 ns after, 10 ns high. One START a window.
+Vstop stop_s 0 PULSE(0 {vdd} 150n 100p 100p 9.9n 160n)
+Rstop stop_s STOP 100
+Vrst rst_s 0 PWL(0 0 20n 0 21n {vdd})
+Rrst rst_s RST_N 1k
+Vpu pu_s 0 {vdd}
+Rpu pu_s PU 1k
+Vpud pud_s 0 PWL(0 0 60n 0 61n {vdd})
+Rpud pud_s PUD 1k
+Vtest test_s 0 0
+Rtest test_s TEST 1k
+Vstart start_s 0 PWL(0 0
++ 290n 0 290.1n {vdd} 292n {vdd} 292.1n 0
++ 410n 0 410.1n {vdd} 412n {vdd} 412.1n 0
++ 530n 0 530.1n {vdd} 532n {vdd} 532.1n 0
++ 785n 0 785.1n {vdd} 787n {vdd} 787.1n 0
++ 805n 0 805.1n {vdd} 807n {vdd} 807.1n 0)
+Rstart start_s START 100
+
+* RING OF KIT TRISTATE INVERTERS
+* Each node has a running inverter on EN and a preset inverter on PRE. The
+* preset pattern is fine state 0 (Q0..Q8 = 1 1 0 1 0 1 0 1 0).
+Xstage0 Q8 EN VSS VSS VDD VDD Q0 sky130_fd_sc_hd__einvp_1
+Xpreset0 VSS PRE VSS VSS VDD VDD Q0 sky130_fd_sc_hd__einvp_1
+Xstage1 Q0 EN VSS VSS VDD VDD Q1 sky130_fd_sc_hd__einvp_1
+Xpreset1 VSS PRE VSS VSS VDD VDD Q1 sky130_fd_sc_hd__einvp_1
+Xstage2 Q1 EN VSS VSS VDD VDD Q2 sky130_fd_sc_hd__einvp_1
+Xpreset2 VDD PRE VSS VSS VDD VDD Q2 sky130_fd_sc_hd__einvp_1
+Xstage3 Q2 EN VSS VSS VDD VDD Q3 sky130_fd_sc_hd__einvp_1
+Xpreset3 VSS PRE VSS VSS VDD VDD Q3 sky130_fd_sc_hd__einvp_1
+Xstage4 Q3 EN VSS VSS VDD VDD Q4 sky130_fd_sc_hd__einvp_1
+Xpreset4 VDD PRE VSS VSS VDD VDD Q4 sky130_fd_sc_hd__einvp_1
+Xstage5 Q4 EN VSS VSS VDD VDD Q5 sky130_fd_sc_hd__einvp_1
+Xpreset5 VSS PRE VSS VSS VDD VDD Q5 sky130_fd_sc_hd__einvp_1
+Xstage6 Q5 EN VSS VSS VDD VDD Q6 sky130_fd_sc_hd__einvp_1
+Xpreset6 VDD PRE VSS VSS VDD VDD Q6 sky130_fd_sc_hd__einvp_1
+Xstage7 Q6 EN VSS VSS VDD VDD Q7 sky130_fd_sc_hd__einvp_1
+Xpreset7 VSS PRE VSS VSS VDD VDD Q7 sky130_fd_sc_hd__einvp_1
+Xstage8 Q7 EN VSS VSS VDD VDD Q8 sky130_fd_sc_hd__einvp_1
+Xpreset8 VDD PRE VSS VSS VDD VDD Q8 sky130_fd_sc_hd__einvp_1
+* Node wire and buffer load, estimated
+Cq0 Q0 VSS 5f
+Cq1 Q1 VSS 5f
+Cq2 Q2 VSS 5f
+Cq3 Q3 VSS 5f
+Cq4 Q4 VSS 5f
+Cq5 Q5 VSS 5f
+Cq6 Q6 VSS 5f
+Cq7 Q7 VSS 5f
+Cq8 Q8 VSS 5f
+
+* LOGIC
+Xlogic VDD VSS STOP RST_N PU PUD TEST START Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 EN ENB PRE PREB
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 HIT OVF MSB ms_logic
+
+.control
+save v(Q0) v(EN) v(PRE) v(STOP) v(START) v(HIT) v(OVF) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
++ v(CODE5) v(CODE6) v(CODE7) v(CODE8) v(CODE9) v(CODE10)
+tran 20p 1u
+let code = 1*(v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9) + 64*(v(code6) gt 0.9) + 128*(v(code7) gt 0.9) + 256*(v(code8) gt 0.9) + 512*(v(code9) gt 0.9) + 1024*(v(code10) gt 0.9)
+let hit = v(hit) gt 0.9
+let ovf = v(ovf) gt 0.9
+meas tran code_w1 find code at=325n
+meas tran hit_w1 find hit at=325n
+meas tran ovf_w1 find ovf at=325n
+meas tran code_w2 find code at=485n
+meas tran hit_w2 find hit at=485n
+meas tran ovf_w2 find ovf at=485n
+meas tran code_w3 find code at=645n
+meas tran hit_w3 find hit at=645n
+meas tran ovf_w3 find ovf at=645n
+meas tran code_w4 find code at=805n
+meas tran hit_w4 find hit at=805n
+meas tran ovf_w4 find ovf at=805n
+meas tran code_w5 find code at=965n
+meas tran hit_w5 find hit at=965n
+meas tran ovf_w5 find ovf at=965n
+meas tran q0_rise_a when v(Q0)=0.9 rise=2 from=530n
+meas tran q0_rise_b when v(Q0)=0.9 rise=22 from=530n
+let lsb_ps = (q0_rise_b - q0_rise_a) / 20 / 18 * 1e12
+print lsb_ps
+.endc
+
+.end

@@ -1,0 +1,89 @@
+# Design notes
+
+Failures met while building the first cut, with their cause and fix. Figures are from schematic
+runs at the corner named.
+
+## Front end
+- **VCM of 0.9 V left the preamp tail no headroom at ss_cold.** The NMOS pair's sources sat too low
+  for the tail to stay saturated. The sizing script finds a working window of 0.99 to 1.44 V at every
+  corner, and the benches rest INP at 1.1 V.
+- **The comparator output did not fall low enough for a plain inverter at ff_hot.** CO only falls to
+  about 0.85 V there. The first buffer stage now has an LVT pull-up, so it trips near VDD - |VTP|, and
+  the OTA mirror is LVT as well.
+- **Clamping CO to VSS drew 383 uA in sleep.** Current ran through the pair, whose gates sit at VDD
+  while the preamp is off. The OTA polarity was reversed so that CO falls when INP rises, and the
+  clamp holds CO at VDD with a PMOS. START still rises with INP, through three inverters.
+- **Buffer leakage was 435 nA at ff_hot, 70 C.** LVT PMOS at L = 0.35 leaks about 280 nA/um. The
+  buffer devices were lengthened to L = 0.5 and 0.35, which brings the comparator to 3 nA.
+- **The offset bench read its headroom in the START-high state**, where the comparator tail has only
+  13 mV. The sweep source now carries the disc rest level as its DC value.
+- **First discriminator delay was 1.62 ns at tt**, mostly the load of an L = 1 gate on CO. After
+  resizing it is 1.29 ns.
+- **The PB_DAC diode of four pfet_01v8 W = 2 L = 1 could not carry 100 uA at ss_cold.** It needs
+  about 1.66 V of VSG, so the sink below it fell into triode and the branch carried 68 uA. The diode
+  is now 60 copies of the DAC unit, so that every DAC unit mirrors 100 uA / 60 at its own current
+  density.
+
+## Ring and DAC
+- **Starving devices too small for 1.62 V.** With a 2 um header and 1 um footer, ss_cold ran 72%
+  slower than tt at the same current, beyond the trim range. Widening them (24.5 / 6.5 um at
+  L = 0.5, from the gm/ID rule) fixed it.
+- **Shared starving turned mixed inputs into a tug of war.** With one header and one footer per
+  stage, disagreeing inputs made both current sources conduct the same current, and the node sat
+  at mid-rail. At ff_hot, 70 C the whole ring stalled near 0.99 V at the tt code.
+- **A series PMOS switch at the DAC output** needed about 1 V on its source with the body at VDD and
+  pushed the units out of saturation at ss_cold. An NMOS switch was worse at 1.62 V. Each group's
+  gate line is now passed from PB or pulled to VDD, so no switch sits in the output path.
+- **The trim temperature was ignored.** An `option temp` given before `reset` was undone by the
+  deck's `.temp`, so the drift bench trimmed at the row's temperature and printed 0%. The
+  temperature is now set after `reset`.
+
+## Benches
+- **`>` and `<` in ngspice control lines are redirections.** `let x = (a > b)` wrote a file named
+  after the right-hand side. The decks use `gt`, `lt` and `eq`.
+- **A second `meas` after a failed one crashed ngspice 45** (`munmap_chunk(): invalid pointer`).
+  Every measure in the readout is now set up so that it cannot fail: edges are searched from a
+  start time with no end, and a window with no FT pulse is told by the edge falling after its STOP.
+- **The channel deck took 36 ms a timepoint.** It has 2869 equations, and the first deck used a
+  20 ps output step, which also capped the time step in idle stretches. A 2 ns output step lets the
+  idle windows run at large steps, while the ring sets its own small ones.
+
+## Ring, second cut
+- **Wide starving sources broke the mode.** 10 um headers sped the ring up by half and made it
+  leave the fundamental mode at tt, because their drains dump charge onto the node when an input
+  switches. The per-input sources are kept narrow (4 / 2 um).
+- **Rise and fall balance sets the phase error.** A 20% header-to-footer current imbalance moves
+  the worst phase width by about 40%, because every node's duty error shifts the nine falling
+  edges against the nine rising ones. The PMOS diode width balances tt only, and ss_cold and
+  ff_hot show 20% to 35% phase error at their trimmed codes.
+- **The current source on the output side** removed the charge sharing but tripled the period, so
+  the usual order was kept.
+- **The sizing script assumed an ideal IDAC.** The real bias and DAC give less current at ss_cold,
+  so the script predicted code 6.5 where the transistors need code 20.
+
+## Logic
+- **read_slang refused a flop with two asynchronous controls.** The re-arm state is two toggle
+  flops, one clocked at capture and one at EN rising, and re-arm is their XOR.
+- **The correction rule of the plan mis-corrects at a Q0 fall.** A freeze at fine 8 or 9 leaves the
+  Q0-falling flop disagreeing while the count is right, so the code read 18 off. The count is now
+  corrected only near a Q0 rise.
+- **`{carry, count} + 1` wrapped in 7 bits.** The coarse arithmetic is 8 bits wide, and OVF is set
+  when the corrected count reaches 64.
+- **The first decoder was about 450 cells** and sat on the live ring nodes, toggling at the ring
+  rate. The state table is built at elaboration (184 cells), its inputs are gated by EN, and
+  synthesis keeps the hierarchy until mapping so that ABC cannot merge the gating away.
+- **Icarus passes the last call's arguments to every process forked from an automatic task.** The
+  RTL bench queues START edges and applies them from one process.
+
+## Trim bench
+- **The Icarus image in d_cosim runs once per ngspice process.** After `reset` a second `tran`
+  leaves the logic dead ("This VVP simulation has already run and can not be reused"), so codes
+  cannot be stepped with alterparam in one session when MSB comes from the logic. Each code runs in
+  its own ngspice process.
+- **ngspice does not expand `$ROOT` in d_cosim's `sim_args`.** The trim bench writes its own copy of
+  the cosim include with the path filled in.
+- **With XSPICE devices present ngspice forces trtol to 1**, so the ring with the logic runs about
+  six times slower than the ring alone. One search takes 18 to 23 CPU minutes against the plan's
+  3 minutes.
+- **"time reversal in Icarus Shim VPI"** stopped the trim search at ff_hot near an MSB falling edge,
+  in a paused-and-resumed run and in a fresh one. The bench fails on it. Its cause is not found.

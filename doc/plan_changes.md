@@ -1,0 +1,46 @@
+# Changes to the plan
+
+The first cut departs from the original plan in the places below. Each was made because a
+simulation or a review case showed the plan's version failing. Figures are from schematic runs.
+
+## Bias-ready signal PUD
+The bias block has an eighth port, PUD. It is PU delayed by an RC timer (200 kohm of res_high_po
+into a 224 fF MOS gate) and a Schmitt trigger, ANDed with PU, so it rises 55 to 71 ns after PU at
+the three corners and falls within 0.4 ns of PU falling. PUD has two jobs:
+- it drives the comparator's clamp input in place of PU, so START stays low while the bias lines
+  slew and the comparator inputs are out of range;
+- the logic sets ARMED only while PUD is high, so a false START while the front end wakes sets
+  nothing.
+
+A conversion may start 100 ns after PU rises, which leaves at least 29 ns between PUD rising and
+the first valid START.
+
+## Sleep clears a conversion
+PU low (and RST_N low) asynchronously clears EN, the re-arm state, the counter, the Q0-falling flop
+and the HIT and OVF flags. A conversion cut off by sleep can no longer leave EN set when PU rises.
+After wake-up the channel arms at the first STOP falling edge once PUD is high.
+
+## Ring stage with one starved branch per input
+Each of the three inputs of a stage has its own starving header and footer. The enable devices
+stay shared, so EN low still leaves the node floating on its own charge. With a shared header and
+footer, disagreeing inputs made both current sources fight and the node sat at mid-rail, and at
+ff_hot, 70 C the ring stalled. With one branch per input the node moves with the net current of
+the agreeing inputs. The input devices are LVT for headroom at 1.62 V.
+
+## PB_DAC diode of DAC units
+The 100 uA PB_DAC diode in the bias block is 60 copies of the DAC's unit PMOS (W = 0.42, L = 4),
+each its own instance. Every DAC unit then mirrors 100 uA / 60 at the unit's own current density.
+
+## Rest level of INP
+VCM is 1.1 V. At 0.9 V the preamp tail had no headroom at ss_cold. The sizing script finds 0.99 to
+1.44 V working at every corner.
+
+## Comparator polarity
+The OTA output CO falls when INP rises, and the sleep clamp holds CO at VDD with a PMOS. A clamp to
+VSS drew 383 uA through the pair in sleep. START still rises with INP, through three inverters.
+
+## Coarse correction rule
+The logic corrects the coarse count only near a Q0 rise: +1 for fine 0 to 4 and -1 for fine 14 to
+17 when the count's parity disagrees with the Q0-falling flop. For fine 5 to 13 the count is
+trusted, because a freeze on a Q0 fall (fine 8 or 9) makes the flop disagree while the count is
+right. The RTL top has a separate Q0_COUNT input for the counter's copy of Q0.
