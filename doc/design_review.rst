@@ -34,7 +34,7 @@ that covers each finding now, or says that nothing covers it yet.
      - breaks function
      - EN is a flop clocked by START rising, D = ARMED, cleared while STOP is high.
        Rb 10 to 20 kohm (RbCc 20 to 40 ns)
-     - logic bench, and channel windows 18 and 19 (START held across STOP falling), 20 (two
+     - logic bench, and channel windows 13 and 14 (START held across STOP falling), 1 (two
        pulses in one window) and consecutive windows throughout
    * - R4
      - Re-arm inside the live window. A START 0.3 ns after STOP falls runs the ring from the last
@@ -42,7 +42,7 @@ that covers each finding now, or says that nothing covers it yet.
      - breaks function
      - Clear and preset held from capture until EN rises. ARMED only when the ring shows the
        preset pattern and the count is zero
-     - channel_corners windows 5 to 7 (START at STOP falling + 0.2, 0.5, 2 ns), channel window 6
+     - channel_corners windows 5 to 7 (START at STOP falling + 0.2, 0.5, 2 ns), channel window 5
        (3 ns interval after a freeze at fine 10)
    * - R5
      - STOP at 10 MHz limits intervals to 90 ns. Codes 751 to 1151, counter bit 5 and OVF are
@@ -50,7 +50,7 @@ that covers each finding now, or says that nothing covers it yet.
      - breaks function
      - Benches use STOP at 6.25 MHz with 10 ns high. Intervals 2 to 130 ns, carries 31 to 32 and
        62 to 63, 145 ns reading OVF and 1151
-     - channel bench at tt (windows 7 to 9, 14 to 17), logic bench
+     - channel bench at tt (windows 6 to 8, 11, 12 and 15), logic bench
    * - R6
      - Preamp with pfet_01v8 diode loads at ss_cold leaves OP/ON near 0.31 V, while the LVT OTA
        needs about 0.73 V.
@@ -114,3 +114,59 @@ that covers each finding now, or says that nothing covers it yet.
        comparator's output clamp and blocks ARMED
      - wakeup bench, which reads any START or EN rise before the intended pulse as a full-scale
        error, and the logic bench (false START before PUD)
+
+Review of the changed plan
+--------------------------
+
+The changes listed in doc/plan_changes.md were read by a reviewer with no part in them, who worked
+cases in schematic decks of its own. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ring's start depends on its history. At tt, code 10, the tenth Q0 rise after EN came
+       192.1 to 196.9 LSB after it over four starts (from DC, after holds of 11 and 149 ns, after
+       freezes at 31 and 58 ns), because the floating branch nodes kick VBP (0.49 V to 0.63 V) and
+       IDAC (up to 90 mV) by a charge that the earlier state sets. The spread was 2.2 LSB at
+       ff_hot. 20 pF of bypass on both lines brought it to 0.35 LSB but moved the LSB to 136 ps.
+     - blocks channel_tt, channel_corners
+     - The ring stays enabled while it is preset, so no branch node floats during the wait.
+       The freeze between STOP rising and the capture still floats them for 10 ns.
+     - channel bench at tt and channel_corners (not met yet, signoff/pending). The reviewer's
+       four-start ring deck is not in the project yet.
+   * - C2
+     - The PB_DAC sink (ms_bias XM15) is in triode at 1.62 V. At ss_cold PB_DAC sits at 88 mV
+       against a VDSAT of 151 mV, the branch carries 72.7 uA instead of 100 uA, and IDAC moves
+       2.4% per 10 mV of supply.
+     - costs margin on lsb_trimmed and lsb_drift
+     - Lower the unit's VSG at the same gate area (for example W/L = 0.84/2), and print the sink's
+       margin in the sizing script
+     - not fixed, listed in signoff/pending
+   * - C3
+     - A 0.5 to 1.5 ns low pulse on PU collapses NB_PRE and IDAC but does not reset the PUD timer,
+       so PUD returns 0.25 ns after PU, ARMED is true at once, and an FT pulse within about 30 ns
+       converts with a code off by up to a factor of two.
+     - breaks function on a PU glitch (no row covers it)
+     - Deglitch PU where it enters the bias block and drive the sleep switches and the timer from
+       the filtered signal
+     - not fixed, listed in signoff/pending
+   * - C4
+     - One trim search takes 1085 to 1371 s of CPU against the plan's 3 minutes, so the 30-minute
+       CI aim cannot hold with trim and drift at every corner.
+     - costs the 30-minute aim
+     - Fewer codes a search or shorter transients, not done yet
+     - per-bench CPU time of the CI run in the README
+
+The reviewer also found the wording of doc/plan_changes.md wrong on arming after wake-up (the
+channel arms as soon as PUD rises while STOP is low, not at the next STOP falling edge), which is
+corrected there, and checked as sound: PUD rising 52.6 to 73.8 ns after PU over 16 process, supply,
+temperature and resistor combinations with IDAC already within 0.03%, no START movement when the
+clamp releases, no timer current in sleep, the clear by PU during a capture or re-arm, and the
+coarse-correction rule.

@@ -31,23 +31,22 @@ a 6-bit ripple counter, decodes the frozen ring state and forms CODE = 18 x coar
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet). Each names the command that
-made it and the corner. `signoff sim` is `signoff sim signoff/merit_stamp.toml`.
+All figures are from schematic simulations, because no layout is drawn yet. They come from one
+`signoff run signoff/merit_stamp.toml`, called by `bash .ci/run` in a clean clone, at the corners
+named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 
-| Row | Limit | Figure | Run and corner |
-|---|---|---|---|
-| Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29 ns tt, 1.34 ns ss_cold, 1.52 ns ff_hot | `signoff sim ... disc --corner C` |
-| Offset sigma, no trim | <= 5 mV | 2.80 mV (30 samples) | `signoff sim ... offset`, tt mismatch samples |
-| Sleep current, 70 C | <= 2 uA | 0.42 uA at ff_hot | `signoff sim ... sleep --corner ff_hot` |
-| Active power | <= 3.6 mW | 1.71 mW (0.95 mA) | `signoff run`, power at tt (logic as gates) |
-| Trimmed LSB, 27 C | 116.4 to 123.6 ps | 121.3 ps at code 10 tt, 119.3 ps at code 20 ss_cold, ff_hot not measured | `signoff sim ... trim --corner C`, ring before the preset change |
-| LSB drift, code held | +-10% | -1.5% to +1.7% | ring bench, ring only, tt code 10 (not the drift bench) |
-| Wake-up error at PU + 100 ns | <= 1 LSB | 2 LSB at tt | `signoff sim ... wakeup --corner tt`, ring before the preset change |
-| Channel linearity, tt | <= 1.5 LSB | not met, see signoff/pending | `signoff run`, channel at tt |
-| Logic bench, reset test | 0 failures, 0 unknowns | 0, 0 | `signoff sim ... logic`, `logic_reset` |
-
-The figures before the last ring change (the ring is now kept enabled while it is preset, with
-stronger preset devices) are marked so. They are rerun by CI.
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| Trimmed LSB, 27 C (trim bench) | 116.4 to 123.6 ps | 120.08 ps (code 15), 120.28 ps (code 27), 120.43 ps (code 18) | tt, ss_cold, ff_hot | met on the schematic |
+| LSB drift to 0 C / 70 C, code held | +-10% | -1.23 / +1.39%, +0.55 / -0.83%, -0.73 / +0.80% | tt, ss_cold, ff_hot | met |
+| Wake-up error at PU + 100 ns | <= 1 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | met |
+| Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met |
+| Offset sigma, no trim | <= 5 mV | 2.57 mV (30 samples, mean -1.41 mV) | tt mismatch | met |
+| Active power | <= 3.6 mW | 1.88 mW (logic 0.19 mW, as gates) | tt | met |
+| Sleep current, 70 C | <= 2 uA | 0.093, 0.031, 0.711 uA | tt, ss_cold, ff_hot | met |
+| Channel linearity | <= 1.5 LSB | 2.41 LSB (16 windows, HIT and OVF right in every one) | tt | not met |
+| Channel linearity, every corner | <= 1.5 LSB | 7.2 LSB tt, 9.4 LSB ff_hot, ss_cold voided | tt, ss_cold, ff_hot | not met |
+| Logic bench, reset test | 0, 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 
 The full list of rows not met yet, with the measured figure and the reason, is signoff/pending.
 CI prints it after every run.
@@ -125,4 +124,20 @@ that failed is listed in signoff/pending.
 
 ## CPU time
 
-The CPU time of each bench is taken from the CI run.
+Wall time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone
+with 8 cores. The whole `signoff run` took 85 minutes against the 30-minute aim. The trim and drift
+searches dominate, because with d_cosim present ngspice forces small steps and every trim code
+runs in its own ngspice process (the Icarus image cannot be reused after `reset`).
+
+| Bench | Runs | Longest run (min) | Sum of runs (min) |
+|---|---|---|---|
+| channel | 1 | 39.5 | 39.5 |
+| channel_corners | 3 | 23.1 | 59.7 |
+| trim | 3 | 44.0 | 115.3 |
+| drift | 6 | 50.4 | 262.6 |
+| power | 1 | 21.2 | 21.2 |
+| wakeup | 3 | 6.3 | 16.8 |
+| sleep | 3 | 2.9 | 8.8 |
+| disc | 3 | 0.6 | 1.7 |
+| offset | 30 | 0.1 | 1.6 |
+| logic, logic_reset | 2 | 0.1 | 0.1 |

@@ -87,3 +87,32 @@ runs at the corner named.
   3 minutes.
 - **"time reversal in Icarus Shim VPI"** stopped the trim search at ff_hot near an MSB falling edge,
   in a paused-and-resumed run and in a fresh one. The bench fails on it. Its cause is not found.
+
+## Whole channel
+- **The Icarus shim voided whole runs.** It prints "Error: time reversal ... in Icarus Shim VPI"
+  whenever ngspice rejects a step more than one Icarus tick after the logic has advanced, and any
+  ngspice error voids a sign-off run. Backsteps of 1 to 9 ps were seen with a 1 ps tick. The
+  cosim wrapper now runs on a 10 ps tick, which keeps them away at a cost of 10 ps (0.08 LSB) of
+  event quantisation. A short channel deck gave the same codes with both ticks.
+- **Codes depended on how long the ring had waited in preset.** With the stage disabled during
+  preset, its branch nodes drifted while idle, and the first ring transition after EN came 0.5 to
+  0.8 ns late, more after a longer wait. Short intervals (long waits) read up to 7 LSB low and long
+  ones up to 6 LSB high against the end-point line (channel bench, tt). The ring now stays enabled
+  while it is preset, with preset devices wide enough (3 / 1.5 um) to overpower three starved
+  branches. Two windows 7.6 ns apart then showed identical Q0 edge times after the start, and the channel
+  bench at tt came to 2.41 LSB in the CI run (from about 7 LSB), still above 1.5 LSB. The
+  wider preset devices slow the ring from 2.18 ns to 2.43 ns at code 10, so the nominal code moves
+  up to about 15.
+- **Runs shorter than one ring period decode wrong.** In its first period the ring has not yet
+  settled into the multipath pattern, and a freeze there leaves a pattern outside the 18 states.
+  A 1.4 ns run read 26 where about 11 was expected.
+- **The power deck used `vdd` inside its control block**, where only vectors exist. The supply is
+  passed in with `.csparam`.
+- **A START 0.2 to 0.5 ns after STOP falls converts about 1 ns late.** At ff_hot the channel arms
+  within that time and converts, but the codes read 9 LSB low (channel_corners windows 5 and 6).
+  The ring shows the preset pattern before its nodes and bias lines have settled from the preset
+  fight. Not fixed yet.
+- **Mid-range codes bow 4 to 5 LSB at tt** against the end-point line (channel_corners windows 2
+  and 3), while ff_hot stays within 0.5 LSB over the same intervals. Not fixed yet.
+- **A 10 ps Icarus tick is not enough at ss_cold**, where ngspice rejected steps 13 to 15 ps back
+  and the time-reversal reports voided the channel_corners run. Not fixed yet.

@@ -6,7 +6,8 @@ simulation or a review case showed the plan's version failing. Figures are from 
 ## Bias-ready signal PUD
 The bias block has an eighth port, PUD. It is PU delayed by an RC timer (200 kohm of res_high_po
 into a 224 fF MOS gate) and a Schmitt trigger, ANDed with PU, so it rises 55 to 71 ns after PU at
-the three corners and falls within 0.4 ns of PU falling. PUD has two jobs:
+the three corners and falls within 0.4 ns of PU falling (schematic, a wake-up deck of the bias
+block alone, outside the project's benches). PUD has two jobs:
 - it drives the comparator's clamp input in place of PU, so START stays low while the bias lines
   slew and the comparator inputs are out of range;
 - the logic sets ARMED only while PUD is high, so a false START while the front end wakes sets
@@ -18,7 +19,8 @@ the first valid START.
 ## Sleep clears a conversion
 PU low (and RST_N low) asynchronously clears EN, the re-arm state, the counter, the Q0-falling flop
 and the HIT and OVF flags. A conversion cut off by sleep can no longer leave EN set when PU rises.
-After wake-up the channel arms at the first STOP falling edge once PUD is high.
+After wake-up the channel arms as soon as PUD rises while STOP is low, because PU low leaves the
+re-arm state set.
 
 ## Ring stage with one starved branch per input
 Each of the three inputs of a stage has its own starving header and footer. The enable devices
@@ -26,6 +28,13 @@ stay shared, so EN low still leaves the node floating on its own charge. With a 
 footer, disagreeing inputs made both current sources fight and the node sat at mid-rail, and at
 ff_hot, 70 C the ring stalled. With one branch per input the node moves with the net current of
 the agreeing inputs. The input devices are LVT for headroom at 1.62 V.
+
+## Ring enabled while preset
+The logic drives the ring's EN high while PRE is asserted, and low only while the ring is frozen
+(from STOP rising to the capture) and in sleep. The branch nodes then sit at their running bias
+during the wait, and every conversion starts from the same condition. The preset devices are
+3 um (PMOS) and 1.5 um (NMOS) so that they overpower three starved branches. The decoder inputs
+are gated by the running state (EN flop or TEST), not by EN.
 
 ## PB_DAC diode of DAC units
 The 100 uA PB_DAC diode in the bias block is 60 copies of the DAC's unit PMOS (W = 0.42, L = 4),
