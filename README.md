@@ -81,8 +81,7 @@ the next STOP rising edge.
 - PU low puts the channel to sleep. Bias lines go to their rails, the DAC is off, the ring is held in
   preset, the comparator output is clamped, the logic's clocks are gated, and EN, the count and the
   flags are cleared. PUD rises 55 to 71 ns after PU (schematic, doc/plan_changes.md), once the bias has
-  settled, so a conversion may
-  start 100 ns after PU rises.
+  settled, so a conversion may start 100 ns after PU rises.
 - TEST high free-runs the ring. The trim procedure times MSB from its rising to its falling edge
   (32 ring periods) and binary-searches TRIM for 69.12 ns at 27 C, then keeps the nearer of codes c
   and c + 1.
