@@ -86,7 +86,9 @@ runs at the corner named.
   six times slower than the ring alone. One search takes 18 to 23 CPU minutes against the plan's
   3 minutes.
 - **"time reversal in Icarus Shim VPI"** stopped the trim search at ff_hot near an MSB falling edge,
-  in a paused-and-resumed run and in a fresh one. The bench fails on it. Its cause is not found.
+  in a paused-and-resumed run and in a fresh one. The shim prints it whenever ngspice rejects a
+  step more than one Icarus tick back, and the bench fails on any error line. With the 10 ps tick
+  (below) the search completed at ff_hot in the CI run (code 18, 120.43 ps, schematic).
 
 ## Whole channel
 - **The Icarus shim voided whole runs.** It prints "Error: time reversal ... in Icarus Shim VPI"
@@ -96,7 +98,8 @@ runs at the corner named.
   event quantisation. A short channel deck gave the same codes with both ticks.
 - **Codes depended on how long the ring had waited in preset.** With the stage disabled during
   preset, its branch nodes drifted while idle, and the first ring transition after EN came 0.5 to
-  0.8 ns late, more after a longer wait. Short intervals (long waits) read up to 7 LSB low and long
+  0.8 ns late, more after a longer wait (a hand-run copy of the channel deck, windows 0 to 2, tt,
+  schematic). Short intervals (long waits) read up to 7 LSB low and long
   ones up to 6 LSB high against the end-point line (channel bench, tt). The ring now stays enabled
   while it is preset, with preset devices wide enough (3 / 1.5 um) to overpower three starved
   branches. Two windows 7.6 ns apart then showed identical Q0 edge times after the start, and the channel
@@ -105,7 +108,9 @@ runs at the corner named.
   up to about 15.
 - **Runs shorter than one ring period decode wrong.** In its first period the ring has not yet
   settled into the multipath pattern, and a freeze there leaves a pattern outside the 18 states.
-  A 1.4 ns run read 26 where about 11 was expected.
+  A 1.4 ns run read 26 where about 11 was expected (the same hand-run deck, tt, schematic). In
+  the CI channel run at tt the 2.95 ns window sat 0.34 LSB off the line, and the 1.95 ns window is
+  an end point of the line, so this is not shown there.
 - **The power deck used `vdd` inside its control block**, where only vectors exist. The supply is
   passed in with `.csparam`.
 - **A START 0.2 to 0.5 ns after STOP falls converts about 1 ns late.** At ff_hot the channel arms

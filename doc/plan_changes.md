@@ -53,3 +53,9 @@ The logic corrects the coarse count only near a Q0 rise: +1 for fine 0 to 4 and 
 17 when the count's parity disagrees with the Q0-falling flop. For fine 5 to 13 the count is
 trusted, because a freeze on a Q0 fall (fine 8 or 9) makes the flop disagree while the count is
 right. The RTL top has a separate Q0_COUNT input for the counter's copy of Q0.
+
+## Icarus tick of 10 ps
+The d_cosim wrapper runs on a 10 ps timescale instead of 1 ps. The Icarus shim reports every
+analog step that ngspice rejects more than one tick back as an error, and a sign-off run is voided
+by any error. Backsteps of 1 to 9 ps were seen at tt with a 1 ps tick. The cost is 10 ps (0.08 LSB)
+of event quantisation. At ss_cold backsteps of 13 to 15 ps still occur (channel_corners, CI run).
