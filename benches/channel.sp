@@ -29,30 +29,76 @@ XT3 t3 0 tb_level level={vdd*(floor(code/8)-2*floor(code/16))}
 XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
 
 * FT PULSES
-* Window k is live from 110 + 160 k ns to the STOP rise at 260 + 160 k ns.
+* Window k is live from the capture after 110 + 160 k ns to the STOP rise at 260 + 160 k ns.
+* The first pulse of each window is placed at tpk, which the readout checks on FT.
 XFT ft 0 tb_ft
-XP0 ft 0 tb_ft_pulse t0={260n-2n} amp={amp}
+.param tp0={260n-2n}
+XP0 ft 0 tb_ft_pulse t0={tp0} amp={amp}
 * two pulses in window 1, the first one counts
-XP1a ft 0 tb_ft_pulse t0={420n-9.7n} amp={amp}
+.param tp1={420n-9.7n}
+XP1 ft 0 tb_ft_pulse t0={tp1} amp={amp}
 XP1b ft 0 tb_ft_pulse t0={420n-4n} amp={amp}
-XP2 ft 0 tb_ft_pulse t0={580n-17.3n} amp={amp}
-XP3 ft 0 tb_ft_pulse t0={740n-45n} amp={amp}
-XP4 ft 0 tb_ft_pulse t0={900n-61.7n} amp={amp}
-* a 3 ns interval right after a freeze at fine 10, its START still high when STOP falls
-XP5 ft 0 tb_ft_pulse t0={1060n-3n} amp={amp}
-* carry from coarse 31 to 32
-XP6 ft 0 tb_ft_pulse t0={1220n-68.9n} amp={amp}
-XP7 ft 0 tb_ft_pulse t0={1380n-69.15n} amp={amp}
-XP8 ft 0 tb_ft_pulse t0={1540n-69.4n} amp={amp}
-XP9 ft 0 tb_ft_pulse t0={1700n-100n} amp={amp}
-XP10 ft 0 tb_ft_pulse t0={1860n-130n} amp={amp}
+.param tp2={580n-17.3n}
+XP2 ft 0 tb_ft_pulse t0={tp2} amp={amp}
+.param tp3={740n-45n}
+XP3 ft 0 tb_ft_pulse t0={tp3} amp={amp}
+* freeze near fine 13 (run about 72.9 ns with the freeze delay)
+.param tp4={900n-63.4n}
+XP4 ft 0 tb_ft_pulse t0={tp4} amp={amp}
+* a 3 ns interval right after that freeze, its START still high when STOP falls
+.param tp5={1060n-3n}
+XP5 ft 0 tb_ft_pulse t0={tp5} amp={amp}
+* carry from coarse 31 to 32, runs of about 69.1 ns with the freeze delay
+.param tp6={1220n-59.4n}
+XP6 ft 0 tb_ft_pulse t0={tp6} amp={amp}
+.param tp7={1380n-59.65n}
+XP7 ft 0 tb_ft_pulse t0={tp7} amp={amp}
+.param tp8={1540n-59.9n}
+XP8 ft 0 tb_ft_pulse t0={tp8} amp={amp}
+.param tp9={1700n-100n}
+XP9 ft 0 tb_ft_pulse t0={tp9} amp={amp}
+.param tp10={1860n-125n}
+XP10 ft 0 tb_ft_pulse t0={tp10} amp={amp}
 * carry from coarse 62 to 63
-XP11 ft 0 tb_ft_pulse t0={2020n-135.8n} amp={amp}
-XP12 ft 0 tb_ft_pulse t0={2180n-136.3n} amp={amp}
-* START held across STOP falling, then a window with no pulse that must read no HIT
-XP13 ft 0 tb_ft_pulse t0={2340n-5n} amp={amp}
-* 145 ns, a START 5 ns after STOP falls, just after re-arm: OVF and 1151
-XP15 ft 0 tb_ft_pulse t0={2660n-145n} amp={amp}
+.param tp11={2020n-126.35n}
+XP11 ft 0 tb_ft_pulse t0={tp11} amp={amp}
+.param tp12={2180n-126.85n}
+XP12 ft 0 tb_ft_pulse t0={tp12} amp={amp}
+* START held across the capture, then a window with no pulse that must read no HIT
+.param tp13={2340n-5n}
+XP13 ft 0 tb_ft_pulse t0={tp13} amp={amp}
+* START 14 ns after STOP falls, just after re-arm: OVF and 1151
+.param tp15={2660n-136n}
+XP15 ft 0 tb_ft_pulse t0={tp15} amp={amp}
+* the low end of the range
+.param tp16={2820n-0.5n}
+XP16 ft 0 tb_ft_pulse t0={tp16} amp={amp}
+.param tp17={2980n-1n}
+XP17 ft 0 tb_ft_pulse t0={tp17} amp={amp}
+.param tp18={3140n-2.5n}
+XP18 ft 0 tb_ft_pulse t0={tp18} amp={amp}
+.param tp19={3300n-4n}
+XP19 ft 0 tb_ft_pulse t0={tp19} amp={amp}
+
+.csparam tp0={tp0}
+.csparam tp1={tp1}
+.csparam tp2={tp2}
+.csparam tp3={tp3}
+.csparam tp4={tp4}
+.csparam tp5={tp5}
+.csparam tp6={tp6}
+.csparam tp7={tp7}
+.csparam tp8={tp8}
+.csparam tp9={tp9}
+.csparam tp10={tp10}
+.csparam tp11={tp11}
+.csparam tp12={tp12}
+.csparam tp13={tp13}
+.csparam tp15={tp15}
+.csparam tp16={tp16}
+.csparam tp17={tp17}
+.csparam tp18={tp18}
+.csparam tp19={tp19}
 
 * CHANNEL AND LOGIC
 XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
@@ -78,14 +124,32 @@ CMSB msb 0 5f
 
 .control
 set num_threads=1
-save v(ft) v(stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(ft) v(stop) v(xlogic.stop_late) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) v(code9) v(code10) v(hit) v(ovf) v(start)
-tran 2n 2.7u
-let nwin = 16
+tran 2n 3.35u
+let nwin = 20
 let tfall0 = 110n
 let period = 160n
-
-
+let placed = vector(nwin) * 0
+let placed[0] = tp0
+let placed[1] = tp1
+let placed[2] = tp2
+let placed[3] = tp3
+let placed[4] = tp4
+let placed[5] = tp5
+let placed[6] = tp6
+let placed[7] = tp7
+let placed[8] = tp8
+let placed[9] = tp9
+let placed[10] = tp10
+let placed[11] = tp11
+let placed[12] = tp12
+let placed[13] = tp13
+let placed[15] = tp15
+let placed[16] = tp16
+let placed[17] = tp17
+let placed[18] = tp18
+let placed[19] = tp19
 .endc
 .include benches/readout.inc
 .end

@@ -32,17 +32,35 @@ XT3 t3 0 tb_level level={vdd*(floor(code/8)-2*floor(code/16))}
 XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
 
 * FT PULSES
-* Window k is live from 110 + 110 k ns to the STOP rise at 210 + 110 k ns.
+* Window k is live from the capture after 110 + 110 k ns to the STOP rise at 210 + 110 k ns.
+* The first pulse of each window is placed at tpk, which the readout checks on FT.
 XFT ft 0 tb_ft
-XP0 ft 0 tb_ft_pulse t0={210n-3n} amp={amp}
-XP1 ft 0 tb_ft_pulse t0={320n-25n} amp={amp}
-XP2 ft 0 tb_ft_pulse t0={430n-50n} amp={amp}
-XP3 ft 0 tb_ft_pulse t0={540n-75n} amp={amp}
-XP4 ft 0 tb_ft_pulse t0={650n-97n} amp={amp}
-* START at STOP falling + 0.2, 0.5 and 2 ns: no HIT, or a correct code
-XP5 ft 0 tb_ft_pulse t0={650n+10.2n} amp={amp}
-XP6 ft 0 tb_ft_pulse t0={760n+10.5n} amp={amp}
-XP7 ft 0 tb_ft_pulse t0={870n+12n} amp={amp}
+.param tp0={210n-3n}
+XP0 ft 0 tb_ft_pulse t0={tp0} amp={amp}
+.param tp1={320n-25n}
+XP1 ft 0 tb_ft_pulse t0={tp1} amp={amp}
+.param tp2={430n-50n}
+XP2 ft 0 tb_ft_pulse t0={tp2} amp={amp}
+.param tp3={540n-70n}
+XP3 ft 0 tb_ft_pulse t0={tp3} amp={amp}
+.param tp4={650n-85n}
+XP4 ft 0 tb_ft_pulse t0={tp4} amp={amp}
+* START at STOP falling + 0.2, 0.5 and 2 ns, before the capture: no HIT
+.param tp5={660n+0.2n}
+XP5 ft 0 tb_ft_pulse t0={tp5} amp={amp}
+.param tp6={770n+0.5n}
+XP6 ft 0 tb_ft_pulse t0={tp6} amp={amp}
+.param tp7={880n+2n}
+XP7 ft 0 tb_ft_pulse t0={tp7} amp={amp}
+
+.csparam tp0={tp0}
+.csparam tp1={tp1}
+.csparam tp2={tp2}
+.csparam tp3={tp3}
+.csparam tp4={tp4}
+.csparam tp5={tp5}
+.csparam tp6={tp6}
+.csparam tp7={tp7}
 
 * CHANNEL AND LOGIC
 XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
@@ -67,12 +85,21 @@ CMSB msb 0 5f
 
 .control
 set num_threads=1
-save v(ft) v(stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(ft) v(stop) v(xlogic.stop_late) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) v(code9) v(code10) v(hit) v(ovf) v(start)
 tran 2n 1.1u
 let nwin = 8
 let tfall0 = 110n
 let period = 110n
+let placed = vector(nwin) * 0
+let placed[0] = tp0
+let placed[1] = tp1
+let placed[2] = tp2
+let placed[3] = tp3
+let placed[4] = tp4
+let placed[5] = tp5
+let placed[6] = tp6
+let placed[7] = tp7
 .endc
 .include benches/readout.inc
 .end

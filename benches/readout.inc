@@ -1,6 +1,9 @@
 * merit-stamp conversion readout, one line a STOP window
-* Needs vectors nwin, tfall0 (first STOP fall), period, high, ftmid and vmid, and a finished transient, from the deck's own control block.
-* Every measure is set up so that it cannot fail: a failed meas keeps its old value, and a
+* Needs vectors nwin, tfall0 (first STOP fall), period, ftmid, vmid and placed (the time of the
+* first FT pulse placed in each window, 0 for none), and a finished transient, from the deck's
+* own control block.
+* The START edge is searched the same way and may belong to a later window, which the
+* readout script tells from its time. Every measure is set up so that it cannot fail: a failed meas keeps its old value, and a
 * second meas after a failure has crashed ngspice 45 here.
 .control
 let k = 0
@@ -8,7 +11,9 @@ while k lt nwin
   let tfall = tfall0 + k * period
   let tread = tfall + period + 30n
   meas tran tft when v(ft)=ftmid rise=1 from=$&tfall
+  meas tran tstart when v(start)=vmid rise=1 from=$&tfall
   meas tran tstopr when v(stop)=vmid rise=1 from=$&tfall
+  meas tran tcapture when v(xlogic.stop_late)=vmid fall=1 from=$&tfall
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread
@@ -29,11 +34,20 @@ while k lt nwin
   let ovfbit = bovf gt vmid
   let tfall_ns = tfall * 1e9
   let trise_ns = tstopr * 1e9
+  let tcapture_ns = tcapture * 1e9
+  let tstart_ns = tstart * 1e9
+  let tplaced = placed[k]
+  if tplaced gt 0
+    let tplaced_ns = tplaced * 1e9
+    set placed_text = "$&tplaced_ns"
+  else
+    set placed_text = nan
+  end
   if tft lt tstopr
     let tft_ns = tft * 1e9
-    echo "window $&k $&tft_ns $&tfall_ns $&trise_ns $&code $&hitbit $&ovfbit"
+    echo "window $&k $placed_text $&tft_ns $&tstart_ns $&tfall_ns $&tcapture_ns $&trise_ns $&code $&hitbit $&ovfbit"
   else
-    echo "window $&k nan $&tfall_ns $&trise_ns $&code $&hitbit $&ovfbit"
+    echo "window $&k $placed_text nan $&tstart_ns $&tfall_ns $&tcapture_ns $&trise_ns $&code $&hitbit $&ovfbit"
   end
   let k = k + 1
 end

@@ -1,6 +1,7 @@
 // Conversion control: START/STOP enable, capture, re-arm and sleep gating.
 module ms_ctrl (
     input  logic        stop,
+    input  logic        stop_late,      // STOP through the on-chip delay
     input  logic        rst_n,
     input  logic        pu,
     input  logic        pud,
@@ -27,6 +28,10 @@ module ms_ctrl (
 
   logic awake;
   logic stop_gated;
+  logic late_gated;
+  logic close_toggle;
+  logic open_toggle;
+  logic closed;
   logic free_run;
   logic armed;
   logic en_clear;
@@ -40,16 +45,33 @@ module ms_ctrl (
   // waking up makes no counter edge.
   assign awake      = pu & rst_n;
   assign stop_gated = stop & awake;
+  assign late_gated = stop_late & awake;
   assign ring_clock = q0_count | ~awake;
   assign free_run   = test & awake;
 
+  // WINDOW CLOSED
+  // Set by STOP rising and cleared by the capture, so that no START is armed in the gap
+  // between STOP falling and STOP_LATE rising when the delay is longer than the high phase.
+  // Two toggles again, so that each flop has one clock and one asynchronous control.
+  always_ff @(posedge stop_gated or negedge awake)
+    if (!awake) close_toggle <= 1'b0;
+    else        close_toggle <= ~open_toggle;
+
+  always_ff @(negedge late_gated or negedge awake)
+    if (!awake) open_toggle <= 1'b0;
+    else        open_toggle <= close_toggle;
+
+  assign closed = close_toggle ^ open_toggle;
+
   // ARMING
-  assign armed = rearm & (ring == PRESET) & count_zero & pud & awake & ~stop_gated;
+  assign armed = rearm & (ring == PRESET) & count_zero & pud & awake & ~stop_gated & ~closed;
 
   // START/STOP FLOP
-  // Only a START edge sets EN, so a START still high when STOP falls sets nothing.
-  // Feeding EN back into D makes a second START in the window harmless.
-  assign en_clear = stop_gated | ~awake;
+  // STOP closes the window to new STARTs, but a running ring is frozen only by the delayed
+  // copy, so every conversion runs the ring for at least the delay and its start transient
+  // becomes a fixed offset. Only a START edge sets EN, so a START still high at the capture
+  // sets nothing. Feeding EN back into D makes a second START in the window harmless.
+  assign en_clear = late_gated | ~awake;
 
   always_ff @(posedge start or posedge en_clear)
     if (en_clear) en_flop <= 1'b0;
@@ -61,7 +83,7 @@ module ms_ctrl (
   // converted. It is kept as two toggles, so that each flop has one clock and
   // one asynchronous control: capture makes them differ, EN rising makes
   // them agree.
-  always_ff @(negedge stop_gated or negedge awake)
+  always_ff @(negedge late_gated or negedge awake)
     if (!awake) capture_toggle <= 1'b1;
     else        capture_toggle <= ~start_toggle;
 
@@ -83,10 +105,10 @@ module ms_ctrl (
   assign count_clear = pre | ~awake;
 
   // OUTPUT REGISTER
-  // Loaded on STOP falling from the ring state frozen since STOP rose. Re-arm
+  // Loaded on the delayed STOP falling, from the ring state frozen since it rose. Re-arm
   // rises on the same edge, but its counter clear and ring preset reach the
   // decoder inputs only after a clock-to-Q, an XOR and a reset or preset delay.
-  always_ff @(negedge stop_gated or negedge awake)
+  always_ff @(negedge late_gated or negedge awake)
     if (!awake) begin
       code <= '0;
       hit  <= 1'b0;

@@ -1,6 +1,7 @@
 // Conversion logic of the merit-stamp timing channel.
 module ms_logic (
     input  logic        STOP,
+    input  logic        STOP_LATE,      // STOP through ms_stop_delay
     input  logic        RST_N,
     input  logic        PU,
     input  logic        PUD,
@@ -55,6 +56,7 @@ module ms_logic (
 
   ms_ctrl ctrl (
       .stop         (STOP),
+      .stop_late    (STOP_LATE),
       .rst_n        (RST_N),
       .pu           (PU),
       .pud          (PUD),

@@ -1,6 +1,7 @@
 * merit-stamp logic through d_cosim, smoke run
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/ms_stop_delay.sp
 .include benches/logic_cosim.inc
 .param vdd=1.8
 
@@ -24,29 +25,32 @@ Vstart start_s 0 PWL(0 0
 + 410n 0 410.1n {vdd} 412n {vdd} 412.1n 0
 + 530n 0 530.1n {vdd} 532n {vdd} 532.1n 0
 + 785n 0 785.1n {vdd} 787n {vdd} 787.1n 0
-+ 805n 0 805.1n {vdd} 807n {vdd} 807.1n 0)
++ 815n 0 815.1n {vdd} 817n {vdd} 817.1n 0)
 Rstart start_s START 100
 
 * RING OF KIT TRISTATE INVERTERS
+* The logic keeps EN high while it presets the ring, so the stages run only while PRE is low
+* and the preset inverters never fight them.
+Xrun EN PREB VSS VSS VDD VDD RUN sky130_fd_sc_hd__and2_1
 * Each node has a running inverter on EN and a preset inverter on PRE. The
 * preset pattern is fine state 0 (Q0..Q8 = 1 1 0 1 0 1 0 1 0).
-Xstage0 Q8 EN VSS VSS VDD VDD Q0 sky130_fd_sc_hd__einvp_1
+Xstage0 Q8 RUN VSS VSS VDD VDD Q0 sky130_fd_sc_hd__einvp_1
 Xpreset0 VSS PRE VSS VSS VDD VDD Q0 sky130_fd_sc_hd__einvp_1
-Xstage1 Q0 EN VSS VSS VDD VDD Q1 sky130_fd_sc_hd__einvp_1
+Xstage1 Q0 RUN VSS VSS VDD VDD Q1 sky130_fd_sc_hd__einvp_1
 Xpreset1 VSS PRE VSS VSS VDD VDD Q1 sky130_fd_sc_hd__einvp_1
-Xstage2 Q1 EN VSS VSS VDD VDD Q2 sky130_fd_sc_hd__einvp_1
+Xstage2 Q1 RUN VSS VSS VDD VDD Q2 sky130_fd_sc_hd__einvp_1
 Xpreset2 VDD PRE VSS VSS VDD VDD Q2 sky130_fd_sc_hd__einvp_1
-Xstage3 Q2 EN VSS VSS VDD VDD Q3 sky130_fd_sc_hd__einvp_1
+Xstage3 Q2 RUN VSS VSS VDD VDD Q3 sky130_fd_sc_hd__einvp_1
 Xpreset3 VSS PRE VSS VSS VDD VDD Q3 sky130_fd_sc_hd__einvp_1
-Xstage4 Q3 EN VSS VSS VDD VDD Q4 sky130_fd_sc_hd__einvp_1
+Xstage4 Q3 RUN VSS VSS VDD VDD Q4 sky130_fd_sc_hd__einvp_1
 Xpreset4 VDD PRE VSS VSS VDD VDD Q4 sky130_fd_sc_hd__einvp_1
-Xstage5 Q4 EN VSS VSS VDD VDD Q5 sky130_fd_sc_hd__einvp_1
+Xstage5 Q4 RUN VSS VSS VDD VDD Q5 sky130_fd_sc_hd__einvp_1
 Xpreset5 VSS PRE VSS VSS VDD VDD Q5 sky130_fd_sc_hd__einvp_1
-Xstage6 Q5 EN VSS VSS VDD VDD Q6 sky130_fd_sc_hd__einvp_1
+Xstage6 Q5 RUN VSS VSS VDD VDD Q6 sky130_fd_sc_hd__einvp_1
 Xpreset6 VDD PRE VSS VSS VDD VDD Q6 sky130_fd_sc_hd__einvp_1
-Xstage7 Q6 EN VSS VSS VDD VDD Q7 sky130_fd_sc_hd__einvp_1
+Xstage7 Q6 RUN VSS VSS VDD VDD Q7 sky130_fd_sc_hd__einvp_1
 Xpreset7 VSS PRE VSS VSS VDD VDD Q7 sky130_fd_sc_hd__einvp_1
-Xstage8 Q7 EN VSS VSS VDD VDD Q8 sky130_fd_sc_hd__einvp_1
+Xstage8 Q7 RUN VSS VSS VDD VDD Q8 sky130_fd_sc_hd__einvp_1
 Xpreset8 VDD PRE VSS VSS VDD VDD Q8 sky130_fd_sc_hd__einvp_1
 * Node wire and buffer load, estimated
 Cq0 Q0 VSS 5f
@@ -64,31 +68,34 @@ Xlogic VDD VSS STOP RST_N PU PUD TEST START Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 EN ENB PR
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 HIT OVF MSB ms_logic
 
 .control
-save v(Q0) v(EN) v(PRE) v(STOP) v(START) v(HIT) v(OVF) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
+save v(xlogic.stop_late) v(Q0) v(EN) v(PRE) v(STOP) v(START) v(HIT) v(OVF) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4)
 + v(CODE5) v(CODE6) v(CODE7) v(CODE8) v(CODE9) v(CODE10)
 tran 20p 1u
 let code = 1*(v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9) + 64*(v(code6) gt 0.9) + 128*(v(code7) gt 0.9) + 256*(v(code8) gt 0.9) + 512*(v(code9) gt 0.9) + 1024*(v(code10) gt 0.9)
 let hit = v(hit) gt 0.9
 let ovf = v(ovf) gt 0.9
-meas tran code_w1 find code at=325n
-meas tran hit_w1 find hit at=325n
-meas tran ovf_w1 find ovf at=325n
-meas tran code_w2 find code at=485n
-meas tran hit_w2 find hit at=485n
-meas tran ovf_w2 find ovf at=485n
-meas tran code_w3 find code at=645n
-meas tran hit_w3 find hit at=645n
-meas tran ovf_w3 find ovf at=645n
-meas tran code_w4 find code at=805n
-meas tran hit_w4 find hit at=805n
-meas tran ovf_w4 find ovf at=805n
-meas tran code_w5 find code at=965n
-meas tran hit_w5 find hit at=965n
-meas tran ovf_w5 find ovf at=965n
+meas tran code_w1 find code at=340n
+meas tran hit_w1 find hit at=340n
+meas tran ovf_w1 find ovf at=340n
+meas tran code_w2 find code at=500n
+meas tran hit_w2 find hit at=500n
+meas tran ovf_w2 find ovf at=500n
+meas tran code_w3 find code at=660n
+meas tran hit_w3 find hit at=660n
+meas tran ovf_w3 find ovf at=660n
+meas tran code_w4 find code at=820n
+meas tran hit_w4 find hit at=820n
+meas tran ovf_w4 find ovf at=820n
+meas tran code_w5 find code at=980n
+meas tran hit_w5 find hit at=980n
+meas tran ovf_w5 find ovf at=980n
 meas tran q0_rise_a when v(Q0)=0.9 rise=2 from=530n
 meas tran q0_rise_b when v(Q0)=0.9 rise=22 from=530n
 let lsb_ps = (q0_rise_b - q0_rise_a) / 20 / 18 * 1e12
-print lsb_ps
+meas tran stop_rise when v(STOP)=0.9 rise=1
+meas tran late_rise when v(xlogic.stop_late)=0.9 rise=1
+let freeze_delay_ns = (late_rise - stop_rise) * 1e9
+print lsb_ps freeze_delay_ns
 .endc
 
 .end

@@ -1,13 +1,16 @@
 // Self-checking testbench of ms_logic around a behavioural ring.
 `timescale 1ps / 1ps
 
-module ms_logic_tb;
+module ms_logic_tb #(
+    parameter real LATE = 8_030.0       // ms_stop_delay, STOP to the freeze and the capture
+);
 
   localparam real PERIOD = 160_000.0;   // STOP at 6.25 MHz
   localparam real HIGH   = 10_000.0;
   localparam real LSB    = 120.0;
 
   logic        STOP  = 1'b0;
+  logic        STOP_LATE = 1'b0;
   logic        RST_N = 1'b1;
   logic        PU    = 1'b1;
   logic        PUD   = 1'b1;
@@ -23,7 +26,7 @@ module ms_logic_tb;
 
   // DEVICE AND RING
   ms_logic dut (
-      .STOP(STOP), .RST_N(RST_N), .PU(PU), .PUD(PUD), .TEST(TEST), .START(START),
+      .STOP(STOP), .STOP_LATE(STOP_LATE), .RST_N(RST_N), .PU(PU), .PUD(PUD), .TEST(TEST), .START(START),
       .Q0(q[0]), .Q0_COUNT(q0_count), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q4(q[4]),
       .Q5(q[5]), .Q6(q[6]), .Q7(q[7]), .Q8(q[8]),
       .EN(EN), .ENB(ENB), .PRE(PRE), .PREB(PREB), .CODE(CODE), .HIT(HIT), .OVF(OVF), .MSB(MSB)
@@ -41,6 +44,8 @@ module ms_logic_tb;
       #(PERIOD - HIGH);
     end
   end
+
+  always @(STOP) STOP_LATE <= #(LATE) STOP;
 
   // WATCHDOG
   initial begin
@@ -64,15 +69,16 @@ module ms_logic_tb;
                 $sformatf("HIT %b CODE %0d OVF %b, expected %b %0d %b", HIT, CODE, OVF, hit, code, ovf));
   endtask
 
-  // States completed between EN rising and the freeze.
+  // States completed between EN rising and the freeze, for a run of the ring.
   function automatic int steps(input real interval);
     int n = $rtoi(interval / LSB);
     if (n * LSB >= interval) n = n - 1;
     return n;
   endfunction
 
+  // The ring runs from START to the delayed STOP.
   task automatic expect_interval(input string name, input real interval);
-    int n = steps(interval);
+    int n = steps(interval + LATE);
     if (n >= 1152) expect_result(name, 1'b1, 1151, 1'b1);
     else           expect_result(name, 1'b1, n, 1'b0);
   endtask
@@ -130,6 +136,7 @@ module ms_logic_tb;
   // Wait for the window to be captured, then settle.
   task automatic capture();
     next_window();
+    @(negedge STOP_LATE);
     #(1000);
   endtask
 
@@ -234,9 +241,11 @@ module ms_logic_tb;
 
   // SEQUENCE
   real INTERVALS_NS [13] = '{2.0, 5.0, 10.0, 20.0, 33.0, 47.0, 60.0, 75.5, 90.0, 100.0, 115.0, 130.0, 137.0};
-  int  CARRY_CODES [10]  = '{17, 18, 35, 36, 575, 576, 1133, 1134, 1150, 1151};
-  int  RISE_STATES [4]   = '{18, 576, 1134, 1152};
-  int  FALL_STATES [3]   = '{9, 585, 1143};
+  // The shortest run is the delay, so the first carries checked are at 161 and 179, in reach
+  // of delays up to 19 ns.
+  int  CARRY_CODES [10]  = '{161, 162, 179, 180, 575, 576, 1133, 1134, 1150, 1151};
+  int  RISE_STATES [4]   = '{162, 576, 1134, 1152};
+  int  FALL_STATES [3]   = '{171, 585, 1143};
 
   initial begin
     real t;
@@ -257,25 +266,39 @@ module ms_logic_tb;
 
     // Coarse carries, with both Q0 copies in step and skewed by 40 ps.
     foreach (CARRY_CODES[i])
-      convert($sformatf("code %0d", CARRY_CODES[i]), (CARRY_CODES[i] + 0.5) * LSB, 0.0);
+      convert($sformatf("code %0d", CARRY_CODES[i]), (CARRY_CODES[i] + 0.5) * LSB - LATE, 0.0);
     foreach (RISE_STATES[i]) begin
       // Freeze 20 ps after the phase copy rose and before the counter copy did.
-      convert($sformatf("counter late at %0d", RISE_STATES[i]), RISE_STATES[i] * LSB + 20.0, 40.0);
+      convert($sformatf("counter late at %0d", RISE_STATES[i]), RISE_STATES[i] * LSB + 20.0 - LATE, 40.0);
       // Freeze 20 ps before the phase copy rose and after the counter copy did.
-      convert($sformatf("counter early at %0d", RISE_STATES[i]), RISE_STATES[i] * LSB - 20.0, -40.0);
+      convert($sformatf("counter early at %0d", RISE_STATES[i]), RISE_STATES[i] * LSB - 20.0 - LATE, -40.0);
     end
     foreach (FALL_STATES[i]) begin
-      convert($sformatf("fall late at %0d", FALL_STATES[i]), FALL_STATES[i] * LSB + 20.0, 40.0);
-      convert($sformatf("fall early at %0d", FALL_STATES[i]), FALL_STATES[i] * LSB - 20.0, -40.0);
+      convert($sformatf("fall late at %0d", FALL_STATES[i]), FALL_STATES[i] * LSB + 20.0 - LATE, 40.0);
+      convert($sformatf("fall early at %0d", FALL_STATES[i]), FALL_STATES[i] * LSB - 20.0 - LATE, -40.0);
     end
 
     // No START gives HIT 0 and CODE 0.
     empty_window("no start");
 
-    // Past full scale.
-    convert("interval 145 ns", 145_000.0, 0.0);
+    // A START after STOP rises and before the capture sets nothing, whether the delay is
+    // shorter or longer than the high phase.
+    next_window();
+    pulse_at(stop_rise() + 2000.0, 1000.0);
+    capture();
+    expect_result("start while STOP is high", 1'b0, 0, 1'b0);
 
-    // START during re-arm is ignored, START just after re-arm converts.
+    next_window();
+    pulse_at(stop_rise() + HIGH + 1000.0, 1000.0);
+    capture();
+    expect_result("start between STOP falling and the capture", 1'b0, 0, 1'b0);
+    capture();
+    expect_result("window after a START before the capture", 1'b0, 0, 1'b0);
+
+    // Past full scale, START 3 ns after the capture.
+    convert("past full scale", PERIOD - HIGH - LATE - 3000.0, 0.0);
+
+    // A START between STOP falling and the capture is ignored, START just after re-arm converts.
     next_window();
     pulse_at(stop_rise() - 50_000.0, 2000.0);
     pulse_at(stop_rise() + HIGH + 200.0, 1000.0);
@@ -286,7 +309,7 @@ module ms_logic_tb;
 
     next_window();
     pulse_at(stop_rise() - 50_000.0, 2000.0);
-    t = stop_rise() + HIGH + 1000.0;
+    t = stop_rise() + HIGH + LATE + 1000.0;
     pulse_at(t, 1000.0);
     capture();
     expect_interval("conversion before a START after re-arm", 50_000.0);
@@ -294,14 +317,14 @@ module ms_logic_tb;
     expect_true("count after a START just after re-arm", dut.count === 6'(steps(60_060.0) / 18),
                 $sformatf("count %0d, expected %0d", dut.count, steps(60_060.0) / 18));
     capture();
-    expect_interval("start just after re-arm", PERIOD - HIGH - 1000.0);
+    expect_interval("start just after re-arm", PERIOD - HIGH - LATE - 1000.0);
 
     // A short interval right after a freeze at fine 13.
     next_window();
-    pulse_at(stop_rise() - (5 * 18 + 13.5) * LSB, 2000.0);
+    pulse_at(stop_rise() - ((9 * 18 + 13.5) * LSB - LATE), 2000.0);
     pulse_at(stop_rise() + PERIOD - 2_060.0, 2000.0);
     capture();
-    expect_interval("freeze at fine 13", (5 * 18 + 13.5) * LSB);
+    expect_interval("freeze at fine 13", (9 * 18 + 13.5) * LSB - LATE);
     capture();
     expect_interval("short interval after a freeze at fine 13", 2_060.0);
 
@@ -330,7 +353,7 @@ module ms_logic_tb;
 
     // Sleep in the middle of a conversion, with the count past 20.
     next_window();
-    t = window_open + 10_000.0;
+    t = window_open + LATE + 3000.0;
     pulse_at(t, 2000.0);
     #(t + 50_000.0 - $realtime);
     expect_true("count before sleep", dut.count >= 20, $sformatf("count %0d", dut.count));

@@ -2,7 +2,7 @@
 """Run the logic smoke decks of tests/rtl in plain ngspice from a scratch folder.
 
     python3 tests/rtl/spice_smoke.py cosim    logic through d_cosim, 1 us, five windows
-    python3 tests/rtl/spice_smoke.py gates    logic as kit gates, 165 ns, one window and sleep
+    python3 tests/rtl/spice_smoke.py gates    logic as kit gates, 225 ns, one window and sleep
 
 $ROOT is replaced in the deck and in its project includes, as signoff does,
 and the tt model files of sizing/kit.py are added. The script prints the
@@ -26,8 +26,9 @@ DECKS = {
     "gates": ("tests/rtl/gates_smoke.sp", "build/logic/ms_logic_gates.sp", "make logic-gates"),
 }
 
-# START to STOP rising in each window of the cosim deck (ns)
-COSIM_INTERVALS = [20, 60, 100, 5, 145]
+# START to STOP rising in each window of the cosim deck (ns). The ring runs for the
+# interval plus the freeze delay.
+COSIM_INTERVALS = [20, 60, 100, 5, 135]
 
 
 def prepare(work, deck):
@@ -96,10 +97,11 @@ def check(failures, condition, text):
 def cosim(out):
     failures = 0
     lsb = value(out, "lsb_ps")
+    delay = value(out, "freeze_delay_ns")
     codes = []
     for window, interval in enumerate(COSIM_INTERVALS, start=1):
         code, hit, ovf = (value(out, f"{name}_w{window}") for name in ("code", "hit", "ovf"))
-        expected = min(interval * 1000 / lsb, 1151)
+        expected = min((interval + delay) * 1000 / lsb, 1151)
         codes.append(code)
         failures = check(failures, hit == 1 and abs(code - expected) <= 3 + 0.03 * expected,
                          f"window {window}: {interval} ns, code {code:g} hit {hit:g} ovf {ovf:g}, "
@@ -113,7 +115,7 @@ def gates(out):
     failures = 0
     lsb = value(out, "lsb_ps")
     vdd = 1.8
-    expected = 20_000 / lsb
+    expected = (20 + value(out, "freeze_delay_ns")) * 1000 / lsb
     code, hit = value(out, "code_w1"), value(out, "hit_w1")
     failures = check(failures, hit == 1 and abs(code - expected) <= 3 + 0.03 * expected,
                      f"20 ns window: code {code:g} hit {hit:g}, about {expected:.0f} expected")
@@ -123,6 +125,7 @@ def gates(out):
     failures = check(failures, value(out, "en_frozen") < 0.1 * vdd, "EN low while STOP is high")
     failures = check(failures, value(out, "pre_sleep") > 0.9 * vdd, "PRE high in sleep")
     print(f"lsb_ps = {lsb:.1f}")
+    print(f"freeze_delay_ns = {value(out, 'freeze_delay_ns'):.2f}")
     print(f"idd_idle_ua = {value(out, 'idd_idle_ua'):.3f}")
     print(f"idd_sleep_ua = {value(out, 'idd_sleep_ua'):.4f}")
     return failures

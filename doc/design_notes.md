@@ -121,3 +121,28 @@ runs at the corner named.
   and 3), while ff_hot stays within 0.5 LSB over the same intervals. Not fixed yet.
 - **A 10 ps Icarus tick is not enough at ss_cold**, where ngspice rejected steps 13 to 15 ps back
   and the time-reversal reports voided the channel_corners run. Not fixed yet.
+
+## Freeze delay
+- **Short conversions read low because the ring start is not clean.** The first Q0 rise after the
+  ring starts from preset comes about 1 LSB late and the second 0.3 LSB late against the steady
+  line (review finding V1), so runs of 1.4 and 2.4 ns read 1.7 and 2.0 LSB low. The ring is now
+  frozen and captured on STOP_LATE, STOP delayed on chip by ms_stop_delay, so that every run
+  lasts at least the delay and the start transient is a fixed offset.
+- **The first delay chain did not simulate at ss.** It was 24 dlygate4sd3_1, whose L = 0.5 hvt
+  PMOS falls in a model bin that ngspice rejects at ss (a fatal model check). With the check
+  turned off it gave delays at ss shorter than at tt, and the kit's Liberty gives about twice the
+  tt delay. The chain is now 18 clkdlybuf4s50_1, whose devices pass the check at every corner:
+  7.2 ns at tt, 11.6 ns at ss_cold, 5.1 to 5.3 ns at ff_hot and 9.4 ns at tt, 1.62 V (a deck of
+  the chain alone with the model check on, schematic).
+- **The channel armed between STOP falling and STOP_LATE rising.** With a delay longer than the
+  10 ns high phase (tt at 1.62 V, ss_cold), STOP and STOP_LATE were both low for a few ns while
+  re-arm still stood, and a START there converted into the window that STOP had closed. A
+  window-closed flag, set by STOP rising and cleared by the capture, now holds ARMED low. The
+  logic bench runs with a 12.73 ns delay as well as an 8.03 ns one, and fails without the flag.
+- **The readout expected a HIT from an FT pulse 0.5 ns before STOP rose.** The discriminator
+  delay puts that START after STOP rising, where the window is closed. The readout now judges
+  whether a window must convert from its START edge, with a 0.2 ns band around STOP rising.
+- **The logic smoke decks had stopped converting.** Their ring of kit tristate inverters was
+  enabled by EN, which the logic has kept high during preset since the ring stays enabled while
+  preset, so the preset inverters fought the stages and the ring never showed the preset
+  pattern. The stages now run on EN and PREB.

@@ -59,3 +59,34 @@ The d_cosim wrapper runs on a 10 ps timescale instead of 1 ps. The Icarus shim r
 analog step that ngspice rejects more than one tick back as an error, and a sign-off run is voided
 by any error. Backsteps of 1 to 9 ps were seen at tt with a 1 ps tick. The cost is 10 ps (0.08 LSB)
 of event quantisation. At ss_cold backsteps of 13 to 15 ps still occur (channel_corners, CI run).
+
+## Freeze and capture on a delayed STOP
+The ring is frozen and captured on STOP_LATE, a copy of STOP delayed on chip by ms_stop_delay
+(an and2 with PU and 18 kit clkdlybuf4s50_1 cells). STOP itself still closes the window to new
+STARTs. The rules are:
+- STOP rising ends the live window. A ring that is running keeps running until STOP_LATE rises,
+  so every conversion runs the ring for at least the delay (about 2.4 trimmed ring periods at
+  the fastest corner) and the start transient of the ring becomes a fixed offset of the code.
+- STOP_LATE rising clears EN and freezes the ring. STOP_LATE falling loads CODE, HIT and OVF and
+  starts the re-arm (preset and counter clear held until EN rises).
+- A window-closed flag is set by STOP rising and cleared by the capture, and ARMED needs it low.
+  EN is also held clear while STOP_LATE is high. No START between STOP rising and the capture is
+  converted, whether the delay is shorter or longer than the STOP high phase.
+- The chain input is gated with PU, so it does not toggle in sleep.
+
+The freeze delay is 7.2 ns at tt, 11.6 ns at ss_cold, 5.1 to 5.3 ns at ff_hot and 9.4 to 9.6 ns at
+tt with 1.62 V (a deck of the chain alone with ngspice's model check on, schematic). The code of an
+interval T is about (T + discriminator delay + freeze delay) / LSB, so the shortest conversion
+reads about 45 to 100 codes, and the longest interval that stays in range is 138.24 ns less the
+two delays (about 130 ns at tt). The dead time after STOP falls is the capture delay plus the
+re-arm. The overflow-free STOP period is unchanged, because the delay is added to the run and to
+the dead time alike.
+
+The whole-channel readout judges whether a window must convert from its START edge: a START
+before the capture or more than 0.2 ns after STOP rises must not convert, one within 3 ns after
+the capture or within 0.2 ns of STOP rising may convert or not, and any other must convert.
+
+## Decoder input gating in the d_cosim view
+The cosim view of the logic gates the phase copies of Q0 to Q8 with kit o21a cells on ENB and PRE
+ahead of the bridges, as the decoder gates them inside, so that ring-rate edges do not reach the
+XSPICE bridges while the ring runs. The counter copy of Q0 is not gated.
