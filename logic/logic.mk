@@ -5,11 +5,13 @@ IVERILOG      ?= iverilog
 VVP           ?= vvp
 YOSYS         ?= yosys
 
-.PHONY: logic-cosim logic-gates logic-test logic-bench logic-reset
+.PHONY: logic-cosim logic-gates logic-count logic-test logic-bench logic-reset
 
 logic-cosim: $(LOGIC_BUILD)/ms_cosim.vvp
 
-logic-gates: $(LOGIC_BUILD)/ms_logic_gates.sp
+logic-gates: $(LOGIC_BUILD)/ms_logic_gates.sp logic-count
+
+logic-count: $(LOGIC_BUILD)/ms_count_test_gates.sp
 
 logic-test: logic-bench logic-reset
 
@@ -26,6 +28,14 @@ $(LOGIC_BUILD)/ms_logic_gates.json: logic/synth.tcl $(LOGIC_RTL)
 
 $(LOGIC_BUILD)/ms_logic_gates.sp: $(LOGIC_BUILD)/ms_logic_gates.json logic/gates.py
 	python3 logic/gates.py $< $@
+
+# COUNTER NETLIST FOR THE TRIM BENCH
+$(LOGIC_BUILD)/ms_count_test_gates.json: logic/synth_count.tcl logic/ms_count_test.sv rtl/ms_count.sv
+	@mkdir -p $(@D)
+	LOGIC_BUILD=$(abspath $(LOGIC_BUILD)) $(YOSYS) -q -l $(LOGIC_BUILD)/synth_count.log -c logic/synth_count.tcl
+
+$(LOGIC_BUILD)/ms_count_test_gates.sp: $(LOGIC_BUILD)/ms_count_test_gates.json logic/gates.py
+	python3 logic/gates.py --top ms_count_test $< $@
 
 # TESTBENCHES
 $(LOGIC_BUILD)/ms_logic_tb.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)

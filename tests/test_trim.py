@@ -100,3 +100,33 @@ def test_missing_or_garbled_output_raises(text):
 def test_q0_span_reads_first_to_last():
     text = "q0_first = 5e-09\nq0_last = 7.412e-08\n"
     assert measure.q0_span(text) == pytest.approx(69.12e-9)
+
+
+def test_rerun_stop_places_the_second_edge():
+    text = "msb_rise = 7.5e-08\n meas tran msb_fall when v(msb)=0.9 fall=1 failed!\n"
+    assert measure.rerun_stop(text, "msb_rise", 1.03) == pytest.approx(1.545e-07)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "msb_rise = \n",
+    "msb_rise = 0\n",
+    " meas tran msb_rise when v(msb)=0.9 rise=1 failed!\n",
+])
+def test_rerun_stop_needs_the_first_edge(text):
+    with pytest.raises(measure.MeasureError):
+        measure.rerun_stop(text, "msb_rise", 1.03)
+
+
+@pytest.mark.parametrize("counter", [True, False])
+def test_deck_has_no_xspice_device(tmp_path, counter):
+    import bench
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ms_mgro_stage A B\n.ends\n")
+    text = bench.deck("header.spice", str(netlist), 1.8, "count.sp" if counter else None)
+    instances = [line for line in text.splitlines() if line and line[0] not in "*.+"]
+    assert not [line for line in instances if line[0] in "aA"]
+    assert sum("sky130_fd_sc_hd__buf_2" in line for line in instances) == 4
+    for k in range(9):
+        assert sum(line.split()[1] == f"Q{k}" and "buf_1" in line for line in instances) == 2
+    assert ("XCOUNT" in text) == counter

@@ -46,6 +46,17 @@ def msb_high_time(text):
 
 
 def q0_span(text):
-    """32 periods of Q0, from its third rising edge to its 35th, standing in for the MSB."""
+    """32 periods of Q0, from rising edge 32 to 64, the edges that MSB high counts."""
     values = read_values(text, ("q0_first", "q0_last"))
     return high_time(values["q0_first"], values["q0_last"])
+
+
+def rerun_stop(text, first, margin):
+    """Stop time for a run that printed its first edge but not its second.
+
+    The second edge comes about as long after the first as the first after time zero.
+    """
+    value = read_values(text, (first,))[first]
+    if not value > 0:
+        raise MeasureError(f"{first} = {value} is not a positive time")
+    return 2 * value * margin
