@@ -76,19 +76,52 @@ runs at the corner named.
   RTL bench queues START edges and applies them from one process.
 
 ## Trim bench
+The trim and drift benches time MSB from the counter alone, at transistor level. logic/synth_count.tcl
+maps rtl/ms_count.sv onto sky130_fd_sc_hd, wrapped in logic/ms_count_test.sv with the clock gating and
+clear it sees in TEST, and `logic/gates.py --top ms_count_test` writes it as a subcircuit of kit cells
+(`make logic-count`, part of `make logic-gates`). The ms_logic gate netlist is unchanged. In the deck:
+
+- EN, ENB, PRE and PREB come from buf_2 drivers fed by sources with 50 ps edges through 100 ohm.
+  The preset is released at 1.0 ns and the ring enabled at 1.5 ns.
+- Q0 reaches the counter through a buf_1, and every Q carries two buf_1 inputs, as in ms_logic.
+- The counter wakes while Q0 is held high in preset, so it counts Q0 rising edges from the enable
+  and MSB is high from edge 32 to edge 64.
+
+The deck holds no XSPICE device, so one ngspice session runs the whole search. Codes are stepped with
+alterparam and `reset`, the temperature is set after the reset, and the drift bench times the found
+code at the row's temperature in the same session. Each transient stops 3% past the 64th period
+expected from the nearest code timed so far, and a run too short for the falling edge is repeated.
+
+| Run (`signoff sim signoff/merit_stamp.toml ...`, schematic) | Code | Result | CPU (min) |
+|---|---|---|---|
+| `trim --corner tt` | 15 | LSB 120.09 ps | 5.2 |
+| `trim --corner ss_cold` | 27 | LSB 120.15 ps | 4.3 |
+| `trim --corner ff_hot` | 18 | LSB 120.38 ps | 4.0 |
+| `drift --corner tt`, rows at 0 C and 70 C | 15 | drift -1.28% and +1.33% | 14.5, both rows |
+| `trim --corner tt` with `TRIM_TIMING=q0` | 15 | LSB 120.12 ps | 2.6 |
+
+The d_cosim bench had given codes 15, 27 and 18 (120.08, 120.28 and 120.43 ps) at tt, ss_cold and
+ff_hot. The `q0` mode of trim/bench.py (`TRIM_TIMING=q0`) times the same 32 periods at Q0 with the
+counter replaced by 3 fF. Against it MSB reads 0.02% to 0.11% short at codes 8 to 16, and 0.019%
+short at code 15. The drift figure is the user time of the whole command, because a later run
+emptied its folder before the bench's own CPU line was read. CPU times were taken with the eight
+cores loaded by other runs.
+
+Failures met on the way:
+
 - **The Icarus image in d_cosim runs once per ngspice process.** After `reset` a second `tran`
   leaves the logic dead ("This VVP simulation has already run and can not be reused"), so codes
-  cannot be stepped with alterparam in one session when MSB comes from the logic. Each code runs in
-  its own ngspice process.
-- **ngspice does not expand `$ROOT` in d_cosim's `sim_args`.** The trim bench writes its own copy of
-  the cosim include with the path filled in.
-- **With XSPICE devices present ngspice forces trtol to 1**, so the ring with the logic runs about
-  six times slower than the ring alone. One search takes 18 to 23 CPU minutes against the plan's
-  3 minutes.
-- **"time reversal in Icarus Shim VPI"** stopped the trim search at ff_hot near an MSB falling edge,
-  in a paused-and-resumed run and in a fresh one. The shim prints it whenever ngspice rejects a
-  step more than one Icarus tick back, and the bench fails on any error line. With the 10 ps tick
-  (below) the search completed at ff_hot in the CI run (code 18, 120.43 ps, schematic).
+  could not be stepped with alterparam in one session while MSB came from d_cosim. Each code ran in
+  its own ngspice process. The counter at transistor level (above) replaced it.
+- **ngspice does not expand `$ROOT` in d_cosim's `sim_args`.** The d_cosim trim bench wrote its own
+  copy of the cosim include with the path filled in.
+- **With XSPICE devices present ngspice forces trtol to 1**, so the ring with the logic ran about
+  six times slower than the ring alone. One search took 18 to 23 CPU minutes against the plan's
+  3 minutes, and trim and drift took 378 CPU minutes of the CI run.
+- **"time reversal in Icarus Shim VPI"** stopped the d_cosim trim search at ff_hot near an MSB
+  falling edge, in a paused-and-resumed run and in a fresh one. The shim prints it whenever ngspice
+  rejects a step more than one Icarus tick back, and the bench fails on any error line. With the
+  10 ps tick (below) the search completed at ff_hot in the CI run (code 18, 120.43 ps, schematic).
 
 ## Whole channel
 - **The Icarus shim voided whole runs.** It prints "Error: time reversal ... in Icarus Shim VPI"
