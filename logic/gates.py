@@ -88,8 +88,6 @@ def build(module, ports, outputs_of):
                 raise SystemExit(f"gates.py: port {port} bit {index} is the constant {bit}; tie it through conb_1")
             if info["direction"] == "input":
                 node = Q0_COPIES.get(port, pin_name(port, index, len(bits)))
-                if node not in PINS and node not in Q0_COPIES.values() and node not in INTERNAL:
-                    raise SystemExit(f"gates.py: input {node} is neither a pin nor made inside the macro")
                 names[bit] = node
                 drivers[bit] = f"input {port}"
             elif info["direction"] == "output":
@@ -195,6 +193,11 @@ def main():
     module = modules[args.top]
     if args.top != "ms_logic":
         return write_bare(args.top, module, args)
+    inputs = {pin_name(port, index, len(info["bits"])) for port, info in module["ports"].items()
+              if info["direction"] == "input" for index in range(len(info["bits"]))}
+    stray = sorted(inputs - set(PINS) - set(Q0_COPIES) - set(INTERNAL))
+    if stray:
+        raise SystemExit(f"gates.py: inputs {', '.join(stray)} are neither pins nor made inside the macro")
     kinds = {cell["type"] for cell in module["cells"].values()} | {BUFFER, DRIVER}
     ports = kit_ports(args.kit, kinds)
     lines, loads, count = build(module, ports, output_pins(args.liberty, kinds))
