@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel test check signoff sizing clean
+.PHONY: all channel ring-sweep test check signoff sizing clean
 
 all: logic-cosim logic-gates
 
@@ -11,6 +11,15 @@ include logic/logic.mk
 # MAIN JOB
 channel: all
 	signoff sim signoff/merit_stamp.toml channel --corner tt
+
+# RING FREEZE SWEEP
+# One ring period in quarter-LSB steps of run time, at one corner and trim code
+RING_CORNER ?= tt
+RING_CODE ?= 10
+
+ring-sweep:
+	@mkdir -p build/ring_sweep
+	$(PYTHON) benches/ring_sweep.py --corner $(RING_CORNER) --code $(RING_CODE)
 
 # OWN TESTS, THEN SIGN-OFF
 test: all

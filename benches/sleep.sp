@@ -5,8 +5,8 @@ merit-stamp sleep current, PU low, STOP running, IREF sink on, logic as gates
 .include build/logic/ms_logic_gates.sp
 
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, estimated from the ring period at tt (2.43 ns at code 10)
-.param code=15
+* Nominal trim code, from the ring period at tt (2.180 ns at code 10, benches/ring_corner.py)
+.param code=10
 
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}

@@ -14,7 +14,7 @@ TARGET_PERIOD = 2.16e-9
 NOMINAL_CODE = 12
 MARGIN = 1.05
 UNIT_CURRENT = 100e-6 / 60     # DAC unit, mirrored from the bias block's 60-unit diode
-FOOTER_SHARE = 0.5             # branch current / IDAC, checked against the period below
+FOOTER_SHARE = 0.625           # branch current / IDAC, checked against the period below
 STARVE_L = 0.5
 # The sources are kept as narrow as their headroom allows, because their drains share
 # charge with Y when an input switches. Wider ones (10 um headers) sped the ring up by
@@ -25,7 +25,7 @@ INPUT_P_CHOICES = (1.0, 1.5, 2.0)   # pfet_01v8_lvt, L = 0.35
 # The narrowest PMOS input whose trip point stays inside this window at every corner is kept,
 # because each micron adds gate load to three other stages.
 TRIP_WINDOW = (0.4, 0.6)
-DIODE_P_CHOICES = (3.3, 3.6, 4.0)
+DIODE_P_CHOICES = (3.6, 4.0, 4.4)
 STATES = [tuple(1 if (20 * n - 200 * k) % 360 < 180 else 0 for k in range(9)) for n in range(18)]
 RUNS = (("tt", 27), ("ss_cold", 27), ("ff_hot", 27), ("ss_cold", 0), ("ff_hot", 70))
 J = kit.junctions
@@ -76,16 +76,18 @@ def source_width(kind, current):
 
 # STAGE AND RING
 def stage(s):
+    # The enable devices sit next to Y, so EN low leaves Y cut from the branch nodes. Their
+    # widths are not sized here.
     lines = [".subckt stage VDD VSS A B C EN ENB PRE PREB VBN VBP Y",
-             f"XMPE pe ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 {J(4)}",
-             f"XMNE ne EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 {J(2)}"]
+             f"XMPE Y ENB pu VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 {J(4)}",
+             f"XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 {J(2)}"]
     for pin in "ABC":
-        lines += [f"XMH{pin} h{pin} VBP pe VDD sky130_fd_pr__pfet_01v8 W={s['header']} L={STARVE_L} {J(s['header'])}",
-                  f"XMP{pin} Y {pin} h{pin} VDD sky130_fd_pr__pfet_01v8_lvt W={s['input_p']} L=0.35 {J(s['input_p'])}",
-                  f"XMN{pin} Y {pin} f{pin} VSS sky130_fd_pr__nfet_01v8_lvt W={INPUT_N} L=0.15 {J(INPUT_N)}",
-                  f"XMF{pin} f{pin} VBN ne VSS sky130_fd_pr__nfet_01v8 W={s['footer']} L={STARVE_L} {J(s['footer'])}"]
-    lines += [f"XMPP Y PREB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 {J(0.42)}",
-              f"XMNP Y PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 {J(0.42)}", ".ends"]
+        lines += [f"XMH{pin} h{pin} VBP VDD VDD sky130_fd_pr__pfet_01v8 W={s['header']} L={STARVE_L} {J(s['header'])}",
+                  f"XMP{pin} pu {pin} h{pin} VDD sky130_fd_pr__pfet_01v8_lvt W={s['input_p']} L=0.35 {J(s['input_p'])}",
+                  f"XMN{pin} pd {pin} f{pin} VSS sky130_fd_pr__nfet_01v8_lvt W={INPUT_N} L=0.15 {J(INPUT_N)}",
+                  f"XMF{pin} f{pin} VBN VSS VSS sky130_fd_pr__nfet_01v8 W={s['footer']} L={STARVE_L} {J(s['footer'])}"]
+    lines += [f"XMPP Y PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 {J(3)}",
+              f"XMNP Y PRE VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 {J(1.5)}", ".ends"]
     return "\n".join(lines) + "\n"
 
 
@@ -224,14 +226,26 @@ def main():
 
     # RISE AND FALL BALANCE
     # The headers deliver less than the footers at the same mirror ratio, and the states
-    # alternate long and short when they do. The PMOS diode width that evens them at tt is kept.
+    # alternate long and short when they do. A narrower PMOS diode speeds up the pull-up, but
+    # ss_cold falls further behind tt, so the diode that evens tt best is kept among those
+    # that still reach the target period at ss_cold, code 31.
     trials = [dict(sizes, diode_p=width) for width in DIODE_P_CHOICES]
-    found = pool_map(ring, [("tt", 27, NOMINAL_CODE, trial) for trial in trials])
-    print(f"PMOS diode width against state width error at tt, code {NOMINAL_CODE}")
-    for width, result in zip(DIODE_P_CHOICES, found):
-        print(f"  W = {width} um: " + ("not the fundamental mode" if result is None else
-                                       f"period {result[0] * 1e9:.3f} ns, error {result[1]:.1f}%"))
-    best = min((r[1], w) for w, r in zip(DIODE_P_CHOICES, found) if r is not None)[1]
+    found = pool_map(ring, [(corner, temp, code, trial) for trial in trials
+                            for corner, temp, code in (("tt", 27, NOMINAL_CODE), ("ss_cold", 0, 31))])
+    print(f"PMOS diode width against state width error at tt, code {NOMINAL_CODE}, and ss_cold period at code 31")
+    usable = []
+    for n, width in enumerate(DIODE_P_CHOICES):
+        typical, slow = found[2 * n], found[2 * n + 1]
+        if typical is None or slow is None:
+            print(f"  W = {width} um: not the fundamental mode")
+            continue
+        print(f"  W = {width} um: tt period {typical[0] * 1e9:.3f} ns, error {typical[1]:.1f}%, "
+              f"ss_cold period {slow[0] * 1e9:.3f} ns")
+        if slow[0] <= TARGET_PERIOD:
+            usable.append((typical[1], width))
+    if not usable:
+        raise SystemExit("no PMOS diode width reaches the target period at ss_cold")
+    best = min(usable)[1]
     sizes["diode_p"] = best
     print(f"chosen PMOS diode W = {best} um")
 

@@ -1,12 +1,12 @@
 .subckt ms_mgro VDD VSS IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
 
 * STARVE BIAS
-* Each branch carries IDAC / 2, which puts the 2.16 ns period near code 12 at tt.
-* XMDP is narrower than a header so that the headers give a little more than the footers:
-* their drains sit lower than the diode's, and equal rise and fall times need the surplus.
-XMDN IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twice a footer
-XMCN VBP IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one footer
-XMDP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3.6 L=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ least phase error at tt, code 12
+* Each branch carries 5/8 of IDAC, which puts the 2.16 ns period near code 10 at tt and ff_hot
+* and near code 31 at ss_cold. XMDP is narrower than a header so that the headers give a
+* little more than the footers, because equal rise and fall times need the surplus.
+XMDN IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 8/5 of a footer
+XMCN VBP IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ one footer
+XMDP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ least phase error at tt that still trims ss_cold
 
 * RING
 * Stage k takes nodes k-1, k-3 and k-5. The preset pattern is 110101010 (fine code 0).

@@ -61,6 +61,58 @@ runs at the corner named.
 - **The sizing script assumed an ideal IDAC.** The real bias and DAC give less current at ss_cold,
   so the script predicted code 6.5 where the transistors need code 20.
 
+## Ring freeze
+We sweep the freeze across one ring period with `make ring-sweep` (benches/ring_sweep.py). The
+deck holds the bias, the DAC at one trim code and the ring, with EN, ENB, PRE and PREB driven by
+buf_2 cells from 50 ps edges and two buf_1 inputs on each Q, as in the channel. One transient
+runs 72 cycles: preset with the ring enabled, run for 3 periods + k x LSB/4 (k = 0 to 71), freeze,
+hold 10 ns (the STOP high phase), read Q8..Q0 against VDD/2. The script decodes each read with
+the nearest-state rule of rtl/ms_decode.sv, counts the steps of each fine code as its width and
+reports how far the ring nodes move between EN mid-rail + 50 ps and the read. The result is
+written to build/ring_sweep/CORNER_codeCODE.txt. Against a 10 ps time step the 50 ps step moved
+the Q0 edges by under 10 ps over three periods and gave the same codes (4 cycles, tt, old stage).
+
+- **The freeze was soft, so the ring ran on after EN fell.** With the enable devices at the rail
+  side, EN low left the input devices conducting between Y and the floating branch nodes (pe, ne,
+  hA to fC), and those kept feeding Y. Every node drifted 0.5 V towards mid-rail during the hold,
+  and states entered by one edge direction never held: only even fine codes were read.
+  The enable devices now sit next to Y (Y, enable, inputs, starving sources, rail), so EN low cuts
+  Y from the branch nodes.
+- **Moving the enable slowed the ring.** Its source and drain junctions now sit on Y and on the
+  switched input drains, and the ring ran at 2.58 ns at code 15 (the sweep deck over 4 cycles, tt, schematic). The branch current was
+  raised from IDAC / 2 to 5/8 of IDAC (footers 2.5 um, headers 5 um from the gm/ID rule, XMCN
+  2.5 um) and XMDP widened to 4 um, which brings the tt code to 10.
+- **XMDP trades tt balance against the ss_cold range.** With the enable in the pull-up path, the
+  standard PMOS enable has its source at the input drain rather than VDD, and at ss_cold (1.62 V)
+  it has little overdrive left. ss_cold now needs code 31, the top of the range. XMDP = 4.4 um
+  gives tt states within 4% but ss_cold no longer reaches 2.16 ns (a hand-run 40 ns ring deck,
+  tt and ss_cold, schematic), so 4 um was kept.
+  sizing/ring.py now picks the diode by that rule, but its ideal IDAC gives more current at
+  ss_cold than the bias and DAC do, so it may choose 4.4 um.
+
+| Run (schematic, tt) | Stage | Code | Fine widths | DNL | Node movement | Off-table reads | Backward steps |
+|---|---|---|---|---|---|---|---|
+| `make ring-sweep RING_CODE=15` | rail-side enable | 15 | 0 to 3.25 LSB, odd codes 0 | -1.00 to +2.25 LSB | 500 to 551 mV | 35 of 72 | 9 |
+| `make ring-sweep RING_CODE=10` | enable next to Y | 10 | 0.75 to 1.25 LSB | -0.25 to +0.25 LSB | 80 to 95 mV | 0 | 0 |
+
+The sweep steps are 0.25 LSB, so DNL within +-0.25 LSB is the resolution of the sweep. The
+remaining 80 to 95 mV is an upward step of every node when EN falls: XMPE's gate charge is twice
+XMNE's. The sweep took 379 s and 246 s of ngspice CPU time on a shared host.
+
+`python3 benches/ring_corner.py --corner CORNER --code CODE` runs benches/ring.sp (50 ps edges
+through 100 ohm, 7 fF on each Q) with the kit models at one corner. With the enable next to Y:
+
+| Corner | Code | Period | State widths | Widest / narrowest against the mean | Period after a freeze |
+|---|---|---|---|---|---|
+| tt | 10 | 2.180 ns | 110.2 to 132.1 ps | +9.0% / -9.1% | 2.174 ns |
+| ss_cold | 31 | 2.161 ns | 69.7 to 170.5 ps | +42.0% / -42.0% | 2.159 ns |
+| ff_hot | 10 | 2.142 ns | 76.7 to 161.3 ps | +35.5% / -35.6% | 2.131 ns |
+
+The ring stays in the fundamental mode with 18 ordered states at every corner. Rise and fall
+still do not track over process (V5), and the enable in the pull-up path made it worse at tt and
+ff_hot: with the rail-side enable the states alternated by 3%, 41% and 21% (tt, ss_cold,
+ff_hot, V5 in the design review). At ss_cold the pull-up is the weak side, at ff_hot the pull-down.
+
 ## Logic
 - **read_slang refused a flop with two asynchronous controls.** The re-arm state is two toggle
   flops, one clocked at capture and one at EN rising, and re-arm is their XOR.
