@@ -170,3 +170,115 @@ corrected there, and checked as sound: PUD rising 52.6 to 73.8 ns after PU over 
 temperature and resistor combinations with IDAC already within 0.03%, no START movement when the
 clamp releases, no timer current in sleep, the clear by PU during a capture or re-arm, and the
 coarse-correction rule.
+
+Review of the first cut
+-----------------------
+
+The channel of the first cut was run again and read as waveforms (the channel bench at tt, a copy
+of it saving the ring controls and bias lines, and the ring bench at each corner's trimmed code).
+Its findings, with what covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The ring start is repeatable but not clean: the first Q0 rise comes 1.01 LSB late and the
+       second 0.30 LSB late, so runs of 1.4 and 2.4 ns read 1.7 and 2.0 LSB low and tilt the
+       end-point line.
+     - blocks channel_tt
+     - The ring is frozen and captured on STOP_LATE, STOP delayed by ms_stop_delay, so that every
+       run lasts at least about 2.4 ring periods and the start transient is a fixed offset
+     - channel bench at tt, windows 16 to 19 (intervals of 0.5 to 4 ns) and 0, 5 and 13
+   * - V2
+     - Conversions of 9 ns and longer spread from -1.01 to +0.98 LSB around the ring's own line.
+       The freeze is soft: ring nodes go on moving after EN falls.
+     - blocks channel_tt, dnl
+     - Enable devices moved next to Y, so that EN low cuts Y from the branch nodes
+     - make ring-sweep (tt, recorded in doc/design_notes.md), channel bench at tt
+   * - V3
+     - The freeze and the preset kick the starve bias, so a START soon after the preset starts
+       the ring 4 to 12 LSB late.
+     - blocks channel_corners
+     - not fixed yet
+     - not covered yet: channel_corners places no START within 10 ns after the capture
+       (signoff/pending)
+   * - V4
+     - The DAC unit needs 1.59 V of VSG, so the PB_DAC sink leaves saturation at ss_cold (C2).
+     - costs lsb_trimmed and lsb_drift margin
+     - not fixed yet
+     - not covered yet (signoff/pending)
+   * - V5
+     - State widths alternate 116/124 ps at tt, 71/171 ps at ss_cold and 146/96 ps at ff_hot.
+     - costs dnl margin
+     - not fixed yet. The hard-freeze stage gives +-9% at tt, +-42% at ss_cold and +-35.5% at
+       ff_hot (benches/ring_corner.py, schematic)
+     - not covered yet (signoff/pending)
+   * - V6
+     - Any XSPICE device forces trtol = 1, and the trim searches took 378 of 527 CPU minutes.
+     - blocks the CI budget
+     - The trim and drift benches time MSB from the counter's kit cells with no XSPICE device,
+       one ngspice session a search. The d_cosim view gates the phase copies of the ring ahead
+       of the bridges
+     - CPU table in the README
+   * - V7
+     - A narrow FT lobe can be stepped over, and the readout counted the empty window as right.
+     - hides failures in the channel benches
+     - The readout checks that every placed pulse crosses on FT within 0.5 ns of its place
+     - channel and channel_corners benches, tests/test_conversions.py
+
+Review of the delayed freeze
+----------------------------
+
+The freeze and capture on STOP_LATE (doc/plan_changes.md) was read by a reviewer with no part in
+it, who worked cases in the RTL bench, in scratch Icarus benches and in decks of the delay chain
+alone. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With a delay longer than the 10 ns STOP high phase (12.55 ns at tt, 1.62 V), STOP and
+       STOP_LATE are both low for 2.55 ns after STOP falls while re-arm stands. A START at
+       331 ns converted 1.55 ns of ring into the window that closed at 320 ns.
+     - breaks function
+     - A window-closed flag, set by STOP rising and cleared by the capture, holds ARMED low
+     - logic bench run with a 12.73 ns delay (case "start between STOP falling and the
+       capture"), which fails with the flag removed
+   * - F2
+     - The first chain of dlygate4sd3_1 uses an L = 0.5 hvt PMOS whose ss model bin ngspice
+       rejects. With the check off, the ss delays were shorter than tt, against twice tt in the
+       kit's Liberty.
+     - blocks the ss_cold rows that hold the chain
+     - Chain of 18 clkdlybuf4s50_1, whose devices pass the model check at every corner
+     - a deck of the chain alone with the model check on (doc/design_notes.md), and every ss_cold
+       run that holds the logic
+   * - F3
+     - The readout expected a HIT from an FT pulse 0.5 ns before STOP rose, whose START reaches
+       the logic after STOP rises.
+     - blocks channel_tt
+     - The readout judges the HIT from the START edge, with a 0.2 ns band around STOP rising
+     - tests/test_conversions.py, channel window 16
+   * - F4
+     - V3 is no longer covered: every START in channel_corners falls before the capture.
+     - hides a channel_corners failure
+     - STARTs at the capture + 3, 5 and 10 ns at every corner, not added yet
+     - not covered yet (signoff/pending)
+   * - F5
+     - A 130 ns interval overflowed at tt with the first chain (9.5 ns), the carry windows
+       missed their carries by the FT-to-START delay, and the dead time was not stated.
+     - documentation
+     - A 7.2 ns chain at tt, carry windows placed from the measured offset, the range and dead
+       time stated in the README and doc/plan_changes.md
+     - channel bench at tt, windows 6 to 8, 11 and 12
