@@ -62,7 +62,7 @@ XP10 ft 0 tb_ft_pulse t0={tp10} amp={amp}
 * carry from coarse 62 to 63 at the top of the range
 .param tp11={2020n-130n}
 XP11 ft 0 tb_ft_pulse t0={tp11} amp={amp}
-.param tp12={2180n-130.7n}
+.param tp12={2180n-131.2n}
 XP12 ft 0 tb_ft_pulse t0={tp12} amp={amp}
 * START held across the capture, then a window with no pulse that must read no HIT
 .param tp13={2340n-5n}
