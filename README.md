@@ -105,9 +105,13 @@ $PDK_ROOT.
 On a fresh machine two commands do the work:
 
 ```
-make channel      # the whole channel converting intervals at tt (about 40 CPU minutes)
+make channel      # the whole channel converting intervals at tt (about 37 CPU minutes)
 make check        # build, the project's own tests, then signoff run on every configuration
 ```
+
+`make ring-sweep` (RING_CORNER, RING_CODE) sweeps the freeze of the ring across one period in
+quarter-LSB steps and prints each fine code's width; it is a design run outside CI, and its
+results are recorded in doc/design_notes.md.
 
 `make check` is what CI runs through .ci/run, which installs the packages first. `signoff run`
 ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -121,8 +125,8 @@ that failed is listed in signoff/pending.
 | sizing/ | kit sweeps (gm/ID, stage delay against starving current) that compute the sizes |
 | rtl/ | the conversion logic in SystemVerilog and the d_cosim wrapper |
 | logic/ | synthesis onto sky130_fd_sc_hd and the generator of the gate netlist for the power and sleep decks |
-| benches/ | ngspice decks, the shared bench sources and the conversion readout |
-| trim/ | the production trim procedure and its command bench |
+| benches/ | ngspice decks, the shared bench sources, the conversion readout and the ring freeze sweep |
+| trim/ | the production trim procedure and its command bench, which times MSB from the counter's kit cells at transistor level |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest and Icarus tests (tests/cases holds the project's own inputs) |
 | doc/ | design notes, review table and plan changes |
