@@ -204,8 +204,25 @@ Failures met on the way:
   fight. Not fixed yet.
 - **Mid-range codes bow 4 to 5 LSB at tt** against the end-point line (channel_corners windows 2
   and 3), while ff_hot stays within 0.5 LSB over the same intervals. Not fixed yet.
-- **A 10 ps Icarus tick is not enough at ss_cold**, where ngspice rejected steps 13 to 15 ps back
-  and the time-reversal reports voided the channel_corners run. Not fixed yet.
+- **A 10 ps Icarus tick is not enough at ss_cold.** d_cosim runs the logic up to each trial time
+  point as soon as its Newton solve converges, before ngspice checks the truncation error. A step
+  that ngspice rejects after that leaves the logic ahead of the analog time, and where steps have
+  grown past 20 ps the retry falls more than one tick back. With the hard-freeze ring and the
+  freeze delay this came 160 ps after the window 3 START (470.96 ns back to 470.946 ns), and the
+  shim's report voided the run (`signoff sim signoff/merit_stamp.toml channel_corners --corner
+  ss_cold`, schematic). Not fixed in the benches yet, because the fix we found costs too much CPU
+  time:
+  - A step cap of 9.73 ps, just under one tick, removes the reports. The ss_cold run then ends at
+    0.288 LSB (LSB 161.42 ps, codes 86, 222, 377, 501 and 594 in windows 0 to 4, the same as the
+    voided uncapped run), and tt moves from 0.46 to 0.54 LSB with one code changed by 1 (the same
+    command with the cap in a copy of the deck, `--corner ss_cold,tt`, schematic).
+  - The capped tt run took 29.7 CPU minutes against 11.2 uncapped (about 113,000 time points),
+    which the CI budget of 200 CPU minutes cannot hold for three corners yet.
+  - A cap of exactly 10 ps failed with "Timestep too small" at 660 ns at ss_cold, on the STOP
+    falling breakpoint. ngspice derives delmin and the least breakpoint spacing from tmax, and at
+    10 ps steps on the sources' 10 ps grid most likely landed a few ulps short of a breakpoint.
+    `.option minbreak` had no effect in ngspice 45. A cap off the sources' grid avoids this.
+  - channel.sp and wakeup.sp also run d_cosim with uncapped steps and could meet the same report.
 
 ## Freeze delay
 - **Short conversions read low because the ring start is not clean.** The first Q0 rise after the
