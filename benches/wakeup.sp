@@ -61,16 +61,17 @@ CMSB msb 0 5f
 
 .control
 set num_threads=1
-save v(ft) v(stop) v(start) v(en) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xring.vbp)
+save v(ft) v(stop) v(start) v(pre) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xring.vbp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 tran 5n 4.7u
 
 * FALSE EDGES WHILE WAKING
-* The intended START is the FT pulse at 1560 ns. Any START or EN rise between PU rising
-* and 1559 ns is a false event.
+* The intended START is the FT pulse at 1560 ns. Any START rise, or PRE falling (a
+* conversion started), between PU rising and 1559 ns is a false event. EN itself rises at
+* wake-up, because the ring stays enabled while it is preset.
 meas tran tstart when v(start)=vmid rise=1 from=1461n
-meas tran ten when v(en)=vmid rise=1 from=1461n
-let false_edges = (tstart lt 1559n) + (ten lt 1559n)
+meas tran tpre when v(pre)=vmid fall=1 from=1461n
+let false_edges = (tstart lt 1559n) + (tpre lt 1559n)
 
 * INPUT AND DAC BIAS AT PU + 100 NS
 meas tran vinp_wake find v(xdut.inp) at=1560n

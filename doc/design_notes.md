@@ -248,3 +248,12 @@ Failures met on the way:
   enabled by EN, which the logic has kept high during preset since the ring stays enabled while
   preset, so the preset inverters fought the stages and the ring never showed the preset
   pattern. The stages now run on EN and PREB.
+- **The wakeup bench failed at ss_cold after the freeze-delay change**, for two reasons (the CI run
+  of `bash .ci/run` in a clean clone, schematic). The Icarus shim reported a time reversal at
+  5.78 ns (5.78 ns back to 5.766 ns), where the reset release makes the logic switch its outputs
+  through 20 ps dac_bridge ramps, and ngspice rejected a step across such a ramp more than one
+  tick back. The bridge ramps are now 50 ps, which removed the report in a copy of that run
+  (first 20 ns, same corner). The bench also counted the rise of EN at wake-up as a false event
+  (it came 6 ps after the start of its search window at ss_cold). EN rises at wake-up by design,
+  because the ring stays enabled while preset, so the bench now watches PRE falling, which only
+  a started conversion does.
