@@ -210,14 +210,14 @@ Failures met on the way:
   grown past 20 ps the retry falls more than one tick back. With the hard-freeze ring and the
   freeze delay this came 160 ps after the window 3 START (470.96 ns back to 470.946 ns), and the
   shim's report voided the run (`signoff sim signoff/merit_stamp.toml channel_corners --corner
-  ss_cold`, schematic). Not fixed in the benches yet, because the fix we found costs too much CPU
-  time:
+  ss_cold`, schematic). The 50 ps output ramps of the bridges (below) removed it: the CI run of
+  channel_corners at ss_cold ends with no report at 0.288 LSB. A step cap was tried first:
   - A step cap of 9.73 ps, just under one tick, removes the reports. The ss_cold run then ends at
     0.288 LSB (LSB 161.42 ps, codes 86, 222, 377, 501 and 594 in windows 0 to 4, the same as the
     voided uncapped run), and tt moves from 0.46 to 0.54 LSB with one code changed by 1 (the same
     command with the cap in a copy of the deck, `--corner ss_cold,tt`, schematic).
   - The capped tt run took 29.7 CPU minutes against 11.2 uncapped (about 113,000 time points),
-    which the CI budget of 200 CPU minutes cannot hold for three corners yet.
+    which the CI budget of 200 CPU minutes cannot hold for three corners, so the cap is not used.
   - A cap of exactly 10 ps failed with "Timestep too small" at 660 ns at ss_cold, on the STOP
     falling breakpoint. ngspice derives delmin and the least breakpoint spacing from tmax, and at
     10 ps steps on the sources' 10 ps grid most likely landed a few ulps short of a breakpoint.
@@ -257,3 +257,12 @@ Failures met on the way:
   (it came 6 ps after the start of its search window at ss_cold). EN rises at wake-up by design,
   because the ring stays enabled while preset, so the bench now watches PRE falling, which only
   a started conversion does.
+- **A ring node frozen mid-swing can clock the counter after the freeze.** In the CI run of
+  channel_corners at ff_hot (schematic), window 0 read 80 where the line gives 64. A copy of that
+  run saving the ring shows N0 frozen at 0.96 V, half of 1.98 V. Q0's node buffer first fell,
+  then crept back up over 4 ns, and the counter copy of Q0 rose through its buf_1 to a full
+  rising edge 3.5 ns after the freeze, so the count gained one while the phase copy read fine 8.
+  The hard freeze keeps such a node at mid-rail, where the soft freeze let it finish its swing.
+  Not fixed yet. One way is to latch the counter clock in the logic while the ring is neither
+  running nor preset, which the coarse correction tolerates, because the latch closes about
+  two LSB before the ring stops.
