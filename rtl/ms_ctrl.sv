@@ -39,6 +39,7 @@ module ms_ctrl (
   logic capture_toggle;
   logic start_toggle;
   logic rearm;
+  logic q0_held;
 
   // CLOCK GATING
   // The ring clock is held high in sleep, the level of Q0 in preset, so that
@@ -46,8 +47,16 @@ module ms_ctrl (
   assign awake      = pu & rst_n;
   assign stop_gated = stop & awake;
   assign late_gated = stop_late & awake;
-  assign ring_clock = q0_count | ~awake;
+  assign ring_clock = q0_held | ~awake;
   assign free_run   = test & awake;
+
+  // COUNTER CLOCK HOLD
+  // A ring node frozen mid-swing keeps its buffers near their threshold, and the counter
+  // copy of Q0 can creep over it nanoseconds after the freeze. The copy is therefore latched
+  // while the ring is neither running nor preset. The latch closes a little before the ring
+  // stops, and the coarse correction covers a Q0 rise missed that way.
+  always_latch
+    if (run | pre) q0_held = q0_count;
 
   // WINDOW CLOSED
   // Set by STOP rising and cleared by the capture, so that no START is armed in the gap

@@ -278,6 +278,11 @@ module ms_logic_tb #(
       convert($sformatf("fall early at %0d", FALL_STATES[i]), FALL_STATES[i] * LSB - 20.0 - LATE, -40.0);
     end
 
+    // The counter copy of Q0 creeps high 3 ns after a freeze just past a Q0 fall.
+    ring.freeze_creep = 3000.0;
+    convert("counter copy creeping after the freeze", (20 * 18 + 9.5) * LSB - LATE, 0.0);
+    ring.freeze_creep = 0.0;
+
     // No START gives HIT 0 and CODE 0.
     empty_window("no start");
 

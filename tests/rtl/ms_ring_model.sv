@@ -11,6 +11,7 @@ module ms_ring_model (
   real stage_delay  = 120.0;            // ps a state
   real preset_delay = 500.0;            // PRE high to preset pattern
   real count_skew   = 0.0;              // counter copy switches this much after the phase copy
+  real freeze_creep = 0.0;              // a low counter copy rises this long after a freeze (0: never)
 
   int  state;
   wire run = en & ~pre;
@@ -82,6 +83,18 @@ module ms_ring_model (
             wait_running(t_count, frozen);
             if (!frozen) q0_count = next[0];
           end
+        end
+
+        // A node frozen mid-swing can let the counter copy creep over its threshold.
+        if (freeze_creep > 0.0 && !q0_count) begin
+          fork : creep
+            begin
+              #(freeze_creep);
+              q0_count = 1'b1;
+            end
+            wait (pre || run);
+          join_any
+          disable creep;
         end
       end
     end

@@ -263,6 +263,7 @@ Failures met on the way:
   then crept back up over 4 ns, and the counter copy of Q0 rose through its buf_1 to a full
   rising edge 3.5 ns after the freeze, so the count gained one while the phase copy read fine 8.
   The hard freeze keeps such a node at mid-rail, where the soft freeze let it finish its swing.
-  Not fixed yet. One way is to latch the counter clock in the logic while the ring is neither
-  running nor preset, which the coarse correction tolerates, because the latch closes about
-  two LSB before the ring stops.
+  The logic now latches the counter copy of Q0 while the ring is neither running nor preset
+  (one dlxtp cell after synthesis). The latch closes about two LSB before the ring stops, which
+  the coarse correction covers. The RTL bench has a ring model whose counter copy creeps high
+  3 ns after a freeze, and that case fails without the latch.

@@ -90,3 +90,9 @@ the capture or within 0.2 ns of STOP rising may convert or not, and any other mu
 The cosim view of the logic gates the phase copies of Q0 to Q8 with kit o21a cells on ENB and PRE
 ahead of the bridges, as the decoder gates them inside, so that ring-rate edges do not reach the
 XSPICE bridges while the ring runs. The counter copy of Q0 is not gated.
+
+## Counter clock held while frozen
+The counter copy of Q0 passes a latch that is transparent while the ring runs or is preset and
+holds while it is frozen. A ring node frozen mid-swing stays near mid-rail with the hard freeze,
+and its buffers can carry it over their threshold nanoseconds later, which would clock the
+counter after the freeze.
