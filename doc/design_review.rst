@@ -282,3 +282,35 @@ alone. Its findings:
      - A 7.2 ns chain at tt, carry windows placed from the measured offset, the range and dead
        time stated in the README and doc/plan_changes.md
      - channel bench at tt, windows 6 to 8, 11 and 12
+
+Review of the counter clock hold
+--------------------------------
+
+The latch on the counter copy of Q0 (doc/plan_changes.md) was read by a reviewer with no part in
+it, who ran the RTL bench, the synthesised netlist with the kit's Verilog models, and scratch
+benches with delays between the logic and the behavioural ring. It found no fault in the latch's
+behaviour in any mode. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The latch closes before the ring stops, and the project's ring model stops on the same
+       event, so the lead is never tested. In a scratch bench every code was right with leads up
+       to 605 ps and 24 of 288 were 18 codes low at 700 ps (freezes at fine 5 and 14).
+     - costs margin
+     - A ring model with EN and Q0_COUNT delays of about 300 ps and a sweep over all 18 states,
+       and the lead measured at ss_cold; not done yet
+     - not covered yet (signoff/pending)
+   * - G2
+     - The pending list and the design notes disagreed about whether the creep was fixed, and no
+       transistor run with the latch was recorded.
+     - documentation
+     - Both now name the CI run with the latch (channel_corners at ff_hot, window 0 reads 62)
+     - doc/design_notes.md, signoff/pending

@@ -42,15 +42,15 @@ named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 | Wake-up error at PU + 100 ns | <= 1 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | met |
 | Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met |
 | Offset sigma, no trim | <= 5 mV | 2.57 mV (30 samples, mean -1.41 mV) | tt mismatch | met |
-| Active power | <= 3.6 mW | 2.03 mW (logic 0.20 mW, as gates) | tt | met |
-| Sleep current, 70 C | <= 2 uA | 0.161, 0.087, 0.823 uA | tt, ss_cold, ff_hot | met |
-| Channel linearity | <= 1.5 LSB | 0.954 LSB (20 windows, intervals 0.5 to 136 ns, HIT and OVF right in every one) | tt | met |
-| Channel linearity, every corner | <= 1.5 LSB | 0.460 LSB tt, 0.288 LSB ss_cold, 11.75 LSB ff_hot | tt, ss_cold, ff_hot | not met at ff_hot |
+| Active power | <= 3.6 mW | 2.06 mW (logic 0.22 mW, as gates) | tt | met |
+| Sleep current, 70 C | <= 2 uA | 0.096, 0.030, 0.748 uA | tt, ss_cold, ff_hot | met |
+| Channel linearity | <= 1.5 LSB | 0.965 LSB (20 windows, intervals 0.5 to 136 ns, HIT and OVF right in every one) | tt | met |
+| Channel linearity, every corner | <= 1.5 LSB | 0.460 LSB tt, 0.288 LSB ss_cold, 1.779 LSB ff_hot | tt, ss_cold, ff_hot | not met at ff_hot |
 | Logic bench, reset test | 0, 0 | 0 failures (two freeze delays), 0 unknown outputs | RTL in Icarus | met |
 
 The code of an interval is about (interval + discriminator delay + freeze delay) / LSB, because the
 ring is frozen on STOP_LATE. At tt the offset is 6.5 ns (54 codes), so a 0.95 ns interval reads
-62 and a 131.15 ns interval reads 1136 (channel bench at tt, the CI run above, schematic).
+62 and a 131.15 ns interval reads 1135 (channel bench at tt, the CI run above, schematic).
 
 The full list of rows not met yet, with the measured figure and the reason, is signoff/pending.
 CI prints it after every run.
@@ -139,20 +139,21 @@ that failed is listed in signoff/pending.
 
 Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone
 with 8 cores, from each run's folder times and, for trim and drift, the CPU time the bench
-prints. The whole `.ci/run` took 35.2 minutes of wall time and 149 CPU minutes (user time of the
-shell), within the 60 minutes and 200 CPU minutes that CI must hold. On 2 cores the same work would
-take about 75 minutes (149 CPU minutes over two cores, an estimate, not a run), inside CI's
-120-minute stop.
+prints. The whole `.ci/run` took 29.8 minutes of wall time and 126 CPU minutes (user and system
+time of the shell), within the 60 minutes and 200 CPU minutes that CI must hold. On 2 cores the
+same work would take about 63 minutes (126 CPU minutes over two cores, an estimate, not a run),
+inside CI's 120-minute stop. An earlier CI run of the same benches on a busier machine took 35.2
+minutes and 149 CPU minutes.
 
 | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|
-| channel | 1 | 26.4 | 26.4 |
-| channel_corners | 3 | 9.2 | 25.5 |
-| trim | 3 | 5.5 | 14.9 |
-| drift | 6 | 6.4 | 33.6 |
-| power | 1 | 14.0 | 14.0 |
-| wakeup | 3 | 8.9 | 25.6 |
-| sleep | 3 | 2.5 | 7.2 |
+| channel | 1 | 23.1 | 23.1 |
+| channel_corners | 3 | 8.5 | 23.4 |
+| trim | 3 | 3.9 | 10.6 |
+| drift | 6 | 4.8 | 25.4 |
+| power | 1 | 13.0 | 13.0 |
+| wakeup | 3 | 8.2 | 23.1 |
+| sleep | 3 | 1.9 | 5.4 |
 | disc | 3 | 0.3 | 0.9 |
 | offset | 30 | 0.1 | 1.5 |
 | logic, logic_reset | 2 | 0.1 | 0.1 |

@@ -266,4 +266,7 @@ Failures met on the way:
   The logic now latches the counter copy of Q0 while the ring is neither running nor preset
   (one dlxtp cell after synthesis). The latch closes about two LSB before the ring stops, which
   the coarse correction covers. The RTL bench has a ring model whose counter copy creeps high
-  3 ns after a freeze, and that case fails without the latch.
+  3 ns after a freeze, and that case fails without the latch. In the CI run with the latch,
+  window 0 of channel_corners at ff_hot reads 62 against 80 before, and the row reads 1.779 LSB,
+  because windows 3 and 4 now read 624 and 752 where the run without the latch read 626 and 750.
+  The cause of that 2-code change is not found yet.
