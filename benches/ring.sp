@@ -1,8 +1,6 @@
 * merit-stamp ring bench: DAC and multipath ring from preset, run, freeze and resume
 .include spice/ms_bias.sp
-.include spice/ms_dac.sp
-.include spice/ms_mgro_stage.sp
-.include spice/ms_mgro.sp
+.include spice/ms_tdc_core.sp
 .include benches/tb.inc
 .param code=10
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
@@ -26,8 +24,7 @@ XT3 T3 0 tb_level level={b3*vdd}
 XT4 T4 0 tb_level level={b4*vdd}
 
 * CORE
-XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac
-XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
+XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core
 
 * RING CONTROL
 * Preset to 1.0 ns, run from 1.5 ns, freeze from 150 ns to 160 ns, resume to 210 ns
