@@ -27,7 +27,7 @@ EDGE = 50e-12
 TIME_STEP = 50e-12
 SETTLE = 50e-12               # node movement is counted from EN mid-rail plus this
 STATES = [tuple(1 if (20 * n - 200 * k) % 360 < 180 else 0 for k in range(9)) for n in range(18)]
-NODES = [f"v(xring.n{k})" for k in range(9)]
+NODES = [f"v(xcore.n{k})" for k in range(9)]
 OUTPUTS = [f"v(q{k})" for k in range(9)]
 CELLS = os.path.join(kit.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
