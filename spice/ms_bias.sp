@@ -17,8 +17,8 @@ XM9 NB_CMP PREF VDD VDD sky130_fd_pr__pfet_01v8 W=10.25 L=1 ad=2.972 as=2.972 pd
 XM10 NB_CMP NB_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78    $ comparator tail / 3
 
 * DAC BRANCH
-* 46 copies of the DAC's unit, each its own instance, so that a DAC unit mirrors exactly
-* 100 uA / 46 at the unit's own current density and drain voltage.
+* 62 copies of the DAC's unit, each its own instance, so that a DAC unit mirrors exactly
+* 100 uA / 62 at the unit's own current density and drain voltage.
 XMU0 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU1 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU2 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -65,6 +65,22 @@ XMU42 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 
 XMU43 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU44 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMU45 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU46 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU47 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU48 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU49 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU50 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU51 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU52 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU53 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU54 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU55 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU56 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU57 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU58 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU59 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU60 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMU61 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM15 PB_DAC NB_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=11.7 L=0.5 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ 5 x NB_PRE diode, 100 uA
 
 * SLEEP SWITCHES

@@ -81,8 +81,8 @@ XMS4 G4 T4D PB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XMU4 G4 T4D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC UNITS
-* W = 1.5 um, L = 1 um carries 2.17 uA (100 uA over 46 copies in ms_bias) at a VDSAT of 0.2 V,
-* so the diode and the sink under it keep their headroom at 1.62 V. 28 units always on.
+* W = 1.5 um, L = 1 um carries 1.61 uA (100 uA over 62 copies in ms_bias) at a VDSAT of 0.18 V,
+* so the diode and the sink under it keep their headroom at 1.62 V. 31 units always on.
 XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -111,24 +111,24 @@ XU24 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3
 XU25 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU26 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU27 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU28 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU29 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU30 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU31 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU32 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU33 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU28 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU29 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU30 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU31 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU32 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU33 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU34 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU35 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU36 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU37 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU35 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU36 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU37 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU38 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU39 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU40 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU41 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU42 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU43 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU44 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU45 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU43 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU44 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU45 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -142,6 +142,9 @@ XU55 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58
 XU56 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU57 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XU58 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU59 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU60 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU61 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PB DECOUPLING
 * Holds the DAC gate line to VDD against the bias line's run from the front end.
