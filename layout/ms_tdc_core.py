@@ -1,0 +1,666 @@
+"""Layout of ms_tdc_core (spice/ms_tdc_core.sp), drawn from rectangles with gdstk.
+
+One row holds the trim logic, the starve bias, the PB decoupling and the nine ring stages, with
+N devices below a routing channel and P devices above it. The ring nodes run on nine full-length
+tracks above the row, and the node buffers sit above them. The DAC array lies under the trim logic.
+
+Usage: python3 layout/ms_tdc_core.py [OUT.gds] [--part core|devices|stage|dac]
+"""
+
+import math
+import sys
+
+import gdstk
+
+# SIZES (W, L in um; they must agree with spice/ms_tdc_core.sp, and LVS says when they do not)
+DAC_W, DAC_L = 1.5, 1.0
+DAC_BASE = 28                      # always-on units
+DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
+DAC_SIDE = 8                       # inner array is DAC_SIDE x DAC_SIDE, with a ring of dummies around
+STAGES = 9
+STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5
+PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
+HEAD = (5.0, 0.5)                  # XMHx, starved header
+FOOT = (2.5, 0.5)                  # XMFx, starved footer
+IN_P = (1.5, 0.35)                 # XMPx, lvt
+IN_N = (0.84, 0.15)                # XMNx, lvt
+EN_P = (4.0, 0.15)                 # XMPE
+EN_N = (2.0, 0.15)                 # XMNE
+PRE_P = (3.0, 0.15)                # XMPP
+PRE_N = (1.5, 0.15)                # XMNP
+BUF1_N, BUF1_P = (0.42, 0.15), (0.84, 0.15)   # XMBkN, XMBkP
+BUF2_N, BUF2_P = (0.84, 0.15), (1.68, 0.15)   # XMOkN, XMOkP
+TRIM_INV_N, TRIM_INV_P = (0.42, 0.15), (0.42, 0.15)   # XMINk, XMIPk
+TRIM_DRV_N, TRIM_DRV_P = (0.42, 0.15), (0.84, 0.15)   # XMDNk, XMDPk
+SWITCH_N, SWITCH_P = (0.42, 0.15), (0.42, 0.15)       # XMSk, XMUk
+BIAS_DN = (4.0, 0.5)               # XMDN
+BIAS_CN = (2.5, 0.5)               # XMCN
+BIAS_DP = (4.0, 0.5)               # XMDP
+DECAP_PB = (4.0, 4.0)              # XMCPB
+
+# LAYERS (layer, datatype) from the kit's layers_def.py
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
+VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+PIN_TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# RULES USED (um)
+GRID = 0.005
+CUT = 0.17            # licon and mcon
+CUT_PITCH = 0.34
+PC_TO_DIFF = 0.24     # poly contact to diffusion (licon.14, 0.235 to P diffusion)
+SD_MIN = 0.42         # gate centre to S/D contact centre, at least
+DIFF_END = 0.06       # diffusion past a contact
+DIFF_GAP = 0.34       # diffusion to diffusion between columns
+STUB = 0.26           # met1 stub width, one via1 wide
+TRACK = 0.30          # met2 track width, one via2 wide
+SLOT = 0.48           # channel track pitch
+DROP = 0.36           # met3 drop width
+NODE_PITCH = 0.60     # ring node track pitch
+RAIL = 0.48           # met1 rail height
+TAP_H = 0.41          # tap strip height
+WELL_OVER = 0.18      # nwell over P diffusion and N tap
+IMPLANT_OVER = 0.125  # nsdm/psdm over diffusion
+LVT_OVER = 0.18
+
+
+# PRIMITIVES
+def snap(v):
+    return math.floor(v / GRID + 0.5) * GRID
+
+
+class Drawing:
+    """Rectangles and labels of one flat cell, with the via stacks this layout uses."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, half_w, half_h):
+        self.rect(layer, x - half_w, y - half_h, x + half_w, y + half_h)
+
+    def label(self, layer, text, x, y):
+        lay, kind = PIN_TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lay, texttype=kind))
+
+    def mcon(self, x, y):
+        self.box(MCON, x, y, CUT / 2, CUT / 2)
+
+    def via1(self, x, y):
+        """via1 with met1 and met2 pads around it."""
+        self.box(VIA1, x, y, 0.075, 0.075)
+        self.box(MET1, x, y, 0.13, 0.16)
+        self.box(MET2, x, y, 0.16, 0.15)
+
+    def via2(self, x, y):
+        """via2 with met2 and met3 pads around it."""
+        self.box(VIA2, x, y, 0.1, 0.1)
+        self.box(MET2, x, y, 0.185, 0.15)
+        self.box(MET3, x, y, 0.18, 0.18)
+
+    def stack13(self, x, y):
+        """met1 to met3 at (x, y): via1 and via2 side by side on one met2 pad."""
+        self.via1(x, y)
+        self.via2(x + 0.45, y)
+        self.rect(MET2, x - 0.16, y - 0.15, x + 0.635, y + 0.15)
+
+
+# DEVICES
+class Mos:
+    """One transistor: type 'n' or 'p', W, L, lvt, and the nets of its left, gate and right terminals."""
+
+    def __init__(self, kind, size, nets, lvt=False):
+        self.kind, (self.w, self.l), self.lvt = kind, size, lvt
+        self.left, self.gate, self.right = nets.split()
+
+    def sd(self):
+        return max(self.l / 2 + 0.055 + CUT / 2, SD_MIN)
+
+
+def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0):
+    """Draw m with its gate at x. The diffusion runs from edge away from face (+1: contacts face up).
+
+    Returns the terminal points: for 'l', 'g', 'r', the (x, y) of the contact near the channel
+    and the (x, y) of the contact near the far side."""
+    far = edge - face * m.w
+    half = sd + CUT / 2 + DIFF_END
+    d.rect(DIFF, x - half, edge, x + half, far)
+    # gate and its contact on the channel side
+    y_pc = edge + face * (PC_TO_DIFF + CUT / 2)
+    d.rect(POLY, x - m.l / 2, far - face * 0.13, x + m.l / 2, edge)
+    pad = max(m.l / 2, abs(gate_dx) + CUT / 2 + 0.08)
+    d.rect(POLY, x - m.l / 2, edge, x + m.l / 2, y_pc)
+    d.rect(POLY, x - pad, y_pc - face * (CUT / 2 + 0.05), x + pad, y_pc + face * (CUT / 2 + 0.05))
+    gx = x + gate_dx
+    d.box(LICON, gx, y_pc, CUT / 2, CUT / 2)
+    d.box(NPC, gx, y_pc, 0.185, 0.185)
+    d.box(LI, gx, y_pc, CUT / 2, CUT / 2 + 0.08)
+    d.mcon(gx, y_pc)
+    # source and drain contact columns
+    n = max(1, int((m.w - 2 * DIFF_END - CUT) / CUT_PITCH + 1e-6) + 1)
+    span = (n - 1) * CUT_PITCH
+    lo = min(edge, far)
+    first = snap(lo + m.w / 2 - span / 2)
+    for sx in (x - sd, x + sd):
+        for i in range(n):
+            d.box(LICON, sx, first + i * CUT_PITCH, CUT / 2, CUT / 2)
+        d.rect(LI, sx - CUT / 2, min(lo, first - CUT / 2 - 0.08), sx + CUT / 2,
+               max(lo + m.w, first + span + CUT / 2 + 0.08))
+    near_c = edge - face * CUT / 2
+    far_c = far + face * CUT / 2
+    if m.lvt:
+        d.rect(LVTN, x - half - LVT_OVER, edge + face * LVT_OVER, x + half + LVT_OVER, far - face * LVT_OVER)
+    return {"l": ((x - sd, near_c), (x - sd, far_c)),
+            "g": ((gx, y_pc), (gx, y_pc)),
+            "r": ((x + sd, near_c), (x + sd, far_c))}
+
+
+def tap_strip(d, kind, x0, x1, y, net_metal=True):
+    """A row of tap contacts centred at y from x0 to x1, with li and (optionally) a met1 rail."""
+    d.rect(TAP, x0, y - TAP_H / 2, x1, y + TAP_H / 2)
+    d.rect(PSDM if kind == "p" else NSDM, x0 - IMPLANT_OVER, y - TAP_H / 2 - IMPLANT_OVER,
+           x1 + IMPLANT_OVER, y + TAP_H / 2 + IMPLANT_OVER)
+    d.rect(LI, x0 + 0.04, y - CUT / 2 - 0.08, x1 - 0.04, y + CUT / 2 + 0.08)
+    n = int((x1 - x0 - 2 * 0.12 - CUT) / CUT_PITCH) + 1
+    start = snap((x0 + x1) / 2 - (n - 1) * CUT_PITCH / 2)
+    for i in range(n):
+        d.box(LICON, start + i * CUT_PITCH, y, CUT / 2, CUT / 2)
+    if net_metal:
+        m = int((x1 - x0 - 0.4) / 0.36) + 1
+        start = snap((x0 + x1) / 2 - (m - 1) * 0.36 / 2)
+        for i in range(m):
+            d.mcon(start + i * 0.36, y)
+        d.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
+
+
+def tap_ring(d, kind, x0, y0, x1, y1):
+    """A closed ring of tap (li only) whose inner edge is the box x0, y0, x1, y1."""
+    h = TAP_H
+    for (a, b, c, e) in ((x0 - h, y0 - h, x1 + h, y0), (x0 - h, y1, x1 + h, y1 + h)):
+        d.rect(TAP, a, b, c, e)
+    for (a, b, c, e) in ((x0 - h, y0 - h, x0, y1 + h), (x1, y0 - h, x1 + h, y1 + h)):
+        d.rect(TAP, a, b, c, e)
+    imp = PSDM if kind == "p" else NSDM
+    o = IMPLANT_OVER
+    for (a, b, c, e) in ((x0 - h - o, y0 - h - o, x1 + h + o, y0 + o), (x0 - h - o, y1 - o, x1 + h + o, y1 + h + o),
+                         (x0 - h - o, y0 - h - o, x0 + o, y1 + h + o), (x1 - o, y0 - h - o, x1 + h + o, y1 + h + o)):
+        d.rect(imp, a, b, c, e)
+    li = CUT / 2 + 0.08
+    xm0, xm1, ym0, ym1 = x0 - h / 2, x1 + h / 2, y0 - h / 2, y1 + h / 2
+    d.rect(LI, xm0 - li, ym0 - li, xm1 + li, ym0 + li)
+    d.rect(LI, xm0 - li, ym1 - li, xm1 + li, ym1 + li)
+    d.rect(LI, xm0 - li, ym0 - li, xm0 + li, ym1 + li)
+    d.rect(LI, xm1 - li, ym0 - li, xm1 + li, ym1 + li)
+    for (a, b, horizontal) in ((xm0, xm1, ym0), (xm0, xm1, ym1)):
+        n = int((b - a - 0.6) / CUT_PITCH) + 1
+        s = snap((a + b) / 2 - (n - 1) * CUT_PITCH / 2)
+        for i in range(n):
+            d.box(LICON, s + i * CUT_PITCH, horizontal, CUT / 2, CUT / 2)
+    for (a, b, vertical) in ((ym0, ym1, xm0), (ym0, ym1, xm1)):
+        n = int((b - a - 0.6) / CUT_PITCH) + 1
+        s = snap((a + b) / 2 - (n - 1) * CUT_PITCH / 2)
+        for i in range(n):
+            d.box(LICON, vertical, s + i * CUT_PITCH, CUT / 2, CUT / 2)
+    return xm0, ym0, xm1, ym1
+
+
+# ROW: N DEVICES, CHANNEL, P DEVICES
+class Row:
+    """Columns of (P device, N device) over a channel of met2 tracks.
+
+    slots maps a net's base name (before '@') to its track slot, 0 at the top of the channel.
+    Nets named in global_nets run the full row. A net shared by a right and the next left
+    terminal in the same device row, and on no slot, is joined by li. VDD (P) and VSS (N) go to rails.
+    """
+
+    def __init__(self, d, slots, global_nets, y_vss):
+        self.d, self.slots, self.global_nets = d, slots, set(global_nets)
+        self.columns = []                 # (x, sd, pdev, ndev)
+        self.y_vss = y_vss
+        self.drops = []                   # (x, net) via2 landings
+        self.extra = []                   # (x, net) via1 landings of stubs
+
+    def add(self, x, pdev, ndev):
+        self.columns.append((x, max(m.sd() for m in (pdev, ndev) if m), pdev, ndev))
+
+    @staticmethod
+    def width(pdev, ndev):
+        sd = max(m.sd() for m in (pdev, ndev) if m)
+        return 2 * (sd + CUT / 2 + DIFF_END)
+
+    def geometry(self):
+        n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
+        p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
+        self.y_n = self.y_vss + TAP_H / 2 + 0.4 + n_w          # channel-side edge of N diffusions
+        self.y_slot0 = self.y_n + 0.8 + (len(set(self.slots.values())) - 1) * SLOT
+        self.y_p = self.y_slot0 + 0.8                          # channel-side edge of P diffusions
+        self.y_vdd = self.y_p + p_w + 0.4 + TAP_H / 2
+        self.y_top = self.y_vdd + TAP_H / 2 + WELL_OVER
+
+    def slot_y(self, net):
+        return self.y_slot0 - self.slots[net.split("@")[0]] * SLOT
+
+    def draw(self, x0, x1):
+        d = self.d
+        self.geometry()
+        self.x0, self.x1 = x0, x1
+        tap_strip(d, "p", x0, x1, self.y_vss)
+        tap_strip(d, "n", x0, x1, self.y_vdd)
+        d.rect(NWELL, x0 - WELL_OVER, self.y_p - 0.3, x1 + WELL_OVER, self.y_top)
+        left = min(x - sd for x, sd, _, _ in self.columns) - CUT / 2 - DIFF_END - IMPLANT_OVER
+        right = max(x + sd for x, sd, _, _ in self.columns) + CUT / 2 + DIFF_END + IMPLANT_OVER
+        n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
+        p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
+        d.rect(NSDM, left, self.y_n - n_w - IMPLANT_OVER, right, self.y_n + IMPLANT_OVER)
+        d.rect(PSDM, left, self.y_p - IMPLANT_OVER, right, self.y_p + p_w + IMPLANT_OVER)
+        links = []     # (x, y_a, y_b) met1 lines
+        vias = []      # (x, y, net)
+        for x, sd, pdev, ndev in self.columns:
+            pins = {}
+            if pdev:
+                pins["p"] = draw_mos(d, pdev, x, self.y_p, -1, sd)
+            if ndev:
+                pins["n"] = draw_mos(d, ndev, x, self.y_n, +1, sd)
+            for t in ("l", "g", "r"):
+                pnet = getattr(pdev, {"l": "left", "g": "gate", "r": "right"}[t]) if pdev else None
+                nnet = getattr(ndev, {"l": "left", "g": "gate", "r": "right"}[t]) if ndev else None
+                self.terminal(pins, t, pnet, nnet, links, vias)
+        self.bridges()
+        for x, ya, yb in links:
+            d.rect(MET1, x - STUB / 2, ya, x + STUB / 2, yb)
+        self.tracks(vias)
+
+    def terminal(self, pins, t, pnet, nnet, links, vias):
+        """Stubs of one terminal position of a column, and the check that P and N do not collide."""
+        hi, lo = None, None        # lowest y reached by the P stub, highest by the N stub
+        if pnet is not None:
+            (x, yc), (_, yf) = pins["p"][t]
+            if pnet == "VDD":
+                links.append((x, (yf if t != "g" else yc) - 0.145, self.y_vdd))
+                self.d.mcon(x, yf)
+            if pnet == nnet:
+                (xn, ycn), _ = pins["n"][t]
+                links.append((x, ycn - 0.145, yc + 0.145))
+                if t != "g":
+                    self.d.mcon(x, yc)
+                    self.d.mcon(xn, ycn)
+                if pnet in ("VDD",) or pnet.split("@")[0] not in self.slots:
+                    return
+            if pnet != "VDD" and pnet.split("@")[0] in self.slots:
+                y = self.slot_y(pnet)
+                links.append((x, y - 0.16, yc + 0.145))
+                if t != "g":
+                    self.d.mcon(x, yc)
+                vias.append((x, y, pnet))
+                hi = y - 0.16
+        if nnet is not None and nnet != pnet:
+            (x, yc), (_, yf) = pins["n"][t]
+            if nnet == "VSS":
+                links.append((x, self.y_vss, (yf if t != "g" else yc) + 0.145))
+                self.d.mcon(x, yf)
+            elif nnet.split("@")[0] in self.slots:
+                y = self.slot_y(nnet)
+                links.append((x, yc - 0.145, y + 0.16))
+                if t != "g":
+                    self.d.mcon(x, yc)
+                vias.append((x, y, nnet))
+                lo = y + 0.16
+        if hi is not None and lo is not None:
+            assert hi - lo >= 0.14, f"stubs of {pnet} and {nnet} collide at x={x:.2f}"
+
+    def bridges(self):
+        """li between a right terminal and the next column's left one on a local net."""
+        for (xa, sda, pa, na), (xb, sdb, pb, nb) in zip(self.columns, self.columns[1:]):
+            for a, b, edge, face in ((pa, pb, self.y_p, -1), (na, nb, self.y_n, +1)):
+                if a and b and a.right == b.left and a.right.split("@")[0] not in self.slots \
+                        and a.right not in ("VDD", "VSS"):
+                    y1 = edge - face * min(a.w, b.w, 0.6)
+                    self.d.rect(LI, xa + sda - CUT / 2, edge, xb - sdb + CUT / 2, y1)
+
+    def tracks(self, vias):
+        spans = {}
+        for x, y, net in vias + [(x, self.slot_y(n), n) for x, n in self.drops]:
+            spans.setdefault(net, []).append(x)
+        for x, y, net in vias:
+            self.d.via1(x, y)
+        for x, net in self.drops:
+            self.d.via2(x, self.slot_y(net))
+        placed = {}
+        for net, xs in spans.items():
+            a, b = min(xs) - 0.25, max(xs) + 0.25
+            if net in self.global_nets:
+                a, b = min(a, self.x0), max(b, self.x1)
+            slot = self.slots[net.split("@")[0]]
+            for other, (oa, ob) in placed.get(slot, {}).items():
+                assert b + 0.2 < oa or ob + 0.2 < a, f"tracks {net} and {other} overlap"
+            placed.setdefault(slot, {})[net] = (a, b)
+            y = self.slot_y(net)
+            self.d.rect(MET2, a, y - TRACK / 2, b, y + TRACK / 2)
+        self.spans = {net: ab for s in placed.values() for net, ab in s.items()}
+
+
+def pack(row, items, x):
+    """Place (pdev, ndev) columns side by side from x; returns the centres and the end x."""
+    xs = []
+    for pdev, ndev in items:
+        w = Row.width(pdev, ndev)
+        xs.append(snap(x + w / 2))
+        row.add(xs[-1], pdev, ndev)
+        x += w + DIFF_GAP
+    return xs, x
+
+
+# RING STAGE
+def stage_columns(k):
+    """The eight columns of stage k: three starved branches, enable, preset."""
+    s = f"@{k}"
+    high = k in PRESET_HIGH
+    cols = []
+    for inp in "ABC":
+        cols.append((Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}")))
+        cols.append((Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=True),
+                     Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True)))
+    cols.append((Mos("p", EN_P, f"pu{s} ENB Y{s}"), Mos("n", EN_N, f"pd{s} EN Y{s}")))
+    cols.append((Mos("p", PRE_P, f"Y{s} {'PREB' if high else 'VDD'} VDD"),
+                  Mos("n", PRE_N, f"Y{s} {'VSS' if high else 'PRE'} VSS")))
+    return cols
+
+
+# TRIM LOGIC, BIAS AND DECOUPLING
+def periphery_columns():
+    cols = []
+    for k in range(len(DAC_GROUPS)):
+        s = f"@{k}"
+        cols.append((Mos("p", TRIM_INV_P, f"VDD T{s} TB{s}"), Mos("n", TRIM_INV_N, f"VSS T{s} TB{s}")))
+        cols.append((Mos("p", TRIM_DRV_P, f"VDD TB{s} TD{s}"), Mos("n", TRIM_DRV_N, f"VSS TB{s} TD{s}")))
+        cols.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
+    cols.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
+    cols.append((Mos("p", BIAS_DP, "VDD VBP VBP"), Mos("n", BIAS_CN, "VSS IDAC VBP")))
+    cols.append((Mos("p", DECAP_PB, "VDD PB VDD"), Mos("n", BIAS_DN, "VSS IDAC IDAC")))
+    return cols
+
+
+CORE_SLOTS = {"VBP": 0, "ENB": 1, "PREB": 2, "pu": 3, "PB": 3, "A": 4, "T": 4, "B": 5, "TB": 5,
+              "C": 6, "TD": 6, "Y": 7, "G0": 7, "G1": 7, "G2": 7, "G3": 7, "G4": 7, "Gbase": 7,
+              "pd": 8, "EN": 9, "PRE": 10, "IDAC": 11}
+CORE_GLOBAL = ["VBP", "ENB", "PREB", "EN", "PRE", "IDAC"]
+BUF_SLOTS = {"N": 0, "M": 1, "Q": 2}
+
+
+# DAC ARRAY
+def dac_map():
+    """Group of each inner unit (row, col): 'base', 0..4 or 'dummy', point-symmetric about the centre."""
+    n = DAC_SIDE
+    counts = {"base": DAC_BASE, **{g: c for g, c in enumerate(DAC_GROUPS)}}
+    assert sum(counts.values()) <= n * n, "DAC units do not fit the array"
+    grid = {}
+    centre = (n - 1) / 2
+
+    def mirror(p):
+        return (n - 1 - p[0], n - 1 - p[1])
+    pairs = sorted({tuple(sorted((p, mirror(p)))) for p in ((r, c) for r in range(n) for c in range(n))},
+                   key=lambda pr: ((pr[0][0] - centre) ** 2 + (pr[0][1] - centre) ** 2, pr))
+    # an odd group keeps one unit at the centre; its mirror image is a dummy
+    odd = [g for g, c in counts.items() if c % 2]
+    spare = n * n - sum(counts.values())
+    assert len(odd) <= 1 and (spare - len(odd)) % 2 == 0
+    queue = list(pairs)
+    if odd:
+        a, b = queue.pop(0)
+        grid[a], grid[b] = odd[0], "dummy"
+        counts[odd[0]] -= 1
+        spare -= 1
+    # spare dummies take the outermost pairs; the rest go to the group furthest behind its share
+    for _ in range(spare // 2):
+        a, b = queue.pop()
+        grid[a], grid[b] = "dummy", "dummy"
+    total = sum(counts.values()) // 2
+    done = {g: 0 for g in counts}
+    for i, (a, b) in enumerate(queue):
+        g = max(counts, key=lambda g: (counts[g] / 2 * (i + 1) / total - done[g], -counts[g]))
+        grid[a] = grid[b] = g
+        done[g] += 1
+    assert all(done[g] * 2 == counts[g] for g in counts)
+    return grid
+
+
+DAC_SLOTS = ["Gbase", "G0", "G1", "G2", "G3", "G4", "VDD"]
+
+
+def draw_dac(d, x0, y0, bus_x):
+    """The DAC array with its dummy ring and n-tap guard ring, lower left inner corner at (x0, y0).
+
+    bus_x maps each gate net (Gbase, G0..G4) to the x of its met3 bus. Returns the met3 bus
+    bottoms and the points of the IDAC and VDD met1 buses where met3 may land."""
+    grid = dac_map()
+    n = DAC_SIDE + 2
+    unit = Mos("p", (DAC_W, DAC_L), "VDD G IDAC")
+    sd = unit.sd()
+    half = sd + CUT / 2 + DIFF_END
+    pitch = 2 * half + DIFF_GAP
+    assert DAC_W >= 1.2, "the VDD and IDAC lines need a unit at least 1.2 um wide"
+    chan = 0.8 + (len(DAC_SLOTS) - 1) * SLOT + 0.8
+    pair = 2 * DAC_W + chan + 0.5
+    xs = [x0 + half + i * pitch for i in range(n)]
+    ring = (x0 - 1.2, y0 - 0.6, xs[-1] + half + 1.6, y0 + (n // 2) * pair + 0.1)
+    rx0, ry0, rx1, ry1 = tap_ring(d, "n", *ring)
+    d.rect(NWELL, ring[0] - TAP_H - WELL_OVER, ring[1] - TAP_H - WELL_OVER,
+           ring[2] + TAP_H + WELL_OVER, ring[3] + TAP_H + WELL_OVER)
+    d.rect(PSDM, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, xs[-1] + half + IMPLANT_OVER,
+           y0 + (n // 2) * pair - 0.5 + IMPLANT_OVER)
+    vdd_bus, idac_bus = rx0, xs[-1] + half + 0.8
+    d.rect(MET1, vdd_bus - 0.25, ry0, vdd_bus + 0.25, ry1)
+    for i in range(int((ry1 - ry0 - 0.4) / 0.36) + 1):
+        d.mcon(vdd_bus, ry0 + 0.2 + i * 0.36)
+    track_x1 = max(list(bus_x.values()) + [xs[-1]]) + 0.4
+    idac_top = 0
+    for p in range(n // 2):
+        ya = y0 + p * pair + DAC_W              # row A edge, contacts face up
+        yb = ya + chan                          # row B edge, contacts face down
+        slot_y = {net: ya + 0.8 + i * SLOT for i, net in enumerate(DAC_SLOTS)}
+        for r, edge, face, dx in ((2 * p, ya, +1, -0.29), (2 * p + 1, yb, -1, +0.29)):
+            y_vdd, y_idac = edge - face * 0.3, edge - face * (DAC_W - 0.3)
+            d.rect(MET1, vdd_bus, y_vdd - 0.15, xs[-1] + sd + 0.13, y_vdd + 0.15)
+            d.rect(MET1, xs[0] - sd - 0.13, y_idac - 0.15, idac_bus + 0.25, y_idac + 0.15)
+            idac_top = max(idac_top, y_idac)
+            for c, x in enumerate(xs):
+                inner = 0 < r < n - 1 and 0 < c < n - 1
+                group = grid[(r - 1, c - 1)] if inner else "dummy"
+                pins = draw_mos(d, unit, x, edge, face, sd, gate_dx=dx)
+                gnet = "VDD" if group == "dummy" else ("Gbase" if group == "base" else f"G{group}")
+                gx, gy = pins["g"][0]
+                d.rect(MET1, gx - STUB / 2, gy - face * 0.145, gx + STUB / 2, slot_y[gnet] + face * 0.16)
+                d.via1(gx, slot_y[gnet])
+                d.mcon(x - sd, y_vdd)
+                d.mcon(x + sd, y_vdd if group == "dummy" else y_idac)
+        for net, y in slot_y.items():
+            a = vdd_bus if net == "VDD" else xs[0] - 0.5
+            d.rect(MET2, a - 0.2, y - TRACK / 2, track_x1, y + TRACK / 2)
+            if net == "VDD":
+                d.via1(vdd_bus, y)
+            else:
+                d.via2(bus_x[net], y)
+    d.rect(MET1, idac_bus - 0.25, y0, idac_bus + 0.25, idac_top + 0.8)
+    lowest = y0 + DAC_W + 0.8
+    return {"bus_bottom": lowest - 0.2, "idac": (idac_bus, idac_top + 0.6), "vdd": (vdd_bus, ry1),
+            "box": (ring[0] - TAP_H - WELL_OVER, ring[1] - TAP_H - WELL_OVER,
+                    ring[2] + TAP_H + WELL_OVER, ring[3] + TAP_H + WELL_OVER)}
+
+
+# CORE ROW, NODE TRACKS AND BUFFERS
+def drop(d, x, y0, y1):
+    d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
+
+
+def build_core(d, x0, y_vss):
+    """Trim logic, bias, decoupling and the nine stages in one row; returns what the top level joins."""
+    row = Row(d, CORE_SLOTS, CORE_GLOBAL, y_vss)
+    xs, x = pack(row, periphery_columns(), x0 + 2.0)
+    per = {"switch": [xs[3 * k + 2] + row.columns[3 * k + 2][1] for k in range(len(DAC_GROUPS))],
+           "base": xs[3 * len(DAC_GROUPS)] + row.columns[3 * len(DAC_GROUPS)][1],
+           "inv": [xs[3 * k] for k in range(len(DAC_GROUPS))],
+           "pb": xs[3 * len(DAC_GROUPS) + 2]}
+    stages = []
+    x += 1.0
+    for k in range(STAGES):
+        first = len(row.columns)
+        cxs, x_end = pack(row, stage_columns(k), x)
+        sds = [row.columns[first + i][1] for i in range(len(cxs))]
+        pins = {"A": cxs[1] - sds[1], "B": cxs[3] - sds[3], "C": cxs[5] - sds[5], "Y": cxs[7] + sds[7]}
+        for name, px in pins.items():
+            row.drops.append((px, f"{name}@{k}"))
+        stages.append({"x0": x, "x1": x_end - DIFF_GAP, "pins": pins})
+        x = x_end
+    x1 = x + 2.5
+    # the gate buses to the DAC land beside the switch outputs, the IDAC bus near the bias
+    g_x = {f"G{k}": sx + 0.6 for k, sx in enumerate(per["switch"])}
+    g_x["Gbase"] = per["base"] + 0.6
+    for net, gx in g_x.items():
+        row.drops.append((gx, net))
+    per["g_x"] = g_x
+    for k, ix in enumerate(per["inv"]):
+        row.drops.append((ix + 0.6, f"T@{k}"))
+    per["t_x"] = [ix + 0.6 for ix in per["inv"]]
+    per["pb_x"] = per["pb"] - 0.9
+    row.drops.append((per["pb_x"], "PB"))
+    row.draw(x0, x1)
+    return row, per, stages
+
+
+def build_buffers(d, stages, x0, x1, y_vss):
+    row = Row(d, BUF_SLOTS, [], y_vss)
+    places = []
+    for k, st in enumerate(stages):
+        p = st["pins"]
+        s = f"@{k}"
+        cols = [(Mos("p", BUF1_P, f"VDD N{s} M{s}"), Mos("n", BUF1_N, f"VSS N{s} M{s}")),
+                (Mos("p", BUF2_P, f"VDD M{s} Q{s}"), Mos("n", BUF2_N, f"VSS M{s} Q{s}"))]
+        sd = max(m.sd() for m in cols[0] + cols[1])
+        start = (p["A"] + p["B"]) / 2 - CUT / 2 - DIFF_END   # first column's left contact midway
+        first = len(row.columns)
+        xs, _ = pack(row, cols, start)
+        n_x = xs[0] - row.columns[first][1]
+        q_x = xs[1] + row.columns[first + 1][1] + 0.6
+        row.drops.append((n_x, f"N{s}"))
+        row.drops.append((q_x, f"Q{s}"))
+        places.append({"n": n_x, "q": q_x, "sd": sd})
+    row.draw(x0, x1)
+    return row, places
+
+
+def build_top(d):
+    """The whole block. Returns the bounding box of the drawn block."""
+    # DAC first, to learn its height; the core row sits above it
+    x0 = 0.0
+    probe = Drawing("probe")
+    core_probe, per, _ = build_core(probe, x0, 0.0)
+    dac = draw_dac(d, x0 + 1.5, 0.0, per["g_x"])
+    dac_top = dac["box"][3]
+    y_core = dac_top + 2.5
+    core, per, stages = build_core(d, x0, y_core)
+    # ring nodes: one full-length track each, above the stage row
+    y_node0 = core.y_top + 1.0
+    node_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
+    sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
+    for y in node_y:
+        d.rect(MET2, sx0, y - TRACK / 2, sx1, y + TRACK / 2)
+    bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + 1.2)
+    # stage drops: every drop runs from the lowest stage pin track to the top node track
+    y_low = core.slot_y("Y@0") - 0.2
+    for k, st in enumerate(stages):
+        for name, shift in (("Y", 0), ("A", STAGE_INPUTS[0]), ("B", STAGE_INPUTS[1]), ("C", STAGE_INPUTS[2])):
+            x = st["pins"][name]
+            drop(d, x, y_low, node_y[-1] + 0.18)
+            d.via2(x, node_y[(k - shift) % STAGES])
+    # buffer drops: every drop runs from the bottom node track to the buffer input track
+    y_top = bufs.y_top + 1.0
+    for k, pl in enumerate(places):
+        drop(d, pl["n"], node_y[0] - 0.18, bufs.slot_y("N") + 0.2)
+        d.via2(pl["n"], node_y[k])
+        drop(d, pl["q"], bufs.slot_y("Q") - 0.2, y_top)
+        d.label(MET3, f"Q{k}", pl["q"], y_top - 0.3)
+    # DAC buses: gates and IDAC up into the channel, VDD up to the core VDD rail
+    for net, gx in per["g_x"].items():
+        drop(d, gx, dac["bus_bottom"], core.slot_y(net) + 0.2)
+    ix, iy = dac["idac"]
+    d.stack13(ix, iy)
+    drop(d, ix + 0.45, iy - 0.2, core.slot_y("IDAC") + 0.2)
+    core.drops.append((ix + 0.45, "IDAC"))
+    d.via2(ix + 0.45, core.slot_y("IDAC"))
+    vx, vy = dac["vdd"]
+    d.stack13(vx, vy - 0.3)
+    d.stack13(vx, core.y_vdd)
+    drop(d, vx + 0.45, vy - 0.5, core.y_vdd + 0.2)
+    # buffer rails to the stage rails, at the right end
+    for i, (ya, yb) in enumerate(((core.y_vss, bufs.y_vss), (core.y_vdd, bufs.y_vdd))):
+        sx = core.x1 - 1.9 + i * 0.9
+        d.stack13(sx, ya)
+        d.stack13(sx, yb)
+        drop(d, sx + 0.45, ya - 0.2, yb + 0.2)
+    # guard ring around the row and the buffers, tied to VSS at both rails
+    gx0, gx1 = x0 - 1.0, core.x1 + 1.0
+    gy0, gy1 = core.y_vss - 1.0, bufs.y_top + 0.6
+    rx0, _, rx1, _ = tap_ring(d, "p", gx0, gy0, gx1, gy1)
+    for y in (core.y_vss, bufs.y_vss):
+        for rx, a, b in ((rx0, rx0, x0), (rx1, core.x1, rx1)):
+            d.rect(MET1, a - 0.2 if rx == rx0 else a, y - RAIL / 2, b if rx == rx0 else b + 0.2, y + RAIL / 2)
+            d.mcon(rx, y)
+    # pins
+    right = rx1 + 1.0
+    for net in ("EN", "ENB", "PRE", "PREB"):
+        y = core.slot_y(net)
+        d.rect(MET2, core.x1, y - TRACK / 2, right, y + TRACK / 2)
+        d.label(MET2, net, right - 0.3, y)
+    for k, tx in enumerate(per["t_x"]):
+        drop(d, tx, core.slot_y("T@0") - 0.2, y_top)
+        d.label(MET3, f"T{k}", tx, y_top - 0.3)
+    drop(d, per["pb_x"], core.slot_y("PB") - 0.2, y_top)
+    d.label(MET3, "PB", per["pb_x"], y_top - 0.3)
+    d.label(MET1, "VDD", x0 + 0.5, core.y_vdd)
+    d.label(MET1, "VSS", x0 + 0.5, core.y_vss)
+    return (dac["box"][0] - 0.5, dac["box"][1] - 0.5, right, y_top)
+
+
+# TEST PARTS (each with a hand-written schematic under build/, for bring-up)
+def build_devices(d):
+    row = Row(d, {"VBP": 0, "pu": 1, "A": 2, "pd": 3, "IDAC": 4}, ["VBP", "IDAC"], 0.0)
+    pack(row, [(Mos("p", HEAD, "VDD VBP h"), Mos("n", FOOT, "VSS IDAC f")),
+               (Mos("p", IN_P, "h A pu", lvt=True), Mos("n", IN_N, "f A pd", lvt=True))], 1.0)
+    row.draw(0.0, 6.0)
+    for net in ("VBP", "IDAC", "A", "pu", "pd"):
+        x0, x1 = row.spans[net]
+        d.label(MET2, net, (x0 + x1) / 2, row.slot_y(net))
+    d.label(MET1, "VDD", 0.5, row.y_vdd)
+    d.label(MET1, "VSS", 0.5, row.y_vss)
+
+
+def main(argv):
+    out = "build/gds/ms_tdc_core.gds"
+    part = "core"
+    args = list(argv)
+    if "--part" in args:
+        i = args.index("--part")
+        part = args[i + 1]
+        del args[i:i + 2]
+    if args:
+        out = args[0]
+    d = Drawing("ms_tdc_core" if part == "core" else f"test_{part}")
+    if part == "core":
+        box = build_top(d)
+        print(f"ms_tdc_core: {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um")
+    else:
+        {"devices": build_devices}[part](d)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(d.cell)
+    import os
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    lib.write_gds(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
