@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel ring-sweep test check signoff sizing clean
+.PHONY: all channel ring-sweep test check signoff sizing clean layout layout-png
 
 all: logic-cosim logic-gates
 
@@ -38,6 +38,23 @@ signoff: all
 sizing:
 	$(PYTHON) sizing/frontend.py
 	$(PYTHON) sizing/ring.py
+
+# LAYOUT
+# The core's GDS from its gdstk script; gdstk lives in a venv under build/. Not part of all.
+PYTHON_EXE ?= python3
+LAYOUT_VENV := build/venv
+LAYOUT_PY := $(LAYOUT_VENV)/bin/python
+
+$(LAYOUT_PY):
+	$(PYTHON) -m venv $(LAYOUT_VENV)
+	$(LAYOUT_PY) -m pip install -q gdstk
+
+layout: $(LAYOUT_PY)
+	$(LAYOUT_PY) layout/ms_tdc_core.py build/gds/ms_tdc_core.gds
+
+# A small picture of the layout for the docs, drawn by KLayout in batch
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/ms_tdc_core.gds doc/ms_tdc_core_layout.png 1000
 
 clean:
 	rm -rf build
