@@ -16,7 +16,7 @@ import gdstk
 DAC_W, DAC_L = 1.5, 1.0
 DAC_BASE = 28                      # always-on units
 DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
-DAC_SIDE = 8                       # inner array is DAC_SIDE x DAC_SIDE, with a ring of dummies around
+DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units around it
 STAGES = 9
 STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
@@ -57,7 +57,7 @@ STUB = 0.26           # met1 stub width, one via1 wide
 TRACK = 0.30          # met2 track width, one via2 wide
 SLOT = 0.48           # channel track pitch
 DROP = 0.36           # met3 drop width
-NODE_PITCH = 0.60     # ring node track pitch
+NODE_PITCH = 1.20     # ring node track pitch
 RAIL = 0.48           # met1 rail height
 TAP_H = 0.41          # tap strip height
 WELL_OVER = 0.18      # nwell over P diffusion and N tap
@@ -324,6 +324,7 @@ class Row:
 
     def tracks(self, vias):
         spans = {}
+        vias = vias + [(x, self.slot_y(n), n) for x, n in self.extra]
         for x, y, net in vias + [(x, self.slot_y(n), n) for x, n in self.drops]:
             spans.setdefault(net, []).append(x)
         for x, y, net in vias:
@@ -385,29 +386,31 @@ def periphery_columns():
     return cols
 
 
-CORE_SLOTS = {"VBP": 0, "ENB": 1, "PREB": 2, "pu": 3, "PB": 3, "A": 4, "T": 4, "B": 5, "TB": 5,
-              "C": 6, "TD": 6, "Y": 7, "G0": 7, "G1": 7, "G2": 7, "G3": 7, "G4": 7, "Gbase": 7,
-              "pd": 8, "EN": 9, "PRE": 10, "IDAC": 11}
-CORE_GLOBAL = ["VBP", "ENB", "PREB", "EN", "PRE", "IDAC"]
+# SHD (VDD) and SHS (VSS) shield the bias lines VBP and IDAC from the enable and preset lines
+CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "A": 5, "T": 5, "B": 6, "TB": 6,
+              "C": 7, "TD": 7, "Y": 8, "G0": 8, "G1": 8, "G2": 8, "G3": 8, "G4": 8, "Gbase": 8,
+              "pd": 9, "EN": 10, "PRE": 11, "SHS": 12, "IDAC": 13}
+CORE_GLOBAL = ["VBP", "SHD", "ENB", "PREB", "EN", "PRE", "SHS", "IDAC"]
 BUF_SLOTS = {"N": 0, "M": 1, "Q": 2}
 
 
 # DAC ARRAY
 def dac_map():
     """Group of each inner unit (row, col): 'base', 0..4 or 'dummy', point-symmetric about the centre."""
-    n = DAC_SIDE
+    rows, cols = DAC_ROWS, DAC_COLS
     counts = {"base": DAC_BASE, **{g: c for g, c in enumerate(DAC_GROUPS)}}
-    assert sum(counts.values()) <= n * n, "DAC units do not fit the array"
+    assert sum(counts.values()) <= rows * cols, "DAC units do not fit the array"
     grid = {}
-    centre = (n - 1) / 2
+    cr, cc = (rows - 1) / 2, (cols - 1) / 2
 
     def mirror(p):
-        return (n - 1 - p[0], n - 1 - p[1])
-    pairs = sorted({tuple(sorted((p, mirror(p)))) for p in ((r, c) for r in range(n) for c in range(n))},
-                   key=lambda pr: ((pr[0][0] - centre) ** 2 + (pr[0][1] - centre) ** 2, pr))
+        return (rows - 1 - p[0], cols - 1 - p[1])
+    cells = ((r, c) for r in range(rows) for c in range(cols))
+    pairs = sorted({tuple(sorted((p, mirror(p)))) for p in cells},
+                   key=lambda pr: ((pr[0][0] - cr) ** 2 + (pr[0][1] - cc) ** 2, pr))
     # an odd group keeps one unit at the centre; its mirror image is a dummy
     odd = [g for g, c in counts.items() if c % 2]
-    spare = n * n - sum(counts.values())
+    spare = rows * cols - sum(counts.values())
     assert len(odd) <= 1 and (spare - len(odd)) % 2 == 0
     queue = list(pairs)
     if odd:
@@ -435,10 +438,12 @@ DAC_SLOTS = ["Gbase", "G0", "G1", "G2", "G3", "G4", "VDD"]
 def draw_dac(d, x0, y0, bus_x):
     """The DAC array with its dummy ring and n-tap guard ring, lower left inner corner at (x0, y0).
 
-    bus_x maps each gate net (Gbase, G0..G4) to the x of its met3 bus. Returns the met3 bus
-    bottoms and the points of the IDAC and VDD met1 buses where met3 may land."""
+    bus_x maps each gate net (Gbase, G0..G4) to the x of its met3 bus, which comes up from below.
+    Returns the top of those buses, the points of the IDAC and VDD met1 buses where met3 may
+    land, and the box of the DAC's n-well."""
     grid = dac_map()
-    n = DAC_SIDE + 2
+    ncols, nrows = DAC_COLS + 2, DAC_ROWS + 2
+    assert nrows % 2 == 0, "DAC rows go in facing pairs"
     unit = Mos("p", (DAC_W, DAC_L), "VDD G IDAC")
     sd = unit.sd()
     half = sd + CUT / 2 + DIFF_END
@@ -446,20 +451,20 @@ def draw_dac(d, x0, y0, bus_x):
     assert DAC_W >= 1.2, "the VDD and IDAC lines need a unit at least 1.2 um wide"
     chan = 0.8 + (len(DAC_SLOTS) - 1) * SLOT + 0.8
     pair = 2 * DAC_W + chan + 0.5
-    xs = [x0 + half + i * pitch for i in range(n)]
-    ring = (x0 - 1.2, y0 - 0.6, xs[-1] + half + 1.6, y0 + (n // 2) * pair + 0.1)
+    xs = [x0 + half + i * pitch for i in range(ncols)]
+    ring = (x0 - 1.2, y0 - 0.6, xs[-1] + half + 1.6, y0 + (nrows // 2) * pair + 0.1)
     rx0, ry0, rx1, ry1 = tap_ring(d, "n", *ring)
     d.rect(NWELL, ring[0] - TAP_H - WELL_OVER, ring[1] - TAP_H - WELL_OVER,
            ring[2] + TAP_H + WELL_OVER, ring[3] + TAP_H + WELL_OVER)
     d.rect(PSDM, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, xs[-1] + half + IMPLANT_OVER,
-           y0 + (n // 2) * pair - 0.5 + IMPLANT_OVER)
+           y0 + (nrows // 2) * pair - 0.5 + IMPLANT_OVER)
     vdd_bus, idac_bus = rx0, xs[-1] + half + 0.8
     d.rect(MET1, vdd_bus - 0.25, ry0, vdd_bus + 0.25, ry1)
     for i in range(int((ry1 - ry0 - 0.4) / 0.36) + 1):
         d.mcon(vdd_bus, ry0 + 0.2 + i * 0.36)
     track_x1 = max(list(bus_x.values()) + [xs[-1]]) + 0.4
     idac_top = 0
-    for p in range(n // 2):
+    for p in range(nrows // 2):
         ya = y0 + p * pair + DAC_W              # row A edge, contacts face up
         yb = ya + chan                          # row B edge, contacts face down
         slot_y = {net: ya + 0.8 + i * SLOT for i, net in enumerate(DAC_SLOTS)}
@@ -469,7 +474,7 @@ def draw_dac(d, x0, y0, bus_x):
             d.rect(MET1, xs[0] - sd - 0.13, y_idac - 0.15, idac_bus + 0.25, y_idac + 0.15)
             idac_top = max(idac_top, y_idac)
             for c, x in enumerate(xs):
-                inner = 0 < r < n - 1 and 0 < c < n - 1
+                inner = 0 < r < nrows - 1 and 0 < c < ncols - 1
                 group = grid[(r - 1, c - 1)] if inner else "dummy"
                 pins = draw_mos(d, unit, x, edge, face, sd, gate_dx=dx)
                 gnet = "VDD" if group == "dummy" else ("Gbase" if group == "base" else f"G{group}")
@@ -485,9 +490,9 @@ def draw_dac(d, x0, y0, bus_x):
                 d.via1(vdd_bus, y)
             else:
                 d.via2(bus_x[net], y)
-    d.rect(MET1, idac_bus - 0.25, y0, idac_bus + 0.25, idac_top + 0.8)
-    lowest = y0 + DAC_W + 0.8
-    return {"bus_bottom": lowest - 0.2, "idac": (idac_bus, idac_top + 0.6), "vdd": (vdd_bus, ry1),
+    d.rect(MET1, idac_bus - 0.25, y0 - 0.5, idac_bus + 0.25, idac_top + 0.15)
+    highest = max(slot_y.values())
+    return {"bus_top": highest + 0.2, "idac": (idac_bus, y0 - 0.3), "vdd": (vdd_bus, ry0 + 0.3),
             "box": (ring[0] - TAP_H - WELL_OVER, ring[1] - TAP_H - WELL_OVER,
                     ring[2] + TAP_H + WELL_OVER, ring[3] + TAP_H + WELL_OVER)}
 
@@ -497,8 +502,10 @@ def drop(d, x, y0, y1):
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
 
 
-def build_core(d, x0, y_vss):
-    """Trim logic, bias, decoupling and the nine stages in one row; returns what the top level joins."""
+def build_core(d, x0, y_vss, stage_x0=0.0):
+    """Trim logic, bias, decoupling and the nine stages (from stage_x0 on) in one row.
+
+    Returns the row, the periphery's landing points and the stages' spans and pins."""
     row = Row(d, CORE_SLOTS, CORE_GLOBAL, y_vss)
     xs, x = pack(row, periphery_columns(), x0 + 2.0)
     per = {"switch": [xs[3 * k + 2] + row.columns[3 * k + 2][1] for k in range(len(DAC_GROUPS))],
@@ -506,7 +513,7 @@ def build_core(d, x0, y_vss):
            "inv": [xs[3 * k] for k in range(len(DAC_GROUPS))],
            "pb": xs[3 * len(DAC_GROUPS) + 2]}
     stages = []
-    x += 1.0
+    x = max(x + 1.0, stage_x0)
     for k in range(STAGES):
         first = len(row.columns)
         cxs, x_end = pack(row, stage_columns(k), x)
@@ -528,7 +535,10 @@ def build_core(d, x0, y_vss):
     per["t_x"] = [ix + 0.6 for ix in per["inv"]]
     per["pb_x"] = per["pb"] - 0.9
     row.drops.append((per["pb_x"], "PB"))
+    row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
     row.draw(x0, x1)
+    d.rect(MET1, x0 + 1.0 - STUB / 2, row.slot_y("SHD"), x0 + 1.0 + STUB / 2, row.y_vdd)
+    d.rect(MET1, x0 + 1.6 - STUB / 2, row.y_vss, x0 + 1.6 + STUB / 2, row.slot_y("SHS"))
     return row, per, stages
 
 
@@ -554,22 +564,26 @@ def build_buffers(d, stages, x0, x1, y_vss):
 
 
 def build_top(d):
-    """The whole block. Returns the bounding box of the drawn block."""
-    # DAC first, to learn its height; the core row sits above it
+    """The whole block. Returns its bounding box."""
+    # the DAC sits above the trim logic, left of the node tracks and buffers
     x0 = 0.0
-    probe = Drawing("probe")
-    core_probe, per, _ = build_core(probe, x0, 0.0)
-    dac = draw_dac(d, x0 + 1.5, 0.0, per["g_x"])
-    dac_top = dac["box"][3]
-    y_core = dac_top + 2.5
-    core, per, stages = build_core(d, x0, y_core)
+    dac_box = draw_dac(Drawing("probe"), x0 + 1.5, 0.0, {net: x0 for net in DAC_SLOTS})["box"]
+    core, per, stages = build_core(d, x0, 0.0, stage_x0=x0 + dac_box[2] - dac_box[0] + 2.5)
+    dac_y0 = core.y_top + 1.5 - dac_box[1]
+    dac = draw_dac(d, x0 + 1.5, dac_y0, per["g_x"])
     # ring nodes: one full-length track each, above the stage row
-    y_node0 = core.y_top + 1.0
+    y_node0 = core.y_top + 1.0 + NODE_PITCH
     node_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
     sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
-    for y in node_y:
+    # A VDD shield under N0 gives it the load of a neighbour. Above N8 the buffer row does the same:
+    # in Magic's extraction a second shield there left N8 1.5 fF (4%) above the others, and none
+    # left all nine within 0.5%.
+    shield = node_y[0] - NODE_PITCH
+    for y in [shield] + node_y:
         d.rect(MET2, sx0, y - TRACK / 2, sx1, y + TRACK / 2)
-    bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + 1.2)
+    d.via1(sx0 + 0.3, shield)
+    d.rect(MET1, sx0 + 0.3 - STUB / 2, core.y_vdd, sx0 + 0.3 + STUB / 2, shield)
+    bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + NODE_PITCH + (shield - core.y_vdd))
     # stage drops: every drop runs from the lowest stage pin track to the top node track
     y_low = core.slot_y("Y@0") - 0.2
     for k, st in enumerate(stages):
@@ -578,52 +592,52 @@ def build_top(d):
             drop(d, x, y_low, node_y[-1] + 0.18)
             d.via2(x, node_y[(k - shift) % STAGES])
     # buffer drops: every drop runs from the bottom node track to the buffer input track
-    y_top = bufs.y_top + 1.0
+    y_top = max(bufs.y_top, dac["box"][3]) + 1.5
     for k, pl in enumerate(places):
         drop(d, pl["n"], node_y[0] - 0.18, bufs.slot_y("N") + 0.2)
         d.via2(pl["n"], node_y[k])
         drop(d, pl["q"], bufs.slot_y("Q") - 0.2, y_top)
         d.label(MET3, f"Q{k}", pl["q"], y_top - 0.3)
-    # DAC buses: gates and IDAC up into the channel, VDD up to the core VDD rail
+    # DAC buses: gates and IDAC up from the channel, VDD down to the core VDD rail
     for net, gx in per["g_x"].items():
-        drop(d, gx, dac["bus_bottom"], core.slot_y(net) + 0.2)
+        drop(d, gx, core.slot_y(net) - 0.2, dac["bus_top"])
     ix, iy = dac["idac"]
     d.stack13(ix, iy)
-    drop(d, ix + 0.45, iy - 0.2, core.slot_y("IDAC") + 0.2)
-    core.drops.append((ix + 0.45, "IDAC"))
+    drop(d, ix + 0.45, core.slot_y("IDAC") - 0.2, iy + 0.2)
     d.via2(ix + 0.45, core.slot_y("IDAC"))
     vx, vy = dac["vdd"]
-    d.stack13(vx, vy - 0.3)
+    d.stack13(vx, vy)
     d.stack13(vx, core.y_vdd)
-    drop(d, vx + 0.45, vy - 0.5, core.y_vdd + 0.2)
+    drop(d, vx + 0.45, core.y_vdd - 0.2, vy + 0.2)
     # buffer rails to the stage rails, at the right end
     for i, (ya, yb) in enumerate(((core.y_vss, bufs.y_vss), (core.y_vdd, bufs.y_vdd))):
         sx = core.x1 - 1.9 + i * 0.9
         d.stack13(sx, ya)
         d.stack13(sx, yb)
         drop(d, sx + 0.45, ya - 0.2, yb + 0.2)
-    # guard ring around the row and the buffers, tied to VSS at both rails
+    # guard ring around the row, the DAC and the buffers, tied to VSS at both rails
     gx0, gx1 = x0 - 1.0, core.x1 + 1.0
-    gy0, gy1 = core.y_vss - 1.0, bufs.y_top + 0.6
+    gy0, gy1 = core.y_vss - 1.0, y_top - 1.0
     rx0, _, rx1, _ = tap_ring(d, "p", gx0, gy0, gx1, gy1)
     for y in (core.y_vss, bufs.y_vss):
-        for rx, a, b in ((rx0, rx0, x0), (rx1, core.x1, rx1)):
-            d.rect(MET1, a - 0.2 if rx == rx0 else a, y - RAIL / 2, b if rx == rx0 else b + 0.2, y + RAIL / 2)
-            d.mcon(rx, y)
-    # pins
-    right = rx1 + 1.0
+        d.rect(MET1, core.x1, y - RAIL / 2, rx1 + 0.2, y + RAIL / 2)
+        d.mcon(rx1, y)
+    d.rect(MET1, rx0 - 0.2, core.y_vss - RAIL / 2, x0, core.y_vss + RAIL / 2)
+    d.mcon(rx0, core.y_vss)
+    # pins: controls at the right edge, trim code and PB at the bottom, node outputs at the top
+    right, bottom = rx1 + 1.0, gy0 - TAP_H - 1.0
     for net in ("EN", "ENB", "PRE", "PREB"):
         y = core.slot_y(net)
         d.rect(MET2, core.x1, y - TRACK / 2, right, y + TRACK / 2)
         d.label(MET2, net, right - 0.3, y)
     for k, tx in enumerate(per["t_x"]):
-        drop(d, tx, core.slot_y("T@0") - 0.2, y_top)
-        d.label(MET3, f"T{k}", tx, y_top - 0.3)
-    drop(d, per["pb_x"], core.slot_y("PB") - 0.2, y_top)
-    d.label(MET3, "PB", per["pb_x"], y_top - 0.3)
+        drop(d, tx, bottom, core.slot_y("T@0") + 0.2)
+        d.label(MET3, f"T{k}", tx, bottom + 0.3)
+    drop(d, per["pb_x"], bottom, core.slot_y("PB") + 0.2)
+    d.label(MET3, "PB", per["pb_x"], bottom + 0.3)
     d.label(MET1, "VDD", x0 + 0.5, core.y_vdd)
     d.label(MET1, "VSS", x0 + 0.5, core.y_vss)
-    return (dac["box"][0] - 0.5, dac["box"][1] - 0.5, right, y_top)
+    return (min(gx0 - TAP_H - 1.0, dac["box"][0] - 0.5), bottom, right, y_top)
 
 
 # TEST PARTS (each with a hand-written schematic under build/, for bring-up)
