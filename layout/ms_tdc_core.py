@@ -2,12 +2,14 @@
 
 One row holds the trim logic, the starve bias, the PB decoupling and the nine ring stages, with
 N devices below a routing channel and P devices above it. The ring nodes run on nine full-length
-tracks above the row, and the node buffers sit above them. The DAC array lies under the trim logic.
+tracks above the row, and the node buffers sit above them. The DAC array lies above the trim logic.
 
-Usage: python3 layout/ms_tdc_core.py [OUT.gds] [--part core|devices|stage|dac]
+Usage: python3 layout/ms_tdc_core.py [OUT.gds] [--part core|devices]
+(--part devices draws one pfet, one nfet and the two lvt devices of a branch, for bring-up)
 """
 
 import math
+import os
 import sys
 
 import gdstk
@@ -160,8 +162,8 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0):
             "r": ((x + sd, near_c), (x + sd, far_c))}
 
 
-def tap_strip(d, kind, x0, x1, y, net_metal=True):
-    """A row of tap contacts centred at y from x0 to x1, with li and (optionally) a met1 rail."""
+def tap_strip(d, kind, x0, x1, y):
+    """A row of tap contacts centred at y from x0 to x1, with li and a met1 rail."""
     d.rect(TAP, x0, y - TAP_H / 2, x1, y + TAP_H / 2)
     d.rect(PSDM if kind == "p" else NSDM, x0 - IMPLANT_OVER, y - TAP_H / 2 - IMPLANT_OVER,
            x1 + IMPLANT_OVER, y + TAP_H / 2 + IMPLANT_OVER)
@@ -170,12 +172,11 @@ def tap_strip(d, kind, x0, x1, y, net_metal=True):
     start = snap((x0 + x1) / 2 - (n - 1) * CUT_PITCH / 2)
     for i in range(n):
         d.box(LICON, start + i * CUT_PITCH, y, CUT / 2, CUT / 2)
-    if net_metal:
-        m = int((x1 - x0 - 0.4) / 0.36) + 1
-        start = snap((x0 + x1) / 2 - (m - 1) * 0.36 / 2)
-        for i in range(m):
-            d.mcon(start + i * 0.36, y)
-        d.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
+    m = int((x1 - x0 - 0.4) / 0.36) + 1
+    start = snap((x0 + x1) / 2 - (m - 1) * 0.36 / 2)
+    for i in range(m):
+        d.mcon(start + i * 0.36, y)
+    d.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
 
 
 def tap_ring(d, kind, x0, y0, x1, y1):
@@ -433,6 +434,53 @@ def dac_map():
 
 
 DAC_SLOTS = ["Gbase", "G0", "G1", "G2", "G3", "G4", "VDD"]
+DAC_GATE_DX = 0.29    # gate contacts of facing rows sit this far left and right of the gate centre
+
+
+class DacGeometry:
+    """Pitches of the DAC array: units in facing row pairs with a channel of gate tracks between."""
+
+    def __init__(self, x0, y0):
+        assert (DAC_ROWS + 2) % 2 == 0, "DAC rows go in facing pairs"
+        assert DAC_W >= 1.2, "the VDD and IDAC lines need a unit at least 1.2 um wide"
+        self.unit = Mos("p", (DAC_W, DAC_L), "VDD G IDAC")
+        self.sd = max(self.unit.sd(), DAC_GATE_DX + 0.34)
+        half = self.sd + CUT / 2 + DIFF_END
+        self.chan = 0.8 + (len(DAC_SLOTS) - 1) * SLOT + 0.8
+        self.pair = 2 * DAC_W + self.chan + 0.5
+        self.xs = [x0 + half + i * (2 * half + DIFF_GAP) for i in range(DAC_COLS + 2)]
+        self.x1 = self.xs[-1] + half
+        self.y_end = y0 + (DAC_ROWS + 2) // 2 * self.pair - 0.5
+        self.ring = (x0 - 1.2, y0 - 0.6, self.x1 + 1.6, self.y_end + 0.6)
+        self.vdd_bus, self.idac_bus = x0 - 1.2 - TAP_H / 2, self.x1 + 0.8
+
+
+def dac_pair(d, g, grid, p, y0, bus_x):
+    """Rows 2p (contacts up) and 2p+1 (contacts down) and their gate tracks; returns the tracks' y."""
+    ya = y0 + p * g.pair + DAC_W
+    slot_y = {net: ya + 0.8 + i * SLOT for i, net in enumerate(DAC_SLOTS)}
+    for r, edge, face, dx in ((2 * p, ya, +1, -DAC_GATE_DX), (2 * p + 1, ya + g.chan, -1, DAC_GATE_DX)):
+        y_vdd, y_idac = edge - face * 0.3, edge - face * (DAC_W - 0.3)
+        d.rect(MET1, g.vdd_bus, y_vdd - 0.15, g.xs[-1] + g.sd + 0.13, y_vdd + 0.15)
+        d.rect(MET1, g.xs[0] - g.sd - 0.13, y_idac - 0.15, g.idac_bus + 0.25, y_idac + 0.15)
+        for c, x in enumerate(g.xs):
+            inner = 0 < r < DAC_ROWS + 1 and 0 < c < DAC_COLS + 1
+            group = grid[(r - 1, c - 1)] if inner else "dummy"
+            gnet = "VDD" if group == "dummy" else ("Gbase" if group == "base" else f"G{group}")
+            (gx, gy), _ = draw_mos(d, g.unit, x, edge, face, g.sd, gate_dx=dx)["g"]
+            d.rect(MET1, gx - STUB / 2, gy - face * 0.145, gx + STUB / 2, slot_y[gnet] + face * 0.16)
+            d.via1(gx, slot_y[gnet])
+            d.mcon(x - g.sd, y_vdd)
+            d.mcon(x + g.sd, y_vdd if group == "dummy" else y_idac)
+    track_x1 = max(list(bus_x.values()) + [g.xs[-1]]) + 0.4
+    for net, y in slot_y.items():
+        a = g.vdd_bus if net == "VDD" else g.xs[0] - 0.5
+        d.rect(MET2, a - 0.2, y - TRACK / 2, track_x1, y + TRACK / 2)
+        if net == "VDD":
+            d.via1(g.vdd_bus, y)
+        else:
+            d.via2(bus_x[net], y)
+    return slot_y
 
 
 def draw_dac(d, x0, y0, bus_x):
@@ -441,137 +489,93 @@ def draw_dac(d, x0, y0, bus_x):
     bus_x maps each gate net (Gbase, G0..G4) to the x of its met3 bus, which comes up from below.
     Returns the top of those buses, the points of the IDAC and VDD met1 buses where met3 may
     land, and the box of the DAC's n-well."""
+    g = DacGeometry(x0, y0)
     grid = dac_map()
-    ncols, nrows = DAC_COLS + 2, DAC_ROWS + 2
-    assert nrows % 2 == 0, "DAC rows go in facing pairs"
-    unit = Mos("p", (DAC_W, DAC_L), "VDD G IDAC")
-    sd = unit.sd()
-    half = sd + CUT / 2 + DIFF_END
-    pitch = 2 * half + DIFF_GAP
-    assert DAC_W >= 1.2, "the VDD and IDAC lines need a unit at least 1.2 um wide"
-    chan = 0.8 + (len(DAC_SLOTS) - 1) * SLOT + 0.8
-    pair = 2 * DAC_W + chan + 0.5
-    xs = [x0 + half + i * pitch for i in range(ncols)]
-    ring = (x0 - 1.2, y0 - 0.6, xs[-1] + half + 1.6, y0 + (nrows // 2) * pair + 0.1)
-    rx0, ry0, rx1, ry1 = tap_ring(d, "n", *ring)
-    d.rect(NWELL, ring[0] - TAP_H - WELL_OVER, ring[1] - TAP_H - WELL_OVER,
-           ring[2] + TAP_H + WELL_OVER, ring[3] + TAP_H + WELL_OVER)
-    d.rect(PSDM, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, xs[-1] + half + IMPLANT_OVER,
-           y0 + (nrows // 2) * pair - 0.5 + IMPLANT_OVER)
-    vdd_bus, idac_bus = rx0, xs[-1] + half + 0.8
-    d.rect(MET1, vdd_bus - 0.25, ry0, vdd_bus + 0.25, ry1)
+    rx0, ry0, rx1, ry1 = tap_ring(d, "n", *g.ring)
+    box = (g.ring[0] - TAP_H - WELL_OVER, g.ring[1] - TAP_H - WELL_OVER,
+           g.ring[2] + TAP_H + WELL_OVER, g.ring[3] + TAP_H + WELL_OVER)
+    d.rect(NWELL, *box)
+    d.rect(PSDM, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, g.x1 + IMPLANT_OVER, g.y_end + IMPLANT_OVER)
+    # VDD bus on the ring's left side, tied to it; IDAC bus inside the ring on the right
+    d.rect(MET1, g.vdd_bus - 0.25, ry0, g.vdd_bus + 0.25, ry1)
     for i in range(int((ry1 - ry0 - 0.4) / 0.36) + 1):
-        d.mcon(vdd_bus, ry0 + 0.2 + i * 0.36)
-    track_x1 = max(list(bus_x.values()) + [xs[-1]]) + 0.4
-    idac_top = 0
-    for p in range(nrows // 2):
-        ya = y0 + p * pair + DAC_W              # row A edge, contacts face up
-        yb = ya + chan                          # row B edge, contacts face down
-        slot_y = {net: ya + 0.8 + i * SLOT for i, net in enumerate(DAC_SLOTS)}
-        for r, edge, face, dx in ((2 * p, ya, +1, -0.29), (2 * p + 1, yb, -1, +0.29)):
-            y_vdd, y_idac = edge - face * 0.3, edge - face * (DAC_W - 0.3)
-            d.rect(MET1, vdd_bus, y_vdd - 0.15, xs[-1] + sd + 0.13, y_vdd + 0.15)
-            d.rect(MET1, xs[0] - sd - 0.13, y_idac - 0.15, idac_bus + 0.25, y_idac + 0.15)
-            idac_top = max(idac_top, y_idac)
-            for c, x in enumerate(xs):
-                inner = 0 < r < nrows - 1 and 0 < c < ncols - 1
-                group = grid[(r - 1, c - 1)] if inner else "dummy"
-                pins = draw_mos(d, unit, x, edge, face, sd, gate_dx=dx)
-                gnet = "VDD" if group == "dummy" else ("Gbase" if group == "base" else f"G{group}")
-                gx, gy = pins["g"][0]
-                d.rect(MET1, gx - STUB / 2, gy - face * 0.145, gx + STUB / 2, slot_y[gnet] + face * 0.16)
-                d.via1(gx, slot_y[gnet])
-                d.mcon(x - sd, y_vdd)
-                d.mcon(x + sd, y_vdd if group == "dummy" else y_idac)
-        for net, y in slot_y.items():
-            a = vdd_bus if net == "VDD" else xs[0] - 0.5
-            d.rect(MET2, a - 0.2, y - TRACK / 2, track_x1, y + TRACK / 2)
-            if net == "VDD":
-                d.via1(vdd_bus, y)
-            else:
-                d.via2(bus_x[net], y)
-    d.rect(MET1, idac_bus - 0.25, y0 - 0.5, idac_bus + 0.25, idac_top + 0.15)
-    highest = max(slot_y.values())
-    return {"bus_top": highest + 0.2, "idac": (idac_bus, y0 - 0.3), "vdd": (vdd_bus, ry0 + 0.3),
-            "box": (ring[0] - TAP_H - WELL_OVER, ring[1] - TAP_H - WELL_OVER,
-                    ring[2] + TAP_H + WELL_OVER, ring[3] + TAP_H + WELL_OVER)}
+        d.mcon(g.vdd_bus, ry0 + 0.2 + i * 0.36)
+    tracks = [dac_pair(d, g, grid, p, y0, bus_x) for p in range((DAC_ROWS + 2) // 2)]
+    y_idac_top = g.y_end - 0.3
+    d.rect(MET1, g.idac_bus - 0.25, y0 - 0.5, g.idac_bus + 0.25, y_idac_top + 0.15)
+    return {"bus_top": max(tracks[-1].values()) + 0.2, "idac": (g.idac_bus, y0 - 0.3),
+            "vdd": (g.vdd_bus, ry0 + 0.3), "box": box}
 
 
-# CORE ROW, NODE TRACKS AND BUFFERS
+# CORE ROW
 def drop(d, x, y0, y1):
+    """A vertical met3 wire."""
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
 
 
-def build_core(d, x0, y_vss, stage_x0=0.0):
-    """Trim logic, bias, decoupling and the nine stages (from stage_x0 on) in one row.
+def place_periphery(row, x0):
+    """Trim logic, bias and decoupling from x0; returns their landing points and the end x."""
+    xs, x = pack(row, periphery_columns(), x0)
+    n = len(DAC_GROUPS)
+    out_x = [xs[3 * k + 2] + row.columns[3 * k + 2][1] for k in range(n)] + [xs[3 * n] + row.columns[3 * n][1]]
+    # each gate bus to the DAC lands beside its switch output, each pin beside its inverter
+    per = {"g_x": {net: ox + 0.6 for net, ox in zip([f"G{k}" for k in range(n)] + ["Gbase"], out_x)},
+           "t_x": [xs[3 * k] + 0.6 for k in range(n)],
+           "pb_x": xs[3 * n + 2] - 0.9}
+    row.drops += [(gx, net) for net, gx in per["g_x"].items()]
+    row.drops += [(tx, f"T@{k}") for k, tx in enumerate(per["t_x"])]
+    row.drops.append((per["pb_x"], "PB"))
+    return per, x
 
-    Returns the row, the periphery's landing points and the stages' spans and pins."""
-    row = Row(d, CORE_SLOTS, CORE_GLOBAL, y_vss)
-    xs, x = pack(row, periphery_columns(), x0 + 2.0)
-    per = {"switch": [xs[3 * k + 2] + row.columns[3 * k + 2][1] for k in range(len(DAC_GROUPS))],
-           "base": xs[3 * len(DAC_GROUPS)] + row.columns[3 * len(DAC_GROUPS)][1],
-           "inv": [xs[3 * k] for k in range(len(DAC_GROUPS))],
-           "pb": xs[3 * len(DAC_GROUPS) + 2]}
+
+def place_stages(row, x):
+    """The nine identical stages from x; returns their spans, their node pins and the end x."""
     stages = []
-    x = max(x + 1.0, stage_x0)
     for k in range(STAGES):
         first = len(row.columns)
         cxs, x_end = pack(row, stage_columns(k), x)
         sds = [row.columns[first + i][1] for i in range(len(cxs))]
         pins = {"A": cxs[1] - sds[1], "B": cxs[3] - sds[3], "C": cxs[5] - sds[5], "Y": cxs[7] + sds[7]}
-        for name, px in pins.items():
-            row.drops.append((px, f"{name}@{k}"))
+        row.drops += [(px, f"{name}@{k}") for name, px in pins.items()]
         stages.append({"x0": x, "x1": x_end - DIFF_GAP, "pins": pins})
         x = x_end
-    x1 = x + 2.5
-    # the gate buses to the DAC land beside the switch outputs, the IDAC bus near the bias
-    g_x = {f"G{k}": sx + 0.6 for k, sx in enumerate(per["switch"])}
-    g_x["Gbase"] = per["base"] + 0.6
-    for net, gx in g_x.items():
-        row.drops.append((gx, net))
-    per["g_x"] = g_x
-    for k, ix in enumerate(per["inv"]):
-        row.drops.append((ix + 0.6, f"T@{k}"))
-    per["t_x"] = [ix + 0.6 for ix in per["inv"]]
-    per["pb_x"] = per["pb"] - 0.9
-    row.drops.append((per["pb_x"], "PB"))
+    return stages, x
+
+
+def build_core(d, x0, y_vss, stage_x0):
+    """Periphery and the stages (from stage_x0 on) in one row, with the channel shields tied."""
+    row = Row(d, CORE_SLOTS, CORE_GLOBAL, y_vss)
+    per, x = place_periphery(row, x0 + 2.0)
+    stages, x = place_stages(row, max(x + 1.0, stage_x0))
     row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
-    row.draw(x0, x1)
+    row.draw(x0, x + 2.5)
     d.rect(MET1, x0 + 1.0 - STUB / 2, row.slot_y("SHD"), x0 + 1.0 + STUB / 2, row.y_vdd)
     d.rect(MET1, x0 + 1.6 - STUB / 2, row.y_vss, x0 + 1.6 + STUB / 2, row.slot_y("SHS"))
     return row, per, stages
 
 
+# NODE TRACKS AND BUFFERS
 def build_buffers(d, stages, x0, x1, y_vss):
+    """Two inverters per node, above their stage; returns the row and each one's N and Q points."""
     row = Row(d, BUF_SLOTS, [], y_vss)
     places = []
     for k, st in enumerate(stages):
-        p = st["pins"]
         s = f"@{k}"
         cols = [(Mos("p", BUF1_P, f"VDD N{s} M{s}"), Mos("n", BUF1_N, f"VSS N{s} M{s}")),
                 (Mos("p", BUF2_P, f"VDD M{s} Q{s}"), Mos("n", BUF2_N, f"VSS M{s} Q{s}"))]
-        sd = max(m.sd() for m in cols[0] + cols[1])
-        start = (p["A"] + p["B"]) / 2 - CUT / 2 - DIFF_END   # first column's left contact midway
+        # the input contact lies midway between the stage's A and B drops
+        start = (st["pins"]["A"] + st["pins"]["B"]) / 2 - CUT / 2 - DIFF_END
         first = len(row.columns)
         xs, _ = pack(row, cols, start)
-        n_x = xs[0] - row.columns[first][1]
-        q_x = xs[1] + row.columns[first + 1][1] + 0.6
-        row.drops.append((n_x, f"N{s}"))
-        row.drops.append((q_x, f"Q{s}"))
-        places.append({"n": n_x, "q": q_x, "sd": sd})
+        place = {"n": xs[0] - row.columns[first][1], "q": xs[1] + row.columns[first + 1][1] + 0.6}
+        row.drops += [(place["n"], f"N{s}"), (place["q"], f"Q{s}")]
+        places.append(place)
     row.draw(x0, x1)
     return row, places
 
 
-def build_top(d):
-    """The whole block. Returns its bounding box."""
-    # the DAC sits above the trim logic, left of the node tracks and buffers
-    x0 = 0.0
-    dac_box = draw_dac(Drawing("probe"), x0 + 1.5, 0.0, {net: x0 for net in DAC_SLOTS})["box"]
-    core, per, stages = build_core(d, x0, 0.0, stage_x0=x0 + dac_box[2] - dac_box[0] + 2.5)
-    dac_y0 = core.y_top + 1.5 - dac_box[1]
-    dac = draw_dac(d, x0 + 1.5, dac_y0, per["g_x"])
-    # ring nodes: one full-length track each, above the stage row
+def draw_nodes(d, core, stages, y_top_min):
+    """Node tracks, the buffer row above them, and the drops; returns the buffer row and y of the top."""
     y_node0 = core.y_top + 1.0 + NODE_PITCH
     node_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
     sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
@@ -584,21 +588,26 @@ def build_top(d):
     d.via1(sx0 + 0.3, shield)
     d.rect(MET1, sx0 + 0.3 - STUB / 2, core.y_vdd, sx0 + 0.3 + STUB / 2, shield)
     bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + NODE_PITCH + (shield - core.y_vdd))
-    # stage drops: every drop runs from the lowest stage pin track to the top node track
+    # every stage drop runs from the lowest stage pin track to the top node track
     y_low = core.slot_y("Y@0") - 0.2
     for k, st in enumerate(stages):
         for name, shift in (("Y", 0), ("A", STAGE_INPUTS[0]), ("B", STAGE_INPUTS[1]), ("C", STAGE_INPUTS[2])):
             x = st["pins"][name]
             drop(d, x, y_low, node_y[-1] + 0.18)
             d.via2(x, node_y[(k - shift) % STAGES])
-    # buffer drops: every drop runs from the bottom node track to the buffer input track
-    y_top = max(bufs.y_top, dac["box"][3]) + 1.5
+    # every buffer drop runs from the bottom node track to the buffer input track
+    y_top = max(bufs.y_top, y_top_min) + 1.5
     for k, pl in enumerate(places):
         drop(d, pl["n"], node_y[0] - 0.18, bufs.slot_y("N") + 0.2)
         d.via2(pl["n"], node_y[k])
         drop(d, pl["q"], bufs.slot_y("Q") - 0.2, y_top)
         d.label(MET3, f"Q{k}", pl["q"], y_top - 0.3)
-    # DAC buses: gates and IDAC up from the channel, VDD down to the core VDD rail
+    return bufs, y_top
+
+
+# TOP LEVEL
+def join_dac(d, dac, core, per):
+    """Gate and IDAC buses from the channel up into the DAC, and the DAC's VDD down to the core rail."""
     for net, gx in per["g_x"].items():
         drop(d, gx, core.slot_y(net) - 0.2, dac["bus_top"])
     ix, iy = dac["idac"]
@@ -609,35 +618,57 @@ def build_top(d):
     d.stack13(vx, vy)
     d.stack13(vx, core.y_vdd)
     drop(d, vx + 0.45, core.y_vdd - 0.2, vy + 0.2)
-    # buffer rails to the stage rails, at the right end
+
+
+def join_rails(d, core, bufs):
+    """The buffer rails to the stage rails, at the right end."""
     for i, (ya, yb) in enumerate(((core.y_vss, bufs.y_vss), (core.y_vdd, bufs.y_vdd))):
         sx = core.x1 - 1.9 + i * 0.9
         d.stack13(sx, ya)
         d.stack13(sx, yb)
         drop(d, sx + 0.45, ya - 0.2, yb + 0.2)
-    # guard ring around the row, the DAC and the buffers, tied to VSS at both rails
-    gx0, gx1 = x0 - 1.0, core.x1 + 1.0
-    gy0, gy1 = core.y_vss - 1.0, y_top - 1.0
+
+
+def guard_ring(d, x0, core, bufs, y_top):
+    """A p-tap ring around the row, the DAC and the buffers, tied to VSS; returns its outer box."""
+    gx0, gx1, gy0, gy1 = x0 - 1.0, core.x1 + 1.0, core.y_vss - 1.0, y_top - 1.0
     rx0, _, rx1, _ = tap_ring(d, "p", gx0, gy0, gx1, gy1)
     for y in (core.y_vss, bufs.y_vss):
         d.rect(MET1, core.x1, y - RAIL / 2, rx1 + 0.2, y + RAIL / 2)
         d.mcon(rx1, y)
     d.rect(MET1, rx0 - 0.2, core.y_vss - RAIL / 2, x0, core.y_vss + RAIL / 2)
     d.mcon(rx0, core.y_vss)
-    # pins: controls at the right edge, trim code and PB at the bottom, node outputs at the top
-    right, bottom = rx1 + 1.0, gy0 - TAP_H - 1.0
+    return gx0 - TAP_H, gy0 - TAP_H, gx1 + TAP_H, gy1 + TAP_H
+
+
+def pins(d, core, per, x0, right, bottom):
+    """Controls at the right edge, trim code and PB at the bottom, supplies on the core rails."""
     for net in ("EN", "ENB", "PRE", "PREB"):
         y = core.slot_y(net)
         d.rect(MET2, core.x1, y - TRACK / 2, right, y + TRACK / 2)
         d.label(MET2, net, right - 0.3, y)
-    for k, tx in enumerate(per["t_x"]):
-        drop(d, tx, bottom, core.slot_y("T@0") + 0.2)
-        d.label(MET3, f"T{k}", tx, bottom + 0.3)
-    drop(d, per["pb_x"], bottom, core.slot_y("PB") + 0.2)
-    d.label(MET3, "PB", per["pb_x"], bottom + 0.3)
+    for name, x, slot in [(f"T{k}", tx, "T@0") for k, tx in enumerate(per["t_x"])] + [("PB", per["pb_x"], "PB")]:
+        drop(d, x, bottom, core.slot_y(slot) + 0.2)
+        d.label(MET3, name, x, bottom + 0.3)
     d.label(MET1, "VDD", x0 + 0.5, core.y_vdd)
     d.label(MET1, "VSS", x0 + 0.5, core.y_vss)
-    return (min(gx0 - TAP_H - 1.0, dac["box"][0] - 0.5), bottom, right, y_top)
+
+
+def build_top(d):
+    """The whole block: the DAC above the trim logic, left of the node tracks and buffers.
+
+    Returns the block's bounding box."""
+    x0 = 0.0
+    dac_box = draw_dac(Drawing("probe"), x0 + 1.5, 0.0, {net: x0 for net in DAC_SLOTS})["box"]
+    core, per, stages = build_core(d, x0, 0.0, x0 + dac_box[2] - dac_box[0] + 2.5)
+    dac = draw_dac(d, x0 + 1.5, core.y_top + 1.5 - dac_box[1], per["g_x"])
+    bufs, y_top = draw_nodes(d, core, stages, dac["box"][3])
+    join_dac(d, dac, core, per)
+    join_rails(d, core, bufs)
+    ring = guard_ring(d, x0, core, bufs, y_top)
+    right, bottom = ring[2] + 0.6, ring[1] - 0.6
+    pins(d, core, per, x0, right, bottom)
+    return (min(ring[0], dac["box"][0]) - 0.6, bottom, right, y_top)
 
 
 # TEST PARTS (each with a hand-written schematic under build/, for bring-up)
@@ -671,7 +702,6 @@ def main(argv):
         {"devices": build_devices}[part](d)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(d.cell)
-    import os
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     lib.write_gds(out)
 
