@@ -60,6 +60,7 @@ TRACK = 0.30          # met2 track width, one via2 wide
 SLOT = 0.48           # channel track pitch
 DROP = 0.36           # met3 drop width
 NODE_PITCH = 1.20     # ring node track pitch
+NODE_W = 0.16         # ring node track width, widened to a via2 pad only where a drop lands
 RAIL = 0.48           # met1 rail height
 TAP_H = 0.41          # tap strip height
 WELL_OVER = 0.18      # nwell over P diffusion and N tap
@@ -580,11 +581,11 @@ def draw_nodes(d, core, stages, y_top_min):
     node_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
     sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
     # A VDD shield under N0 gives it the load of a neighbour. Above N8 the buffer row does the same:
-    # in Magic's extraction a second shield there left N8 1.5 fF (4%) above the others, and none
-    # left all nine within 0.5%.
+    # in Magic's extraction a second shield there left N8 4% above the others, and without it N8
+    # is within 2% of them.
     shield = node_y[0] - NODE_PITCH
     for y in [shield] + node_y:
-        d.rect(MET2, sx0, y - TRACK / 2, sx1, y + TRACK / 2)
+        d.rect(MET2, sx0, y - NODE_W / 2, sx1, y + NODE_W / 2)
     d.via1(sx0 + 0.3, shield)
     d.rect(MET1, sx0 + 0.3 - STUB / 2, core.y_vdd, sx0 + 0.3 + STUB / 2, shield)
     bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + NODE_PITCH + (shield - core.y_vdd))
