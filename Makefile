@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all channel ring-sweep test check signoff sizing clean layout layout-png
 
-all: logic-cosim logic-gates
+all: logic-cosim logic-gates layout
 
 include logic/logic.mk
 
@@ -40,7 +40,7 @@ sizing:
 	$(PYTHON) sizing/ring.py
 
 # LAYOUT
-# The core's GDS from its gdstk script; gdstk lives in a venv under build/. Not part of all.
+# The core's GDS from its gdstk script; gdstk lives in a venv under build/.
 PYTHON_EXE ?= python3
 LAYOUT_VENV := build/venv
 LAYOUT_PY := $(LAYOUT_VENV)/bin/python

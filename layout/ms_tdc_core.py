@@ -16,7 +16,7 @@ import gdstk
 
 # SIZES (W, L in um; they must agree with spice/ms_tdc_core.sp, and LVS says when they do not)
 DAC_W, DAC_L = 1.5, 1.0
-DAC_BASE = 28                      # always-on units
+DAC_BASE = 31                      # always-on units
 DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
 DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units around it
 STAGES = 9
@@ -410,16 +410,18 @@ def dac_map():
     cells = ((r, c) for r in range(rows) for c in range(cols))
     pairs = sorted({tuple(sorted((p, mirror(p)))) for p in cells},
                    key=lambda pr: ((pr[0][0] - cr) ** 2 + (pr[0][1] - cc) ** 2, pr))
-    # an odd group keeps one unit at the centre; its mirror image is a dummy
+    # two odd groups share the centre pair; a single odd one pairs with a dummy
     odd = [g for g, c in counts.items() if c % 2]
     spare = rows * cols - sum(counts.values())
-    assert len(odd) <= 1 and (spare - len(odd)) % 2 == 0
+    assert len(odd) <= 2 and (spare + len(odd)) % 2 == 0
     queue = list(pairs)
     if odd:
         a, b = queue.pop(0)
-        grid[a], grid[b] = odd[0], "dummy"
-        counts[odd[0]] -= 1
-        spare -= 1
+        grid[a] = odd[0]
+        grid[b] = odd[1] if len(odd) == 2 else "dummy"
+        for g in odd:
+            counts[g] -= 1
+        spare -= 2 - len(odd)
     # spare dummies take the outermost pairs; the rest go to the group furthest behind its share
     for _ in range(spare // 2):
         a, b = queue.pop()

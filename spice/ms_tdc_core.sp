@@ -27,15 +27,6 @@ XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.5
 * The ring stays enabled while preset, so each device must overpower three starved branches.
 XMPP Y PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ holds the node near its rail against three branches
 XMNP Y PRE VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ same, with the NMOS mobility
-* ESTIMATED WIRE
-CWPU pu VSS 0.5f
-CWPD pd VSS 0.3f
-CWHA hA VSS 0.2f
-CWHB hB VSS 0.2f
-CWHC hC VSS 0.2f
-CWFA fA VSS 0.2f
-CWFB fB VSS 0.2f
-CWFC fC VSS 0.2f
 .ends
 
 .subckt ms_tdc_core VDD VSS PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
@@ -208,33 +199,4 @@ XMB8P M8 N8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd
 XMO8N Q8 M8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMO8P Q8 M8 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* ESTIMATED WIRE
-* Until the layout is extracted. Ring nodes run the length of the stage row, so every node has the same load.
-CWN0 N0 VSS 5f
-CWN1 N1 VSS 5f
-CWN2 N2 VSS 5f
-CWN3 N3 VSS 5f
-CWN4 N4 VSS 5f
-CWN5 N5 VSS 5f
-CWN6 N6 VSS 5f
-CWN7 N7 VSS 5f
-CWN8 N8 VSS 5f
-CWM0 M0 VSS 0.5f
-CWM1 M1 VSS 0.5f
-CWM2 M2 VSS 0.5f
-CWM3 M3 VSS 0.5f
-CWM4 M4 VSS 0.5f
-CWM5 M5 VSS 0.5f
-CWM6 M6 VSS 0.5f
-CWM7 M7 VSS 0.5f
-CWM8 M8 VSS 0.5f
-CWBN IDAC VSS 25f
-CWBP VBP VSS 10f
-CWPB PB VSS 20f
-CWGbase Gbase VSS 2f
-CWG0 G0 VSS 2f
-CWG1 G1 VSS 2f
-CWG2 G2 VSS 2f
-CWG3 G3 VSS 2f
-CWG4 G4 VSS 2f
 .ends
