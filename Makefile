@@ -40,19 +40,12 @@ sizing:
 	$(PYTHON) sizing/ring.py
 
 # LAYOUT
-# The core's GDS from its gdstk script; gdstk lives in a venv under build/.
-PYTHON_EXE ?= python3
-LAYOUT_VENV := build/venv
-LAYOUT_PY := $(LAYOUT_VENV)/bin/python
-
-$(LAYOUT_PY):
-	$(PYTHON) -m venv $(LAYOUT_VENV)
-	$(LAYOUT_PY) -m pip install -q gdstk
-
-layout: $(LAYOUT_PY)
-	$(LAYOUT_PY) layout/ms_tdc_core.py build/gds/ms_tdc_core.gds
+layout:
+	$(PYTHON) layout/ms_tdc_core.py build/gds/ms_tdc_core.gds
 
 # A small picture of the layout for the docs, drawn by KLayout in batch
+PYTHON_EXE ?= python3
+
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/ms_tdc_core.gds doc/ms_tdc_core_layout.png 1000
 

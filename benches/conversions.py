@@ -2,13 +2,13 @@
 
 The deck prints one line a STOP window:
 
-    window K T_PLACED T_FT T_START T_STOP_FALL T_CAPTURE T_STOP_RISE CODE HIT OVF
+    window K T_PLACED T_FT T_START T_STOP_FALL T_OPEN T_STOP_RISE CODE HIT OVF
 
 with times in ns: T_PLACED where the deck placed the window's first FT pulse,
 T_FT where FT first crossed half the pulse height (nan where there is none
 before STOP rises), T_START the first START rise after STOP falls (perhaps in
-a later window), T_CAPTURE the fall of the delayed STOP that freezes and
-captures. Whether a window must convert is judged on its START; the interval
+a later window), T_OPEN the fall of STOP_LATE, where the window opens to a
+new START. Whether a window must convert is judged on its START; the interval
 is taken from FT to STOP rising. The figure
 is the largest distance of a code from the straight line through the end
 conversions. A conversion whose HIT or OVF is wrong counts as 1152 LSB, and a
@@ -21,7 +21,7 @@ import sys
 
 FULL_SCALE = 1151
 WRONG = 1152.0
-REARM_GUARD_NS = 3.0     # a START this soon after the capture may find the channel unarmed
+REARM_GUARD_NS = 3.0     # a START this soon after the window opens may find the channel unarmed
 STOP_BAND_NS = 0.2       # a START this close to STOP rising may convert or not
 PLACEMENT_NS = 0.5       # a placed pulse must cross on FT this close to its place
 OVF_BAND = 1.5           # codes next to full scale may read either way
@@ -41,18 +41,18 @@ def parse(lines):
             raise BenchError(f"garbled window line: {line.strip()!r}")
         try:
             k = int(fields[1])
-            t_placed, t_ft, t_start, t_fall, t_capture, t_rise = (float(v) for v in fields[2:8])
+            t_placed, t_ft, t_start, t_fall, t_open, t_rise = (float(v) for v in fields[2:8])
             code, hit, ovf = (int(round(float(v))) for v in fields[8:11])
         except ValueError as err:
             raise BenchError(f"garbled window line: {line.strip()!r}") from err
-        if any(math.isnan(t) for t in (t_fall, t_capture, t_rise)) or not t_fall <= t_capture < t_rise:
+        if any(math.isnan(t) for t in (t_fall, t_open, t_rise)) or not t_fall <= t_open < t_rise:
             raise BenchError(f"window {k}: STOP edges missing or out of order")
         if not math.isnan(t_placed) and not abs(t_ft - t_placed) <= PLACEMENT_NS:
             raise BenchError(f"window {k}: the FT pulse placed at {t_placed:g} ns did not cross on FT "
                              f"within {PLACEMENT_NS} ns (crossing at {t_ft:g} ns)")
         if hit not in (0, 1) or ovf not in (0, 1) or not 0 <= code <= FULL_SCALE:
             raise BenchError(f"window {k}: output out of range: {line.strip()!r}")
-        windows.append(dict(k=k, t_ft=t_ft, t_start=t_start, t_fall=t_fall, t_capture=t_capture,
+        windows.append(dict(k=k, t_ft=t_ft, t_start=t_start, t_fall=t_fall, t_open=t_open,
                             t_rise=t_rise, code=code, hit=hit, ovf=ovf))
     if not windows:
         raise BenchError("no window lines in the bench output")
@@ -62,9 +62,9 @@ def parse(lines):
 def expected_hit(w):
     """1, 0, or None where either is correct."""
     start = w["t_start"]
-    if math.isnan(start) or start < w["t_capture"] or start > w["t_rise"] + STOP_BAND_NS:
+    if math.isnan(start) or start < w["t_open"] or start > w["t_rise"] + STOP_BAND_NS:
         return 0
-    if start - w["t_capture"] < REARM_GUARD_NS or start > w["t_rise"] - STOP_BAND_NS:
+    if start - w["t_open"] < REARM_GUARD_NS or start > w["t_rise"] - STOP_BAND_NS:
         return None
     if math.isnan(w["t_ft"]):
         raise BenchError(f"window {w['k']}: START at {start:g} ns with no FT pulse before it")

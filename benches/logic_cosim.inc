@@ -30,7 +30,7 @@ Xin_q7 Q7 VSS VSS VDD VDD q7_b sky130_fd_sc_hd__buf_1
 Xin_q8 Q8 VSS VSS VDD VDD q8_b sky130_fd_sc_hd__buf_1
 
 * FREEZE DELAY
-Xstop_delay VDD VSS stop_b pu_b stop_late ms_stop_delay
+Xstop_delay VDD VSS stop_b pu_b stop_late stop_cap ms_stop_delay
 
 * Q0 carries two buffers, so every other Q gets a dummy one to keep the node buffers equally loaded
 Xdummy_q1 Q1 VSS VSS VDD VDD q1_dummy sky130_fd_sc_hd__buf_1
@@ -45,6 +45,7 @@ Xdummy_q8 Q8 VSS VSS VDD VDD q8_dummy sky130_fd_sc_hd__buf_1
 * Logic input pin and wire on each buffer, estimated
 Cin_stop stop_b VSS 3f
 Cin_stop_late stop_late VSS 3f
+Cin_stop_cap stop_cap VSS 3f
 Cin_rst_n rst_n_b VSS 3f
 Cin_pu pu_b VSS 3f
 Cin_pud pud_b VSS 3f
@@ -76,10 +77,10 @@ Xhold_q7 ENB PRE q7_b VSS VSS VDD VDD q7_h sky130_fd_sc_hd__o21a_1
 Xhold_q8 ENB PRE q8_b VSS VSS VDD VDD q8_h sky130_fd_sc_hd__o21a_1
 
 * BRIDGES AND LOGIC
-Ain [ stop_b stop_late rst_n_b pu_b pud_b test_b start_b q0_phase_h q0_count_b q1_h q2_h q3_h q4_h q5_h q6_h
-+ q7_h q8_h ] [ stop_d stop_late_d rst_n_d pu_d pud_d test_d start_d q0_phase_d q0_count_d q1_d q2_d q3_d q4_d
+Ain [ stop_b stop_late stop_cap rst_n_b pu_b pud_b test_b start_b q0_phase_h q0_count_b q1_h q2_h q3_h q4_h q5_h q6_h
++ q7_h q8_h ] [ stop_d stop_late_d stop_cap_d rst_n_d pu_d pud_d test_d start_d q0_phase_d q0_count_d q1_d q2_d q3_d q4_d
 + q5_d q6_d q7_d q8_d ] ms_logic_adc
-Alogic [ stop_d stop_late_d rst_n_d pu_d pud_d test_d start_d q0_phase_d q0_count_d q1_d q2_d q3_d q4_d q5_d
+Alogic [ stop_d stop_late_d stop_cap_d rst_n_d pu_d pud_d test_d start_d q0_phase_d q0_count_d q1_d q2_d q3_d q4_d q5_d
 + q6_d q7_d q8_d ] [ en_d enb_d pre_d preb_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d
 + code7_d code8_d code9_d code10_d hit_d ovf_d msb_d ] ms_logic_cosim
 Aout [ en_d enb_d pre_d preb_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d

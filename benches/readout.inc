@@ -13,7 +13,7 @@ while k lt nwin
   meas tran tft when v(ft)=ftmid rise=1 from=$&tfall
   meas tran tstart when v(start)=vmid rise=1 from=$&tfall
   meas tran tstopr when v(stop)=vmid rise=1 from=$&tfall
-  meas tran tcapture when v(xlogic.stop_late)=vmid fall=1 from=$&tfall
+  meas tran topen when v(xlogic.stop_late)=vmid fall=1 from=$&tfall
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread
@@ -34,7 +34,7 @@ while k lt nwin
   let ovfbit = bovf gt vmid
   let tfall_ns = tfall * 1e9
   let trise_ns = tstopr * 1e9
-  let tcapture_ns = tcapture * 1e9
+  let topen_ns = topen * 1e9
   let tstart_ns = tstart * 1e9
   let tplaced = placed[k]
   if tplaced gt 0
@@ -45,9 +45,9 @@ while k lt nwin
   end
   if tft lt tstopr
     let tft_ns = tft * 1e9
-    echo "window $&k $placed_text $&tft_ns $&tstart_ns $&tfall_ns $&tcapture_ns $&trise_ns $&code $&hitbit $&ovfbit"
+    echo "window $&k $placed_text $&tft_ns $&tstart_ns $&tfall_ns $&topen_ns $&trise_ns $&code $&hitbit $&ovfbit"
   else
-    echo "window $&k $placed_text nan $&tstart_ns $&tfall_ns $&tcapture_ns $&trise_ns $&code $&hitbit $&ovfbit"
+    echo "window $&k $placed_text nan $&tstart_ns $&tfall_ns $&topen_ns $&trise_ns $&code $&hitbit $&ovfbit"
   end
   let k = k + 1
 end

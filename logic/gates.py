@@ -24,8 +24,8 @@ PINS = (["VDD", "VSS", "STOP", "RST_N", "PU", "PUD", "TEST", "START"]
         + [f"Q{k}" for k in range(9)] + ["EN", "ENB", "PRE", "PREB"]
         + [f"CODE{k}" for k in range(11)] + ["HIT", "OVF", "MSB"])
 
-# STOP_LATE is made inside the macro from STOP by ms_stop_delay, a kit-cell block of its own.
-INTERNAL = {"STOP_LATE": "XSTOP_DELAY VDD VSS STOP PU STOP_LATE ms_stop_delay"}
+# STOP_LATE and STOP_CAP are made inside the macro from STOP by ms_stop_delay, a kit-cell block of its own.
+INTERNAL = {"STOP_LATE": "XSTOP_DELAY VDD VSS STOP PU STOP_LATE STOP_CAP ms_stop_delay", "STOP_CAP": None}
 
 # Q0 reaches the phase register and the counter through two buffers of its own.
 Q0_COPIES = {"Q0": "q0_phase", "Q0_COUNT": "q0_count"}
@@ -145,7 +145,7 @@ def build(module, ports, outputs_of):
     # WIRE LOADS
     loads = []
     for bit, pins in sorted(fanout.items(), key=lambda item: names[item[0]]):
-        if names[bit] in ("STOP", "STOP_LATE", "RST_N", "PU", "PUD", "TEST", "START", "Q1", "Q2", "Q3", "Q4",
+        if names[bit] in ("STOP", "STOP_LATE", "STOP_CAP", "RST_N", "PU", "PUD", "TEST", "START", "Q1", "Q2", "Q3", "Q4",
                           "Q5", "Q6", "Q7", "Q8", "q0_phase", "q0_count") or bit in drivers:
             farad = WIRE_BASE_FF + WIRE_PER_PIN_FF * pins
             loads.append(f"Cw_{names[bit]} {names[bit]} VSS {farad:g}f")
@@ -222,7 +222,7 @@ def main():
         *dummies,
         "",
         "* FREEZE DELAY",
-        *INTERNAL.values(),
+        *[line for line in INTERNAL.values() if line],
         "",
         "* RING CONTROL DRIVERS",
         *drivers,

@@ -45,7 +45,7 @@ $(LOGIC_BUILD)/ms_logic_tb.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_
 
 $(LOGIC_BUILD)/ms_logic_tb_long.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s ms_logic_tb -Pms_logic_tb.LATE=12730.0 -o $@ $^
+	$(IVERILOG) -g2012 -s ms_logic_tb -Pms_logic_tb.LATE=12730.0 -Pms_logic_tb.CAP=5200.0 -o $@ $^
 
 $(LOGIC_BUILD)/ms_logic_reset_tb.vvp: $(LOGIC_TESTS)/ms_logic_reset_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)

@@ -7,15 +7,16 @@
 
 // d_cosim maps the first node of each port list to the most significant bit.
 module ms_cosim (
-    input  logic [16:0] inputs,         // STOP STOP_LATE RST_N PU PUD TEST START Q0 Q0_COUNT Q1..Q8
+    input  logic [17:0] inputs,         // STOP STOP_LATE STOP_CAP RST_N PU PUD TEST START Q0 Q0_COUNT Q1..Q8
     output logic [17:0] outputs         // EN ENB PRE PREB CODE0..CODE10 HIT OVF MSB
 );
 
   logic [10:0] code;
 
   ms_logic logic_top (
-      .STOP    (inputs[16]),
-      .STOP_LATE(inputs[15]),
+      .STOP    (inputs[17]),
+      .STOP_LATE(inputs[16]),
+      .STOP_CAP(inputs[15]),
       .RST_N   (inputs[14]),
       .PU      (inputs[13]),
       .PUD     (inputs[12]),

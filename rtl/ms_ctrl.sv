@@ -2,6 +2,7 @@
 module ms_ctrl (
     input  logic        stop,
     input  logic        stop_late,      // STOP through the on-chip delay
+    input  logic        stop_cap,       // STOP_LATE through a further delay
     input  logic        rst_n,
     input  logic        pu,
     input  logic        pud,
@@ -29,6 +30,7 @@ module ms_ctrl (
   logic awake;
   logic stop_gated;
   logic late_gated;
+  logic cap_gated;
   logic close_toggle;
   logic open_toggle;
   logic closed;
@@ -47,6 +49,7 @@ module ms_ctrl (
   assign awake      = pu & rst_n;
   assign stop_gated = stop & awake;
   assign late_gated = stop_late & awake;
+  assign cap_gated  = stop_cap & awake;
   assign ring_clock = q0_held | ~awake;
   assign free_run   = test & awake;
 
@@ -59,8 +62,10 @@ module ms_ctrl (
     if (run | pre) q0_held = q0_count;
 
   // WINDOW CLOSED
-  // Set by STOP rising and cleared by the capture, so that no START is armed in the gap
-  // between STOP falling and STOP_LATE rising when the delay is longer than the high phase.
+  // Set by STOP rising and cleared by STOP_LATE falling, so that no START is armed in the gap
+  // between STOP falling and STOP_LATE rising when the delay is longer than the high phase,
+  // and so that the ring has been preset for the rest of the STOP_LATE high phase when the
+  // window opens.
   // Two toggles again, so that each flop has one clock and one asynchronous control.
   always_ff @(posedge stop_gated or negedge awake)
     if (!awake) close_toggle <= 1'b0;
@@ -87,12 +92,13 @@ module ms_ctrl (
     else          en_flop <= en_flop | armed;
 
   // RE-ARM
-  // Re-arm is set at capture and held until EN rises. It holds the ring
+  // Re-arm is set at the capture and held until EN rises. It holds the ring
   // preset and the counter clear, and while it stands no START has been
   // converted. It is kept as two toggles, so that each flop has one clock and
   // one asynchronous control: capture makes them differ, EN rising makes
-  // them agree.
-  always_ff @(negedge late_gated or negedge awake)
+  // them agree. The capture comes on STOP_CAP rising, a few ns after the freeze, so
+  // the starve bias recovers from the preset's kick while the window is still closed.
+  always_ff @(posedge cap_gated or negedge awake)
     if (!awake) capture_toggle <= 1'b1;
     else        capture_toggle <= ~start_toggle;
 
@@ -114,10 +120,10 @@ module ms_ctrl (
   assign count_clear = pre | ~awake;
 
   // OUTPUT REGISTER
-  // Loaded on the delayed STOP falling, from the ring state frozen since it rose. Re-arm
+  // Loaded on STOP_CAP rising, from the ring state frozen since STOP_LATE rose. Re-arm
   // rises on the same edge, but its counter clear and ring preset reach the
   // decoder inputs only after a clock-to-Q, an XOR and a reset or preset delay.
-  always_ff @(negedge late_gated or negedge awake)
+  always_ff @(posedge cap_gated or negedge awake)
     if (!awake) begin
       code <= '0;
       hit  <= 1'b0;

@@ -1,7 +1,8 @@
 // Conversion logic of the merit-stamp timing channel.
 module ms_logic (
     input  logic        STOP,
-    input  logic        STOP_LATE,      // STOP through ms_stop_delay
+    input  logic        STOP_LATE,      // STOP through ms_stop_delay, freeze
+    input  logic        STOP_CAP,       // STOP through ms_stop_delay, capture
     input  logic        RST_N,
     input  logic        PU,
     input  logic        PUD,
@@ -57,6 +58,7 @@ module ms_logic (
   ms_ctrl ctrl (
       .stop         (STOP),
       .stop_late    (STOP_LATE),
+      .stop_cap     (STOP_CAP),
       .rst_n        (RST_N),
       .pu           (PU),
       .pud          (PUD),

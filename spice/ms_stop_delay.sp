@@ -1,4 +1,4 @@
-.subckt ms_stop_delay VDD VSS STOP PU STOP_LATE
+.subckt ms_stop_delay VDD VSS STOP PU STOP_LATE STOP_CAP
 
 * SLEEP GATE
 * STOP is gated with PU ahead of the chain, because the chain toggling at 6.25 MHz in sleep
@@ -29,6 +29,18 @@ XD17 s16 VSS VSS VDD VDD s17 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD18 s17 VSS VSS VDD VDD s18 sky130_fd_sc_hd__clkdlybuf4s50_1
 XOUT s18 VSS VSS VDD VDD STOP_LATE sky130_fd_sc_hd__buf_1
 
+* CAPTURE TAP
+* Eight more stages, 3.2 ns at tt, for the ripple counter to settle before the capture.
+XD19 s18 VSS VSS VDD VDD s19 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD20 s19 VSS VSS VDD VDD s20 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD21 s20 VSS VSS VDD VDD s21 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD22 s21 VSS VSS VDD VDD s22 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD23 s22 VSS VSS VDD VDD s23 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD24 s23 VSS VSS VDD VDD s24 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD25 s24 VSS VSS VDD VDD s25 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD26 s25 VSS VSS VDD VDD s26 sky130_fd_sc_hd__clkdlybuf4s50_1
+XCAP s26 VSS VSS VDD VDD STOP_CAP sky130_fd_sc_hd__buf_1
+
 * ESTIMATED WIRE
 * Abutted cells in one row, 1 fF a link
 CW0 s0 VSS 1f
@@ -50,4 +62,12 @@ CW15 s15 VSS 1f
 CW16 s16 VSS 1f
 CW17 s17 VSS 1f
 CW18 s18 VSS 1f
+CW19 s19 VSS 1f
+CW20 s20 VSS 1f
+CW21 s21 VSS 1f
+CW22 s22 VSS 1f
+CW23 s23 VSS 1f
+CW24 s24 VSS 1f
+CW25 s25 VSS 1f
+CW26 s26 VSS 1f
 .ends

@@ -6,9 +6,11 @@ module ms_logic_reset_tb;
   localparam real PERIOD = 160_000.0;
   localparam real HIGH   = 10_000.0;
   localparam real LATE   = 8_000.0;     // ms_stop_delay
+  localparam real CAP    = 3_200.0;
 
   logic        STOP  = 1'b0;
   logic        STOP_LATE = 1'b0;
+  logic        STOP_CAP = 1'b0;
   logic        RST_N = 1'b1;
   logic        PU    = 1'b1;
   logic        PUD   = 1'b1;
@@ -25,7 +27,7 @@ module ms_logic_reset_tb;
 
   // DEVICE AND RING
   ms_logic dut (
-      .STOP(STOP), .STOP_LATE(STOP_LATE), .RST_N(RST_N), .PU(PU), .PUD(PUD), .TEST(TEST), .START(START),
+      .STOP(STOP), .STOP_LATE(STOP_LATE), .STOP_CAP(STOP_CAP), .RST_N(RST_N), .PU(PU), .PUD(PUD), .TEST(TEST), .START(START),
       .Q0(q[0]), .Q0_COUNT(q0_count), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q4(q[4]),
       .Q5(q[5]), .Q6(q[6]), .Q7(q[7]), .Q8(q[8]),
       .EN(EN), .ENB(ENB), .PRE(PRE), .PREB(PREB), .CODE(CODE), .HIT(HIT), .OVF(OVF), .MSB(MSB)
@@ -45,6 +47,7 @@ module ms_logic_reset_tb;
   end
 
   always @(STOP) STOP_LATE <= #(LATE) STOP;
+  always @(STOP_LATE) STOP_CAP <= #(CAP) STOP_LATE;
 
   // MONITOR
   // Every output change is checked, and the outputs are also sampled each

@@ -2,7 +2,8 @@
 `timescale 1ps / 1ps
 
 module ms_logic_tb #(
-    parameter real LATE = 8_030.0       // ms_stop_delay, STOP to the freeze and the capture
+    parameter real LATE = 8_030.0,      // ms_stop_delay, STOP to the freeze and the window opening
+    parameter real CAP  = 3_210.0       // ms_stop_delay, the freeze to the capture
 );
 
   localparam real PERIOD = 160_000.0;   // STOP at 6.25 MHz
@@ -11,6 +12,7 @@ module ms_logic_tb #(
 
   logic        STOP  = 1'b0;
   logic        STOP_LATE = 1'b0;
+  logic        STOP_CAP = 1'b0;
   logic        RST_N = 1'b1;
   logic        PU    = 1'b1;
   logic        PUD   = 1'b1;
@@ -26,7 +28,7 @@ module ms_logic_tb #(
 
   // DEVICE AND RING
   ms_logic dut (
-      .STOP(STOP), .STOP_LATE(STOP_LATE), .RST_N(RST_N), .PU(PU), .PUD(PUD), .TEST(TEST), .START(START),
+      .STOP(STOP), .STOP_LATE(STOP_LATE), .STOP_CAP(STOP_CAP), .RST_N(RST_N), .PU(PU), .PUD(PUD), .TEST(TEST), .START(START),
       .Q0(q[0]), .Q0_COUNT(q0_count), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q4(q[4]),
       .Q5(q[5]), .Q6(q[6]), .Q7(q[7]), .Q8(q[8]),
       .EN(EN), .ENB(ENB), .PRE(PRE), .PREB(PREB), .CODE(CODE), .HIT(HIT), .OVF(OVF), .MSB(MSB)
@@ -46,6 +48,7 @@ module ms_logic_tb #(
   end
 
   always @(STOP) STOP_LATE <= #(LATE) STOP;
+  always @(STOP_LATE) STOP_CAP <= #(CAP) STOP_LATE;
 
   // WATCHDOG
   initial begin
@@ -300,7 +303,14 @@ module ms_logic_tb #(
     capture();
     expect_result("window after a START before the capture", 1'b0, 0, 1'b0);
 
-    // Past full scale, START 3 ns after the capture.
+    next_window();
+    pulse_at(stop_rise() + LATE + CAP + 1000.0, 1000.0);
+    capture();
+    expect_result("start between the capture and STOP_LATE falling", 1'b0, 0, 1'b0);
+    capture();
+    expect_result("window after a START before the window opened", 1'b0, 0, 1'b0);
+
+    // Past full scale, START 3 ns after the window opens.
     convert("past full scale", PERIOD - HIGH - LATE - 3000.0, 0.0);
 
     // A START between STOP falling and the capture is ignored, START just after re-arm converts.
