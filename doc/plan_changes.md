@@ -36,9 +36,13 @@ during the wait, and every conversion starts from the same condition. The preset
 3 um (PMOS) and 1.5 um (NMOS) so that they overpower three starved branches. The decoder inputs
 are gated by the running state (EN flop or TEST), not by EN.
 
-## PB_DAC diode of DAC units
-The 100 uA PB_DAC diode in the bias block is 60 copies of the DAC's unit PMOS (W = 0.42, L = 4),
-each its own instance. Every DAC unit then mirrors 100 uA / 60 at the unit's own current density.
+## DAC unit and PB_DAC diode
+The DAC unit is a pfet_01v8 of W = 1.5 um, L = 1 um, with a VDSAT of about 0.18 V at its 1.61 uA.
+The 100 uA PB_DAC diode in the bias block is 62 copies of it, each its own instance, so every DAC
+unit mirrors 100 uA / 62 at the unit's own current density. 31 units are always on and T0 to T4
+switch 1, 2, 4, 8 and 16 more. The first unit (W = 0.42, L = 4) needed 1.59 V of VSG, which put
+the PB_DAC sink in triode at 1.62 V, so the DAC gave 27% less current at ss_cold and that corner
+trimmed at code 30 of 31.
 
 ## Rest level of INP
 VCM is 1.1 V. At 0.9 V the preamp tail had no headroom at ss_cold. The sizing script finds 0.99 to
@@ -67,11 +71,11 @@ STARTs. The rules are:
 - STOP rising ends the live window. A ring that is running keeps running until STOP_LATE rises,
   so every conversion runs the ring for at least the delay (about 2.4 trimmed ring periods at
   the fastest corner) and the start transient of the ring becomes a fixed offset of the code.
-- STOP_LATE rising clears EN and freezes the ring. STOP_LATE falling loads CODE, HIT and OVF and
-  starts the re-arm (preset and counter clear held until EN rises).
-- A window-closed flag is set by STOP rising and cleared by the capture, and ARMED needs it low.
-  EN is also held clear while STOP_LATE is high. No START between STOP rising and the capture is
-  converted, whether the delay is shorter or longer than the STOP high phase.
+- STOP_LATE rising clears EN and freezes the ring. STOP_CAP rising, a further delay later, loads
+  CODE, HIT and OVF and starts the re-arm (preset and counter clear held until EN rises).
+- A window-closed flag is set by STOP rising and cleared by STOP_LATE falling, and ARMED needs it
+  low. EN is also held clear while STOP_LATE is high. No START between STOP rising and STOP_LATE
+  falling is converted, whether the delay is shorter or longer than the STOP high phase.
 - The chain input is gated with PU, so it does not toggle in sleep.
 
 The freeze delay is 7.2 ns at tt, 11.6 ns at ss_cold, 5.1 to 5.3 ns at ff_hot and 9.4 to 9.6 ns at
@@ -83,8 +87,9 @@ re-arm. The overflow-free STOP period is unchanged, because the delay is added t
 the dead time alike.
 
 The whole-channel readout judges whether a window must convert from its START edge: a START
-before the capture or more than 0.2 ns after STOP rises must not convert, one within 3 ns after
-the capture or within 0.2 ns of STOP rising may convert or not, and any other must convert.
+before STOP_LATE falls or more than 0.2 ns after STOP rises must not convert, one within 3 ns
+after STOP_LATE falls or within 0.2 ns of STOP rising may convert or not, and any other must
+convert.
 
 ## Decoder input gating in the d_cosim view
 The cosim view of the logic gates the phase copies of Q0 to Q8 with kit o21a cells on ENB and PRE
@@ -96,3 +101,18 @@ The counter copy of Q0 passes a latch that is transparent while the ring runs or
 holds while it is frozen. A ring node frozen mid-swing stays near mid-rail with the hard freeze,
 and its buffers can carry it over their threshold nanoseconds later, which would clock the
 counter after the freeze.
+
+## Capture on a second tap of the STOP delay
+ms_stop_delay has a second output, STOP_CAP, eight more clkdlybuf4s50_1 cells down the chain
+(3.2 ns after STOP_LATE at tt). The capture and the start of the re-arm move from STOP_LATE
+falling to STOP_CAP rising, while the window still opens only when STOP_LATE falls. The ring
+is therefore preset for the rest of the STOP_LATE high phase (about 7 ns at tt and ff_hot, 5 ns
+at ss_cold) before any START can arm it, and it stays frozen for 3 to 5 ns instead of 10 ns.
+
+The preset starts the branch currents of every stage at once, and the starve bias takes a few
+ns to recover from that kick. In a deck of the extracted core alone at tt (ring frozen for 10 ns,
+then preset for a time W before it runs), the Q0 edges of the run came 1.4, 0.84, 0.55, 0.38,
+0.18 and 0.03 LSB early for W of 0.5, 1, 2, 3, 5 and 10 ns. With the capture on STOP_LATE
+falling, a START 1 to 3 ns after the capture met the ring in that state. The ripple counter
+settles within 3 ns of the freeze, so the capture tap leaves it that margin at tt and more at
+the slow corner, where the whole chain is slower.
