@@ -66,6 +66,7 @@ TAP_H = 0.41          # tap strip height
 WELL_OVER = 0.18      # nwell over P diffusion and N tap
 IMPLANT_OVER = 0.125  # nsdm/psdm over diffusion
 LVT_OVER = 0.18
+LVT_SHARED = 0.38     # lvt edge from the gate centre where the diffusion runs on into a non-lvt device
 
 
 # PRIMITIVES
@@ -125,7 +126,7 @@ class Mos:
         return max(self.l / 2 + 0.055 + CUT / 2, SD_MIN)
 
 
-def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0):
+def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=()):
     """Draw m with its gate at x. The diffusion runs from edge away from face (+1: contacts face up).
 
     Returns the terminal points: for 'l', 'g', 'r', the (x, y) of the contact near the channel
@@ -149,7 +150,9 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0):
     span = (n - 1) * CUT_PITCH
     lo = min(edge, far)
     first = snap(lo + m.w / 2 - span / 2)
-    for sx in (x - sd, x + sd):
+    for side, sx in (("l", x - sd), ("r", x + sd)):
+        if side in skip:
+            continue
         for i in range(n):
             d.box(LICON, sx, first + i * CUT_PITCH, CUT / 2, CUT / 2)
         d.rect(LI, sx - CUT / 2, min(lo, first - CUT / 2 - 0.08), sx + CUT / 2,
@@ -157,7 +160,9 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0):
     near_c = edge - face * CUT / 2
     far_c = far + face * CUT / 2
     if m.lvt:
-        d.rect(LVTN, x - half - LVT_OVER, edge + face * LVT_OVER, x + half + LVT_OVER, far - face * LVT_OVER)
+        left = x - (LVT_SHARED if "l" in lvt_sides else half + LVT_OVER)
+        right = x + (LVT_SHARED if "r" in lvt_sides else half + LVT_OVER)
+        d.rect(LVTN, left, edge + face * LVT_OVER, right, far - face * LVT_OVER)
     return {"l": ((x - sd, near_c), (x - sd, far_c)),
             "g": ((gx, y_pc), (gx, y_pc)),
             "r": ((x + sd, near_c), (x + sd, far_c))}
@@ -223,12 +228,14 @@ class Row:
     def __init__(self, d, slots, global_nets, y_vss):
         self.d, self.slots, self.global_nets = d, slots, set(global_nets)
         self.columns = []                 # (x, sd, pdev, ndev)
+        self.shared = []                  # column shares its left contacts with the previous one
         self.y_vss = y_vss
         self.drops = []                   # (x, net) via2 landings
         self.extra = []                   # (x, net) via1 landings of stubs
 
-    def add(self, x, pdev, ndev):
+    def add(self, x, pdev, ndev, shared=False):
         self.columns.append((x, max(m.sd() for m in (pdev, ndev) if m), pdev, ndev))
+        self.shared.append(shared)
 
     @staticmethod
     def width(pdev, ndev):
@@ -262,13 +269,25 @@ class Row:
         d.rect(PSDM, left, self.y_p - IMPLANT_OVER, right, self.y_p + p_w + IMPLANT_OVER)
         links = []     # (x, y_a, y_b) met1 lines
         vias = []      # (x, y, net)
-        for x, sd, pdev, ndev in self.columns:
+        for i, (x, sd, pdev, ndev) in enumerate(self.columns):
             pins = {}
-            if pdev:
-                pins["p"] = draw_mos(d, pdev, x, self.y_p, -1, sd)
-            if ndev:
-                pins["n"] = draw_mos(d, ndev, x, self.y_n, +1, sd)
-            for t in ("l", "g", "r"):
+            before = self.columns[i - 1] if self.shared[i] else None
+            after = self.columns[i + 1] if i + 1 < len(self.columns) and self.shared[i + 1] else None
+            for key, m, edge, face, j in (("p", pdev, self.y_p, -1, 2), ("n", ndev, self.y_n, +1, 3)):
+                if not m:
+                    continue
+                skip, lvt_sides = [], []
+                # a shared contact column is drawn by the wider device
+                if before and before[j].w >= m.w:
+                    skip.append("l")
+                if after and after[j].w > m.w:
+                    skip.append("r")
+                if before and not before[j].lvt:
+                    lvt_sides.append("l")
+                if after and not after[j].lvt:
+                    lvt_sides.append("r")
+                pins[key] = draw_mos(d, m, x, edge, face, sd, skip=skip, lvt_sides=lvt_sides)
+            for t in ("l", "g", "r") if not before else ("g", "r"):
                 pnet = getattr(pdev, {"l": "left", "g": "gate", "r": "right"}[t]) if pdev else None
                 nnet = getattr(ndev, {"l": "left", "g": "gate", "r": "right"}[t]) if ndev else None
                 self.terminal(pins, t, pnet, nnet, links, vias)
@@ -317,7 +336,9 @@ class Row:
 
     def bridges(self):
         """li between a right terminal and the next column's left one on a local net."""
-        for (xa, sda, pa, na), (xb, sdb, pb, nb) in zip(self.columns, self.columns[1:]):
+        for (xa, sda, pa, na), (xb, sdb, pb, nb), shared in zip(self.columns, self.columns[1:], self.shared[1:]):
+            if shared:
+                continue
             for a, b, edge, face in ((pa, pb, self.y_p, -1), (na, nb, self.y_n, +1)):
                 if a and b and a.right == b.left and a.right.split("@")[0] not in self.slots \
                         and a.right not in ("VDD", "VSS"):
@@ -347,27 +368,47 @@ class Row:
         self.spans = {net: ab for s in placed.values() for net, ab in s.items()}
 
 
-def pack(row, items, x):
-    """Place (pdev, ndev) columns side by side from x; returns the centres and the end x."""
+def pack(row, items, x, share=False):
+    """Place (pdev, ndev) columns side by side from x; returns the centres and the end x.
+
+    With share, a column whose left nets are the right nets of the column before it (P and N)
+    continues that column's diffusion and uses its contacts."""
     xs = []
     for pdev, ndev in items:
         w = Row.width(pdev, ndev)
-        xs.append(snap(x + w / 2))
-        row.add(xs[-1], pdev, ndev)
-        x += w + DIFF_GAP
+        last = row.columns[-1] if row.columns else None
+        if share and last and last[2] and last[3] and pdev and ndev \
+                and last[2].right == pdev.left and last[3].right == ndev.left:
+            sd = max(pdev.sd(), ndev.sd())
+            xs.append(snap(last[0] + last[1] + sd))
+            row.add(xs[-1], pdev, ndev, shared=True)
+            x = xs[-1] + w / 2 + DIFF_GAP
+        else:
+            xs.append(snap(x + w / 2))
+            row.add(xs[-1], pdev, ndev)
+            x += w + DIFF_GAP
     return xs, x
 
 
 # RING STAGE
+def mirror(m):
+    return Mos(m.kind, (m.w, m.l), f"{m.right} {m.gate} {m.left}", m.lvt)
+
+
 def stage_columns(k):
-    """The eight columns of stage k: three starved branches, enable, preset."""
+    """The eight columns of stage k: three starved branches, enable, preset.
+
+    Branch B is mirrored, so that every column continues the diffusion of the one before it."""
     s = f"@{k}"
     high = k in PRESET_HIGH
     cols = []
     for inp in "ABC":
-        cols.append((Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}")))
-        cols.append((Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=True),
-                     Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True)))
+        head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
+        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=True),
+                  Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
+        if inp == "B":
+            head, branch = [tuple(mirror(m) for m in col) for col in (branch, head)]
+        cols += [head, branch]
     cols.append((Mos("p", EN_P, f"pu{s} ENB Y{s}"), Mos("n", EN_N, f"pd{s} EN Y{s}")))
     cols.append((Mos("p", PRE_P, f"Y{s} {'PREB' if high else 'VDD'} VDD"),
                   Mos("n", PRE_N, f"Y{s} {'VSS' if high else 'PRE'} VSS")))
@@ -536,11 +577,13 @@ def place_stages(row, x):
     stages = []
     for k in range(STAGES):
         first = len(row.columns)
-        cxs, x_end = pack(row, stage_columns(k), x)
+        cxs, x_end = pack(row, stage_columns(k), x, share=True)
         sds = [row.columns[first + i][1] for i in range(len(cxs))]
-        pins = {"A": cxs[1] - sds[1], "B": cxs[3] - sds[3], "C": cxs[5] - sds[5], "Y": cxs[7] + sds[7]}
+        # drops land on the header side of each input, where the contacts carry no stub
+        pins = {"A": cxs[1] - sds[1], "B": cxs[2] + sds[2], "C": cxs[5] - sds[5], "Y": cxs[7] + sds[7]}
         row.drops += [(px, f"{name}@{k}") for name, px in pins.items()]
-        stages.append({"x0": x, "x1": x_end - DIFF_GAP, "pins": pins})
+        x0 = cxs[0] - sds[0] - CUT / 2 - DIFF_END
+        stages.append({"x0": x0, "x1": cxs[-1] + sds[-1] + CUT / 2 + DIFF_END, "pins": pins})
         x = x_end
     return stages, x
 
