@@ -1,12 +1,4 @@
-"""Layout of ms_tdc_core (spice/ms_tdc_core.sp), drawn from rectangles with gdstk.
-
-One row holds the trim logic, the starve bias, the PB decoupling and the nine ring stages, with
-N devices below a routing channel and P devices above it. The ring nodes run on nine full-length
-tracks above the row, and the node buffers sit above them. The DAC array lies above the trim logic.
-
-Usage: python3 layout/ms_tdc_core.py [OUT.gds] [--part core|devices]
-(--part devices draws one pfet, one nfet and the two lvt devices of a branch, for bring-up)
-"""
+# Usage: python3 layout/ms_tdc_core.py [OUT.gds] [--part core|devices]
 
 import math
 import os
@@ -625,21 +617,19 @@ def draw_nodes(d, core, stages, y_top_min):
     y_node0 = core.y_top + 1.0 + NODE_PITCH
     node_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
     sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
-    # A VDD shield under N0 gives it the load of a neighbour. Above N8 the buffer row does the same:
-    # in Magic's extraction a second shield there left N8 4% above the others, and without it N8
-    # is within 2% of them.
+    # A VDD shield under N0 gives it the load of a neighbour. N8 has no shield above it, because in
+    # Magic's extraction N8 already comes out 4% above the others, and a shield raises that to 6%.
     shield = node_y[0] - NODE_PITCH
     for y in [shield] + node_y:
         d.rect(MET2, sx0, y - NODE_W / 2, sx1, y + NODE_W / 2)
     d.via1(sx0 + 0.3, shield)
     d.rect(MET1, sx0 + 0.3 - STUB / 2, core.y_vdd, sx0 + 0.3 + STUB / 2, shield)
     bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + NODE_PITCH + (shield - core.y_vdd))
-    # every stage drop runs from the lowest stage pin track to the top node track
-    y_low = core.slot_y("Y@0") - 0.2
+    # every stage drop runs from its pin track to the top node track
     for k, st in enumerate(stages):
         for name, shift in (("Y", 0), ("A", STAGE_INPUTS[0]), ("B", STAGE_INPUTS[1]), ("C", STAGE_INPUTS[2])):
             x = st["pins"][name]
-            drop(d, x, y_low, node_y[-1] + 0.18)
+            drop(d, x, core.slot_y(f"{name}@{k}") - 0.2, node_y[-1] + 0.18)
             d.via2(x, node_y[(k - shift) % STAGES])
     # every buffer drop runs from the bottom node track to the buffer input track
     y_top = max(bufs.y_top, y_top_min) + 1.5
