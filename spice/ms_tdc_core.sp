@@ -9,18 +9,18 @@ XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 * ONE STARVED BRANCH PER INPUT
 * Each input has its own header and footer, so pu and pd follow the net current of the majority.
 * Sources stay narrow because their drains share charge with pu and pd when an input switches.
-XMHA hA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 5 at tt, code 12
+XMHA hA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 5 at tt, code 12
 XMPA pu A hA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
 XMNA pd A fA VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
-XMFA fA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ gm/ID 6.5 at tt, code 12
-XMHB hB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 5 at tt, code 12
+XMFA fA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 6.5 at tt, code 12
+XMHB hB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 5 at tt, code 12
 XMPB pu B hB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
 XMNB pd B fB VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
-XMFB fB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ gm/ID 6.5 at tt, code 12
-XMHC hC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 5 at tt, code 12
+XMFB fB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 6.5 at tt, code 12
+XMHC hC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 5 at tt, code 12
 XMPC pu C hC VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
 XMNC pd C fC VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
-XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ gm/ID 6.5 at tt, code 12
+XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 6.5 at tt, code 12
 
 * PRESET
 * PRE drives the pull-down and PREB the pull-up. The ring ties the unused one to its off rail as a dummy.
@@ -72,70 +72,70 @@ XMS4 G4 T4D PB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XMU4 G4 T4D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC UNITS
-* W = 1.5 um, L = 1 um carries 1.61 uA (100 uA over 62 copies in ms_bias) at a VDSAT of 0.18 V,
-* so the diode and the sink under it keep their headroom at 1.62 V. 31 units always on.
-XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU3 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU4 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU5 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU6 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU7 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU8 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU9 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU10 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU11 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU12 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU13 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU14 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU15 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU16 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU17 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU18 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU19 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU20 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU21 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU22 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU23 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU24 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU25 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU26 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU27 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU28 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU29 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU30 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU31 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU32 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU33 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU34 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU35 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU36 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU37 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU38 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU39 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU40 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU41 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU42 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU43 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU44 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU45 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU49 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU50 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU51 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU52 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU53 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU54 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU55 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU56 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU57 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU58 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU59 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU60 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU61 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Twice the 1.5/1 diode unit of ms_bias (100 uA over 62 copies), so 3.2 uA at a VDSAT of 0.18 V,
+* and the diode and the sink under it keep their headroom at 1.62 V. 31 units always on.
+XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU3 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU4 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU5 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU6 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU7 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU8 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU9 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU10 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU11 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU12 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU13 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU14 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU15 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU16 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU17 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU18 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU19 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU20 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU21 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU22 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU23 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU24 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU25 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU26 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU27 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU28 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU29 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU30 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU31 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU32 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU33 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU34 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU35 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU36 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU37 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU38 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU39 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU40 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU41 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU42 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU43 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU44 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU45 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU49 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU50 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU51 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU52 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU53 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU54 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU55 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU56 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU57 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU58 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU59 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU60 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU61 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PB DECOUPLING
 * Holds the DAC gate line to VDD against the bias line's run from the front end.
@@ -145,9 +145,9 @@ XMCPB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=
 * STARVE BIAS
 * Each branch carries 5/8 of IDAC. XMDP is narrower than a header so that the headers give a
 * little more than the footers, because equal rise and fall times need the surplus.
-XMDN IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 8/5 of a footer
-XMCN VBP IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ one footer
-XMDP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ least phase error at tt that still trims ss_cold
+XMDN IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8/5 of a footer
+XMCN VBP IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one footer
+XMDP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ least phase error at tt that still trims ss_cold
 
 * RING
 * Stage k takes nodes k-1, k-3 and k-5. The preset pattern is 110101010 (fine code 0).
