@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel ring-sweep test check signoff sizing clean
+.PHONY: all channel ring-sweep crossed test check signoff sizing clean
 
 all: logic-cosim logic-gates
 
@@ -20,6 +20,29 @@ RING_CODE ?= 10
 ring-sweep:
 	@mkdir -p build/ring_sweep
 	$(PYTHON) benches/ring_sweep.py --corner $(RING_CORNER) --code $(RING_CODE)
+
+# CROSSED CORNERS
+# Design runs outside CI at the supply and temperature crossings and with the passives against the
+# transistors. Two benches run side by side, each on one core, because signoff otherwise spreads
+# the offset samples over several. Every run keeps its own folder and log in build/crossed.
+CROSSED_CORNERS := ff_low ss_high tt_rc_high tt_rc_low
+CROSSED_BENCHES := wakeup trim offset sleep disc
+
+crossed: all
+	$(MAKE) -j2 $(addprefix crossed-,$(CROSSED_BENCHES))
+
+crossed-%:
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS); do \
+	  run=build/crossed/$*.$$corner; \
+	  rm -rf $$run; \
+	  echo "signoff sim benches/crossed.toml $* --corner $$corner"; \
+	  /usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" -o $$run.time \
+	    signoff sim -j 1 --out $$run benches/crossed.toml $* --corner $$corner > $$run.log 2>&1 \
+	    || echo "$* at $$corner exited non-zero, see $$run.log"; \
+	  cat $$run.time >> $$run.log; rm -f $$run.time; \
+	  grep -E "^($* |row |cpu: )" $$run.log; \
+	done
 
 # OWN TESTS, THEN SIGN-OFF
 test: all

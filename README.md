@@ -117,6 +117,10 @@ make check        # build, the project's own tests, then signoff run on every co
 quarter-LSB steps and prints each fine code's width; it is a design run outside CI, and its
 results are recorded in doc/design_notes.md.
 
+`make crossed` runs disc, offset, sleep, wakeup and trim once at the crossed corners of
+benches/crossed.toml (ff_low, ss_high, tt_rc_high, tt_rc_low). It is a design run outside CI, and
+its results are in doc/design_notes.md under Crossed corners.
+
 `make check` is what CI runs through .ci/run, which installs the packages first. `signoff run`
 ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending.

@@ -270,3 +270,59 @@ Failures met on the way:
   window 0 of channel_corners at ff_hot reads 62 against 80 before, and the row reads 1.779 LSB,
   because windows 3 and 4 now read 624 and 752 where the run without the latch read 626 and 750.
   The cause of that 2-code change is not found yet.
+
+## Crossed corners
+The locked corners pair the slow process with low supply and cold, and the fast process with high
+supply and hot. We ran the shortest bench of each block once at the crossings that the supply range
+(1.62 to 1.98 V) and the temperature range (0 to 70 C) allow, and with the passives moved against
+the transistors. These are design runs outside CI, and they gate nothing.
+
+| Corner | Process | VDD | Temperature | R and C |
+|---|---|---|---|---|
+| ff_low | ff | 1.62 V | 70 C | typical |
+| ss_high | ss | 1.98 V | 0 C | typical |
+| tt_rc_high | tt | 1.8 V | 27 C | high |
+| tt_rc_low | tt | 1.8 V | 27 C | low |
+
+benches/crossed.toml includes signoff/merit_stamp.toml and adds the four corners. `signoff validate`
+accepted the include and `signoff sim` ran with it as written, so no other change was needed. The
+file sits outside signoff/, so `make signoff` and CI do not run it. `make crossed` runs
+`signoff sim -j 1 --out build/crossed/BENCH.CORNER benches/crossed.toml BENCH --corner CORNER` for
+disc, offset, sleep, wakeup and trim at each crossing, two benches side by side. The rows' own `at`
+still applies, so trim searches at 27 C and sleep is measured at 70 C at every crossing, ss_high
+included.
+
+Figures are from the schematic, on the tree where the DAC, starve bias and ring form ms_tdc_core
+with 1.5 x 1 um DAC units. Each comes from the `signoff sim` command above at the corner of its
+column, as run by `make crossed`.
+
+| Bench, figure | Limit | ff_low | ss_high | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|---|
+| disc, delay_ns | at most 2 ns | 1.382 | 1.240 | 1.279 | 1.306 |
+| offset, sigma of offset_mv (30 samples) | at most 5 mV | 2.857 | 3.136 | 2.990 | 2.989 |
+| sleep, idd_ua at 70 C | at most 2 uA | 0.391 | 0.043 | 0.096 | 0.096 |
+| trim, lsb_ps at 27 C | 116.4 to 123.6 ps | none (105.13 at code 0) | none (106.40 at code 0) | none (104.99 at code 0) | none (104.99 at code 0) |
+| wakeup, error_lsb | at most 1 LSB | voided (log: 0) | voided (log: 0) | voided (log: 0) | voided (log: 1) |
+
+Disc, offset and sleep meet their limits at every crossing. The runs took 0.3 to 0.4 CPU minutes
+for disc, about 1 for offset, 1.9 to 2.3 for sleep, 4.6 to 5.0 for trim and 7.8 to 10.3 for wakeup,
+with five to six of the eight cores busy. The first pass ran without `-j 1` and `--out`, and signoff
+spread the 30 offset samples over about three cores. Offset and disc were run again with the
+recipe as committed and gave the same figures.
+
+- **The trim DAC no longer reaches 120 ps, at the crossings or at tt.** The search steps down to
+  code 0, which is still 11% to 13% short of the 69.12 ns MSB target. Beyond 10% the trim bench
+  returns no code, so signoff has no lsb_ps figure. The same command at tt (`signoff sim
+  benches/crossed.toml trim --corner tt`, schematic) also gives 104.99 ps at code 0, so the
+  crossings are not the cause. The CI figures in the README (code 11 at tt) predate the new DAC
+  units. The four crossings lie within 1.4% of tt at code 0 and within 1.7% at code 16 (73.43 to
+  74.68 ps).
+- **tt_rc_high and tt_rc_low give the same trim times, offset and sleep current.** The DAC and
+  ring hold no kit resistor or capacitor. Only the disc delay moves, by 28 ps, because the MIM
+  coupling ratio sets the overdrive at INP (20.43 mV high, 19.95 mV low).
+- **Every wakeup run is voided by a stale probe.** wakeup.sp saves and measures
+  v(xdut.xring.vbp), and that node is now xdut.xcore.vbp inside ms_tdc_core, so ngspice reports
+  "no such vector" and signoff records no figure. The deck still ran to the end. Its run.log prints
+  error_lsb = 0 at ff_low, ss_high and tt_rc_high, and 1 at tt_rc_low (codes 571 and 572), with no
+  false edge and no time reversal from the Icarus shim. Note that these are read from voided runs,
+  and that the bench holds code 10, which no longer gives a 120 ps LSB.
