@@ -7,19 +7,19 @@ import sys
 import gdstk
 
 # SIZES (W, L in um; they must agree with spice/ms_tdc_core.sp, and LVS says when they do not)
-DAC_W, DAC_L = 3.0, 1.0
-DAC_BASE = 31                      # always-on units
+DAC_W, DAC_L = 6.0, 1.0
+DAC_BASE = 22                      # always-on units
 DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
 DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units around it
 STAGES = 9
 STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
-HEAD = (10.0, 0.5)                 # XMHx, starved header
-FOOT = (5.0, 0.5)                  # XMFx, starved footer
+HEAD = (20.0, 0.5)                 # XMHx, starved header
+FOOT = (10.0, 0.5)                 # XMFx, starved footer
 IN_P = (1.5, 0.35)                 # XMPx, lvt
 IN_N = (0.84, 0.15)                # XMNx, lvt
-EN_P = (4.0, 0.15)                 # XMPE
-EN_N = (2.0, 0.15)                 # XMNE
+EN_P = (8.0, 0.15)                 # XMPE
+EN_N = (4.0, 0.15)                 # XMNE
 PRE_P = (3.0, 0.15)                # XMPP
 PRE_N = (1.5, 0.15)                # XMNP
 BUF1_N, BUF1_P = (0.42, 0.15), (0.84, 0.15)   # XMBkN, XMBkP
@@ -27,9 +27,9 @@ BUF2_N, BUF2_P = (0.84, 0.15), (1.68, 0.15)   # XMOkN, XMOkP
 TRIM_INV_N, TRIM_INV_P = (0.42, 0.15), (0.42, 0.15)   # XMINk, XMIPk
 TRIM_DRV_N, TRIM_DRV_P = (0.42, 0.15), (0.84, 0.15)   # XMDNk, XMDPk
 SWITCH_N, SWITCH_P = (0.42, 0.15), (0.42, 0.15)       # XMSk, XMUk
-BIAS_DN = (8.0, 0.5)               # XMDN
-BIAS_CN = (5.0, 0.5)               # XMCN
-BIAS_DP = (8.0, 0.5)               # XMDP
+BIAS_DN = (16.0, 0.5)               # XMDN
+BIAS_CN = (10.0, 0.5)               # XMCN
+BIAS_DP = (16.0, 0.5)               # XMDP
 DECAP_PB = (4.0, 4.0)              # XMCPB
 
 # LAYERS (layer, datatype) from the kit's layers_def.py

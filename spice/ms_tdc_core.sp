@@ -3,24 +3,24 @@
 * ENABLE
 * Next to Y, so that EN low cuts Y from the branch nodes, which go on moving after the freeze.
 * With the enable at the rail side they kept feeding Y, and the ring ran on for up to 2 LSB.
-XMPE Y ENB pu VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as before, so ENB carries the same load
-XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as before, so EN carries the same load
+XMPE Y ENB pu VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ONE STARVED BRANCH PER INPUT
 * Each input has its own header and footer, so pu and pd follow the net current of the majority.
 * Sources stay narrow because their drains share charge with pu and pd when an input switches.
-XMHA hA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 5 at tt, code 12
+XMHA hA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
 XMPA pu A hA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
 XMNA pd A fA VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
-XMFA fA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 6.5 at tt, code 12
-XMHB hB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 5 at tt, code 12
+XMFA fA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
+XMHB hB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
 XMPB pu B hB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
 XMNB pd B fB VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
-XMFB fB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 6.5 at tt, code 12
-XMHC hC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 5 at tt, code 12
+XMFB fB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
+XMHC hC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
 XMPC pu C hC VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
 XMNC pd C fC VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
-XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ gm/ID 6.5 at tt, code 12
+XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 
 * PRESET
 * PRE drives the pull-down and PREB the pull-up. The ring ties the unused one to its off rail as a dummy.
@@ -72,70 +72,63 @@ XMS4 G4 T4D PB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XMU4 G4 T4D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC UNITS
-* Twice the 1.5/1 diode unit of ms_bias (100 uA over 62 copies), so 3.2 uA at a VDSAT of 0.18 V,
-* and the diode and the sink under it keep their headroom at 1.62 V. 31 units always on.
-XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU3 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU4 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU5 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU6 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU7 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU8 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU9 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU10 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU11 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU12 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU13 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU14 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU15 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU16 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU17 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU18 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU19 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU20 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU21 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU22 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU23 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU24 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU25 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU26 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU27 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU28 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU29 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU30 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU31 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU32 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU33 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU34 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU35 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU36 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU37 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU38 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU39 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU40 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU41 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU42 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU43 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU44 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU45 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU49 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU50 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU51 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU52 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU53 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU54 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU55 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU56 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU57 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU58 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU59 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU60 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU61 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Four times the 1.5/1 diode unit of ms_bias (100 uA over 62 copies), so 6.45 uA at a VDSAT of
+* 0.18 V, and the diode and the sink under it keep their headroom at 1.62 V. 22 units always on,
+* so the 31 switched ones span 2.4 to 1 in current. ss at 1.62 V needs about 1.7 times the
+* current of ff for the same period, because its stages are less current-limited.
+XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU3 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU4 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU5 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU6 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU7 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU8 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU9 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU10 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU11 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU12 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU13 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU14 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU15 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU16 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU17 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU18 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU19 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU20 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU21 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU22 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU23 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU24 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU25 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU26 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU27 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU28 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU29 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU30 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU31 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU32 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU33 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU34 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU35 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU36 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU37 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU38 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU39 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU40 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU41 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU42 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU43 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU44 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU45 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU49 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU50 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU51 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU52 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PB DECOUPLING
 * Holds the DAC gate line to VDD against the bias line's run from the front end.
@@ -145,9 +138,9 @@ XMCPB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=
 * STARVE BIAS
 * Each branch carries 5/8 of IDAC. XMDP is narrower than a header so that the headers give a
 * little more than the footers, because equal rise and fall times need the surplus.
-XMDN IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8/5 of a footer
-XMCN VBP IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one footer
-XMDP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ least phase error at tt that still trims ss_cold
+XMDN IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 8/5 of a footer
+XMCN VBP IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ one footer
+XMDP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ least phase error at tt that still trims ss_cold
 
 * RING
 * Stage k takes nodes k-1, k-3 and k-5. The preset pattern is 110101010 (fine code 0).
