@@ -32,6 +32,11 @@ BIAS_CN = (10.0, 0.5)               # XMCN
 BIAS_DP = (16.0, 0.5)               # XMDP
 DECAP_PB = (4.0, 4.0)              # XMCPB
 
+# FOLDING (widest finger drawn, so that every diffusion stays within 15 um of a tap for LU.2 and LU.3)
+FINGER_P = 10.0       # core row P devices
+FINGER_N = 5.0        # core row N devices
+FINGER_DAC = 3.0      # DAC units, always an even count so that neighbouring units share VDD
+
 # LAYERS (layer, datatype) from the kit's layers_def.py
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
@@ -47,6 +52,9 @@ PC_TO_DIFF = 0.24     # poly contact to diffusion (licon.14, 0.235 to P diffusio
 SD_MIN = 0.42         # gate centre to S/D contact centre, at least
 DIFF_END = 0.06       # diffusion past a contact
 DIFF_GAP = 0.34       # diffusion to diffusion between columns
+FAR_GAP = 0.55        # diffusion far edge to its tap strip, with room for a strap
+STRAP_GAP = 0.21      # diffusion far edge to the li strap of a folded device
+TAP_GAP = 0.3         # DAC diffusion to the n-tap strips between row pairs
 STUB = 0.26           # met1 stub width, one via1 wide
 TRACK = 0.30          # met2 track width, one via2 wide
 SLOT = 0.48           # channel track pitch
@@ -107,57 +115,98 @@ class Drawing:
 
 
 # DEVICES
+RAILS = ("VDD", "VSS")
+
+
+def fingers(devices, widest, even=False):
+    """Fewest fingers that keep each device no wider than widest, with widths on the grid."""
+    n = max(1, max(math.ceil(m.total / widest(m) - 1e-9) for m in devices))
+    while any(round(m.total / GRID) % n for m in devices) or (even and n % 2):
+        n += 1
+    return n
+
+
 class Mos:
     """One transistor: type 'n' or 'p', W, L, lvt, and the nets of its left, gate and right terminals."""
 
     def __init__(self, kind, size, nets, lvt=False):
-        self.kind, (self.w, self.l), self.lvt = kind, size, lvt
-        self.left, self.gate, self.right = nets.split()
+        self.kind, (self.total, self.l), self.lvt = kind, size, lvt
+        left, self.gate, right = nets.split()
+        self.ends = (left, right)
+        self.fold(1)
+
+    def fold(self, nf, outer=None):
+        """Split into nf fingers. An even count puts outer at both ends, by default the net off the rails."""
+        a, b = self.ends
+        if nf % 2 == 0:
+            if outer is None:
+                outer = a if b in RAILS or a not in RAILS else b
+            a, b = outer, (b if outer == a else a)
+        self.nf, self.w = nf, self.total / nf
+        self.contacts = [a if i % 2 == 0 else b for i in range(nf + 1)]
+        self.left, self.right = self.contacts[0], self.contacts[-1]
 
     def sd(self):
         return max(self.l / 2 + 0.055 + CUT / 2, SD_MIN)
 
 
-def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=()):
-    """Draw m with its gate at x. The diffusion runs from edge away from face (+1: contacts face up).
+def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=None):
+    """Draw m centred at x. The diffusion runs from edge away from face (+1: contacts face up).
 
-    Returns the terminal points: for 'l', 'g', 'r', the (x, y) of the contact near the channel
-    and the (x, y) of the contact near the far side."""
+    The fingers share one poly bar on the channel side with a single gate contact. Contacts of the
+    net strap are joined by li just past the far edge. Returns for each contact index and for 'g'
+    the (x, y) of the contact near the channel and the (x, y) of the contact near the far side."""
     far = edge - face * m.w
-    half = sd + CUT / 2 + DIFF_END
-    d.rect(DIFF, x - half, edge, x + half, far)
-    # gate and its contact on the channel side
+    xs = [x + (2 * i - m.nf) * sd for i in range(m.nf + 1)]
+    gates = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+    end = CUT / 2 + DIFF_END
+    d.rect(DIFF, xs[0] - end, edge, xs[-1] + end, far)
+
+    # gates and their contact on the channel side
     y_pc = edge + face * (PC_TO_DIFF + CUT / 2)
-    d.rect(POLY, x - m.l / 2, far - face * 0.13, x + m.l / 2, edge)
-    pad = max(m.l / 2, abs(gate_dx) + CUT / 2 + 0.08)
-    d.rect(POLY, x - m.l / 2, edge, x + m.l / 2, y_pc)
-    d.rect(POLY, x - pad, y_pc - face * (CUT / 2 + 0.05), x + pad, y_pc + face * (CUT / 2 + 0.05))
-    gx = x + gate_dx
+    gx = gates[(m.nf - 1) // 2] + gate_dx
+    for g in gates:
+        d.rect(POLY, g - m.l / 2, far - face * 0.13, g + m.l / 2, y_pc)
+    pad = CUT / 2 + 0.08
+    d.rect(POLY, min(gates[0] - m.l / 2, gx - pad), y_pc - face * (CUT / 2 + 0.05),
+           max(gates[-1] + m.l / 2, gx + pad), y_pc + face * (CUT / 2 + 0.05))
     d.box(LICON, gx, y_pc, CUT / 2, CUT / 2)
     d.box(NPC, gx, y_pc, 0.185, 0.185)
     d.box(LI, gx, y_pc, CUT / 2, CUT / 2 + 0.08)
     d.mcon(gx, y_pc)
+
     # source and drain contact columns
     n = max(1, int((m.w - 2 * DIFF_END - CUT) / CUT_PITCH + 1e-6) + 1)
     span = (n - 1) * CUT_PITCH
     lo = min(edge, far)
     first = snap(lo + m.w / 2 - span / 2)
-    for side, sx in (("l", x - sd), ("r", x + sd)):
-        if side in skip:
-            continue
-        for i in range(n):
-            d.box(LICON, sx, first + i * CUT_PITCH, CUT / 2, CUT / 2)
-        d.rect(LI, sx - CUT / 2, min(lo, first - CUT / 2 - 0.08), sx + CUT / 2,
-               max(lo + m.w, first + span + CUT / 2 + 0.08))
     near_c = edge - face * CUT / 2
     far_c = far + face * CUT / 2
+    pins = {"g": ((gx, y_pc), (gx, y_pc))}
+    strapped = []
+    for i, sx in enumerate(xs):
+        pins[i] = ((sx, near_c), (sx, far_c))
+        if m.contacts[i] == strap:
+            strapped.append(sx)
+        if (i == 0 and "l" in skip) or (i == m.nf and "r" in skip):
+            continue
+        for j in range(n):
+            d.box(LICON, sx, first + j * CUT_PITCH, CUT / 2, CUT / 2)
+        d.rect(LI, sx - CUT / 2, min(lo, first - CUT / 2 - 0.08), sx + CUT / 2,
+               max(lo + m.w, first + span + CUT / 2 + 0.08))
+
+    # strap beyond the far edge, clear of the rail contacts' li
+    if len(strapped) > 1:
+        y_in, y_out = far - face * STRAP_GAP, far - face * (STRAP_GAP + CUT)
+        for sx in strapped:
+            d.rect(LI, sx - CUT / 2, far, sx + CUT / 2, y_out)
+        d.rect(LI, strapped[0] - CUT / 2, y_in, strapped[-1] + CUT / 2, y_out)
+
     if m.lvt:
-        left = x - (LVT_SHARED if "l" in lvt_sides else half + LVT_OVER)
-        right = x + (LVT_SHARED if "r" in lvt_sides else half + LVT_OVER)
+        left = gates[0] - LVT_SHARED if "l" in lvt_sides else xs[0] - end - LVT_OVER
+        right = gates[-1] + LVT_SHARED if "r" in lvt_sides else xs[-1] + end + LVT_OVER
         d.rect(LVTN, left, edge + face * LVT_OVER, right, far - face * LVT_OVER)
-    return {"l": ((x - sd, near_c), (x - sd, far_c)),
-            "g": ((gx, y_pc), (gx, y_pc)),
-            "r": ((x + sd, near_c), (x + sd, far_c))}
+    return pins
 
 
 def tap_strip(d, kind, x0, x1, y):
@@ -214,7 +263,8 @@ class Row:
 
     slots maps a net's base name (before '@') to its track slot, 0 at the top of the channel.
     Nets named in global_nets run the full row. A net shared by a right and the next left
-    terminal in the same device row, and on no slot, is joined by li. VDD (P) and VSS (N) go to rails.
+    terminal in the same device row, and on no slot, is joined by li, and so are the contacts of
+    such a net within one folded device. VDD (P) and VSS (N) go to rails.
     """
 
     def __init__(self, d, slots, global_nets, y_vss):
@@ -232,15 +282,28 @@ class Row:
     @staticmethod
     def width(pdev, ndev):
         sd = max(m.sd() for m in (pdev, ndev) if m)
-        return 2 * (sd + CUT / 2 + DIFF_END)
+        return 2 * ((pdev or ndev).nf * sd + CUT / 2 + DIFF_END)
+
+    def contact_x(self, index, net):
+        """x of the first contact of column index on net, P side first."""
+        x, sd, pdev, ndev = self.columns[index]
+        for m in (pdev, ndev):
+            if m and net in m.contacts:
+                return x + (2 * m.contacts.index(net) - m.nf) * sd
+        raise KeyError(net)
+
+    def outer_x(self, index, side):
+        """x of the leftmost (side -1) or rightmost (+1) contact of column index."""
+        x, sd, pdev, ndev = self.columns[index]
+        return x + side * (pdev or ndev).nf * sd
 
     def geometry(self):
         n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
         p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
-        self.y_n = self.y_vss + TAP_H / 2 + 0.4 + n_w          # channel-side edge of N diffusions
+        self.y_n = self.y_vss + TAP_H / 2 + FAR_GAP + n_w      # channel-side edge of N diffusions
         self.y_slot0 = self.y_n + 0.8 + (len(set(self.slots.values())) - 1) * SLOT
         self.y_p = self.y_slot0 + 0.8                          # channel-side edge of P diffusions
-        self.y_vdd = self.y_p + p_w + 0.4 + TAP_H / 2
+        self.y_vdd = self.y_p + p_w + FAR_GAP + TAP_H / 2
         self.y_top = self.y_vdd + TAP_H / 2 + WELL_OVER
 
     def slot_y(self, net):
@@ -253,8 +316,8 @@ class Row:
         tap_strip(d, "p", x0, x1, self.y_vss)
         tap_strip(d, "n", x0, x1, self.y_vdd)
         d.rect(NWELL, x0 - WELL_OVER, self.y_p - 0.3, x1 + WELL_OVER, self.y_top)
-        left = min(x - sd for x, sd, _, _ in self.columns) - CUT / 2 - DIFF_END - IMPLANT_OVER
-        right = max(x + sd for x, sd, _, _ in self.columns) + CUT / 2 + DIFF_END + IMPLANT_OVER
+        left = min(self.outer_x(i, -1) for i in range(len(self.columns))) - CUT / 2 - DIFF_END - IMPLANT_OVER
+        right = max(self.outer_x(i, +1) for i in range(len(self.columns))) + CUT / 2 + DIFF_END + IMPLANT_OVER
         n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
         p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
         d.rect(NSDM, left, self.y_n - n_w - IMPLANT_OVER, right, self.y_n + IMPLANT_OVER)
@@ -278,10 +341,15 @@ class Row:
                     lvt_sides.append("l")
                 if after and not after[j].lvt:
                     lvt_sides.append("r")
-                pins[key] = draw_mos(d, m, x, edge, face, sd, skip=skip, lvt_sides=lvt_sides)
-            for t in ("l", "g", "r") if not before else ("g", "r"):
-                pnet = getattr(pdev, {"l": "left", "g": "gate", "r": "right"}[t]) if pdev else None
-                nnet = getattr(ndev, {"l": "left", "g": "gate", "r": "right"}[t]) if ndev else None
+                local = [net for net in set(m.contacts) if m.contacts.count(net) > 1
+                         and net not in RAILS and net.split("@")[0] not in self.slots]
+                assert len(local) <= 1, f"{m.contacts} needs two straps"
+                pins[key] = draw_mos(d, m, x, edge, face, sd, skip=skip, lvt_sides=lvt_sides,
+                                     strap=local[0] if local else None)
+            nf = (pdev or ndev).nf
+            for t in list(range(1 if before else 0, nf + 1)) + ["g"]:
+                pnet = (pdev.gate if t == "g" else pdev.contacts[t]) if pdev else None
+                nnet = (ndev.gate if t == "g" else ndev.contacts[t]) if ndev else None
                 self.terminal(pins, t, pnet, nnet, links, vias)
         self.bridges()
         for x, ya, yb in links:
@@ -328,14 +396,16 @@ class Row:
 
     def bridges(self):
         """li between a right terminal and the next column's left one on a local net."""
-        for (xa, sda, pa, na), (xb, sdb, pb, nb), shared in zip(self.columns, self.columns[1:], self.shared[1:]):
+        for i, shared in enumerate(self.shared[1:], 1):
             if shared:
                 continue
-            for a, b, edge, face in ((pa, pb, self.y_p, -1), (na, nb, self.y_n, +1)):
+            xa, xb = self.outer_x(i - 1, +1), self.outer_x(i, -1)
+            for a, b, edge, face in ((self.columns[i - 1][2], self.columns[i][2], self.y_p, -1),
+                                     (self.columns[i - 1][3], self.columns[i][3], self.y_n, +1)):
                 if a and b and a.right == b.left and a.right.split("@")[0] not in self.slots \
-                        and a.right not in ("VDD", "VSS"):
+                        and a.right not in RAILS:
                     y1 = edge - face * min(a.w, b.w, 0.6)
-                    self.d.rect(LI, xa + sda - CUT / 2, edge, xb - sdb + CUT / 2, y1)
+                    self.d.rect(LI, xa - CUT / 2, edge, xb + CUT / 2, y1)
 
     def tracks(self, vias):
         spans = {}
@@ -367,12 +437,16 @@ def pack(row, items, x, share=False):
     continues that column's diffusion and uses its contacts."""
     xs = []
     for pdev, ndev in items:
+        present = [m for m in (pdev, ndev) if m]
+        nf = fingers(present, lambda m: FINGER_P if m.kind == "p" else FINGER_N)
+        for m in present:
+            m.fold(nf)
         w = Row.width(pdev, ndev)
         last = row.columns[-1] if row.columns else None
         if share and last and last[2] and last[3] and pdev and ndev \
                 and last[2].right == pdev.left and last[3].right == ndev.left:
             sd = max(pdev.sd(), ndev.sd())
-            xs.append(snap(last[0] + last[1] + sd))
+            xs.append(snap(row.outer_x(len(row.columns) - 1, +1) + nf * sd))
             row.add(xs[-1], pdev, ndev, shared=True)
             x = xs[-1] + w / 2 + DIFF_GAP
         else:
@@ -384,7 +458,7 @@ def pack(row, items, x, share=False):
 
 # RING STAGE
 def mirror(m):
-    return Mos(m.kind, (m.w, m.l), f"{m.right} {m.gate} {m.left}", m.lvt)
+    return Mos(m.kind, (m.total, m.l), f"{m.ends[1]} {m.gate} {m.ends[0]}", m.lvt)
 
 
 def stage_columns(k):
@@ -417,7 +491,8 @@ def periphery_columns():
         cols.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
     cols.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
     cols.append((Mos("p", BIAS_DP, "VDD VBP VBP"), Mos("n", BIAS_CN, "VSS IDAC VBP")))
-    cols.append((Mos("p", DECAP_PB, "VDD PB VDD"), Mos("n", BIAS_DN, "VSS IDAC IDAC")))
+    cols.append((Mos("p", DECAP_PB, "VDD PB VDD"), None))
+    cols.append((None, Mos("n", BIAS_DN, "VSS IDAC IDAC")))
     return cols
 
 
@@ -478,39 +553,50 @@ class DacGeometry:
 
     def __init__(self, x0, y0):
         assert (DAC_ROWS + 2) % 2 == 0, "DAC rows go in facing pairs"
-        assert DAC_W >= 1.2, "the VDD and IDAC lines need a unit at least 1.2 um wide"
         self.unit = Mos("p", (DAC_W, DAC_L), "VDD G IDAC")
+        self.dummy = Mos("p", (DAC_W, DAC_L), "VDD VDD VDD")
+        self.nf = fingers([self.unit], lambda m: FINGER_DAC, even=True)
+        for m in (self.unit, self.dummy):
+            m.fold(self.nf, outer="VDD")
+        self.w = self.unit.w
+        assert self.w >= 1.2, "the VDD and IDAC lines need fingers at least 1.2 um wide"
         self.sd = max(self.unit.sd(), DAC_GATE_DX + 0.34)
-        half = self.sd + CUT / 2 + DIFF_END
+        end = CUT / 2 + DIFF_END
         self.chan = 0.8 + (len(DAC_SLOTS) - 1) * SLOT + 0.8
-        self.pair = 2 * DAC_W + self.chan + 0.5
-        self.xs = [x0 + half + i * (2 * half + DIFF_GAP) for i in range(DAC_COLS + 2)]
-        self.x1 = self.xs[-1] + half
-        self.y_end = y0 + (DAC_ROWS + 2) // 2 * self.pair - 0.5
+        self.tap = 2 * TAP_GAP + TAP_H                        # n-tap strip between row pairs
+        self.pair = 2 * self.w + self.chan + self.tap
+        # every row is one diffusion strip, and neighbouring units share a VDD contact
+        self.xs = [x0 + end + (2 * i + 1) * self.nf * self.sd for i in range(DAC_COLS + 2)]
+        self.x_first, self.x_last = x0 + end, self.xs[-1] + self.nf * self.sd
+        self.x1 = self.x_last + end
+        self.y_end = y0 + (DAC_ROWS + 2) // 2 * self.pair - self.tap
         self.ring = (x0 - 1.2, y0 - 0.6, self.x1 + 1.6, self.y_end + 0.6)
         self.vdd_bus, self.idac_bus = x0 - 1.2 - TAP_H / 2, self.x1 + 0.8
 
 
 def dac_pair(d, g, grid, p, y0, bus_x):
     """Rows 2p (contacts up) and 2p+1 (contacts down) and their gate tracks; returns the tracks' y."""
-    ya = y0 + p * g.pair + DAC_W
+    ya = y0 + p * g.pair + g.w
     slot_y = {net: ya + 0.8 + i * SLOT for i, net in enumerate(DAC_SLOTS)}
     for r, edge, face, dx in ((2 * p, ya, +1, -DAC_GATE_DX), (2 * p + 1, ya + g.chan, -1, DAC_GATE_DX)):
-        y_vdd, y_idac = edge - face * 0.3, edge - face * (DAC_W - 0.3)
-        d.rect(MET1, g.vdd_bus, y_vdd - 0.15, g.xs[-1] + g.sd + 0.13, y_vdd + 0.15)
-        d.rect(MET1, g.xs[0] - g.sd - 0.13, y_idac - 0.15, g.idac_bus + 0.25, y_idac + 0.15)
+        y_vdd, y_idac = edge - face * 0.3, edge - face * (g.w - 0.3)
+        d.rect(MET1, g.vdd_bus, y_vdd - 0.15, g.x_last + 0.13, y_vdd + 0.15)
+        d.rect(MET1, g.x_first - 0.13, y_idac - 0.15, g.idac_bus + 0.25, y_idac + 0.15)
         for c, x in enumerate(g.xs):
             inner = 0 < r < DAC_ROWS + 1 and 0 < c < DAC_COLS + 1
             group = grid[(r - 1, c - 1)] if inner else "dummy"
             gnet = "VDD" if group == "dummy" else ("Gbase" if group == "base" else f"G{group}")
-            (gx, gy), _ = draw_mos(d, g.unit, x, edge, face, g.sd, gate_dx=dx)["g"]
+            unit = g.dummy if group == "dummy" else g.unit
+            pins = draw_mos(d, unit, x, edge, face, g.sd, gate_dx=dx, skip=("l",) if c else ())
+            (gx, gy), _ = pins["g"]
             d.rect(MET1, gx - STUB / 2, gy - face * 0.145, gx + STUB / 2, slot_y[gnet] + face * 0.16)
             d.via1(gx, slot_y[gnet])
-            d.mcon(x - g.sd, y_vdd)
-            d.mcon(x + g.sd, y_vdd if group == "dummy" else y_idac)
+            for i in range(1 if c else 0, unit.nf + 1):
+                (cx, _), _ = pins[i]
+                d.mcon(cx, y_idac if unit.contacts[i] == "IDAC" else y_vdd)
     track_x1 = max(list(bus_x.values()) + [g.xs[-1]]) + 0.4
     for net, y in slot_y.items():
-        a = g.vdd_bus if net == "VDD" else g.xs[0] - 0.5
+        a = g.vdd_bus if net == "VDD" else g.x_first - 0.2
         d.rect(MET2, a - 0.2, y - TRACK / 2, track_x1, y + TRACK / 2)
         if net == "VDD":
             d.via1(g.vdd_bus, y)
@@ -531,7 +617,22 @@ def draw_dac(d, x0, y0, bus_x):
     box = (g.ring[0] - TAP_H - WELL_OVER, g.ring[1] - TAP_H - WELL_OVER,
            g.ring[2] + TAP_H + WELL_OVER, g.ring[3] + TAP_H + WELL_OVER)
     d.rect(NWELL, *box)
-    d.rect(PSDM, x0 - IMPLANT_OVER, y0 - IMPLANT_OVER, g.x1 + IMPLANT_OVER, g.y_end + IMPLANT_OVER)
+    for p in range((DAC_ROWS + 2) // 2):
+        d.rect(PSDM, x0 - IMPLANT_OVER, y0 + p * g.pair - IMPLANT_OVER, g.x1 + IMPLANT_OVER,
+               y0 + (p + 1) * g.pair - g.tap + IMPLANT_OVER)
+
+    # n-tap strips between the row pairs, tied to VDD through the ring
+    for p in range((DAC_ROWS + 2) // 2 - 1):
+        y = y0 + (p + 1) * g.pair - g.tap / 2
+        d.rect(TAP, g.ring[0] - TAP_H, y - TAP_H / 2, g.ring[2] + TAP_H, y + TAP_H / 2)
+        d.rect(NSDM, g.ring[0] - TAP_H - IMPLANT_OVER, y - TAP_H / 2 - IMPLANT_OVER,
+               g.ring[2] + TAP_H + IMPLANT_OVER, y + TAP_H / 2 + IMPLANT_OVER)
+        d.rect(LI, rx0, y - CUT / 2 - 0.08, rx1, y + CUT / 2 + 0.08)
+        n = int((g.ring[2] - g.ring[0] - 0.6) / CUT_PITCH) + 1
+        start = snap((g.ring[0] + g.ring[2]) / 2 - (n - 1) * CUT_PITCH / 2)
+        for i in range(n):
+            d.box(LICON, start + i * CUT_PITCH, y, CUT / 2, CUT / 2)
+
     # VDD bus on the ring's left side, tied to it; IDAC bus inside the ring on the right
     d.rect(MET1, g.vdd_bus - 0.25, ry0, g.vdd_bus + 0.25, ry1)
     for i in range(int((ry1 - ry0 - 0.4) / 0.36) + 1):
@@ -553,7 +654,7 @@ def place_periphery(row, x0):
     """Trim logic, bias and decoupling from x0; returns their landing points and the end x."""
     xs, x = pack(row, periphery_columns(), x0)
     n = len(DAC_GROUPS)
-    out_x = [xs[3 * k + 2] + row.columns[3 * k + 2][1] for k in range(n)] + [xs[3 * n] + row.columns[3 * n][1]]
+    out_x = [row.outer_x(3 * k + 2, +1) for k in range(n)] + [row.outer_x(3 * n, +1)]
     # each gate bus to the DAC lands beside its switch output, each pin beside its inverter
     per = {"g_x": {net: ox + 0.6 for net, ox in zip([f"G{k}" for k in range(n)] + ["Gbase"], out_x)},
            "t_x": [xs[3 * k] + 0.6 for k in range(n)],
@@ -569,13 +670,13 @@ def place_stages(row, x):
     stages = []
     for k in range(STAGES):
         first = len(row.columns)
-        cxs, x_end = pack(row, stage_columns(k), x, share=True)
-        sds = [row.columns[first + i][1] for i in range(len(cxs))]
+        _, x_end = pack(row, stage_columns(k), x, share=True)
         # drops land on the header side of each input, where the contacts carry no stub
-        pins = {"A": cxs[1] - sds[1], "B": cxs[2] + sds[2], "C": cxs[5] - sds[5], "Y": cxs[7] + sds[7]}
+        pins = {name: row.contact_x(first + i, f"h{name}@{k}") for name, i in (("A", 1), ("B", 2), ("C", 5))}
+        pins["Y"] = row.outer_x(first + 7, +1)
         row.drops += [(px, f"{name}@{k}") for name, px in pins.items()]
-        x0 = cxs[0] - sds[0] - CUT / 2 - DIFF_END
-        stages.append({"x0": x0, "x1": cxs[-1] + sds[-1] + CUT / 2 + DIFF_END, "pins": pins})
+        end = CUT / 2 + DIFF_END
+        stages.append({"x0": row.outer_x(first, -1) - end, "x1": row.outer_x(first + 7, +1) + end, "pins": pins})
         x = x_end
     return stages, x
 
