@@ -154,9 +154,9 @@ cases in schematic decks of its own. Its findings:
        so PUD returns 0.25 ns after PU, ARMED is true at once, and an FT pulse within about 30 ns
        converts with a code off by up to a factor of two.
      - breaks function on a PU glitch (no row covers it)
-     - Deglitch PU where it enters the bias block and drive the sleep switches and the timer from
-       the filtered signal
-     - not fixed, listed in signoff/pending
+     - PU is deglitched where it enters the bias block, and the sleep switches act only once the
+       timer has been emptied, so a pulse that reaches the bias has also reset PUD's timer
+     - pu_glitch bench at every corner (row pu_glitch)
    * - C4
      - One trim search takes 1085 to 1371 s of CPU against the plan's 3 minutes, so the 30-minute
        CI aim cannot hold with trim and drift at every corner.

@@ -1,14 +1,39 @@
 .subckt ms_bias VDD VSS IREF PU NB_PRE NB_CMP PB_DAC PUD
 
+* PU DEGLITCH
+* PU enters through an RC filter and a Schmitt trigger, so a low pulse shorter than about 3 ns
+* (4.3 ns at tt) never reaches PUF. Longer ones are left to the sleep gate below.
+XR2 PU PUR VSS sky130_fd_pr__res_high_po W=0.35 L=54    $ 50 kohm
+XC1 VSS PUR sky130_fd_pr__cap_mim_m3_1 W=4 L=4           $ 34 fF, MIM so the time constant holds over the swing
+XM32 DP PUR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM33 PUX PUR DP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM34 DP PUX VSS VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM35 PUX PUR DN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM36 DN PUR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM37 DN PUX VDD VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM38 PUF PUX VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM39 PUF PUX VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * POWER-UP INVERTER
-XM1 PUB PU VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 PUB PU VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM1 PUB PUF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 PUB PUF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SLEEP GATE
+* The bias sleeps only while PUB is high and the timer has been emptied (SB high). A pulse
+* that reaches the sleep switches has therefore reset the timer, and PUD has fallen first.
+* Waking is not delayed, because PUB low alone turns the bias on.
+XM40 PUE PUB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM41 PUE SB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM42 PUE PUB NS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM43 NS SB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM44 PUS PUE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM45 PUS PUE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE
 XM3 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=10.25 L=1 ad=2.972 as=2.972 pd=21.08 ps=21.08   $ gm/ID 8 at 20 uA
-XM4 PREF PU IREF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ series switch
-XM5 IREF PUB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ pin clamp in sleep
-XM6 PREF PU VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 PREF PUE IREF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ series switch
+XM5 IREF PUS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ pin clamp in sleep
+XM6 PREF PUE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS LINES
 XM7 NB_PRE PREF VDD VDD sky130_fd_pr__pfet_01v8 W=10.25 L=1 ad=2.972 as=2.972 pd=21.08 ps=21.08
@@ -84,9 +109,9 @@ XMU61 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 
 XM15 PB_DAC NB_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=11.7 L=0.5 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ 5 x NB_PRE diode, 100 uA
 
 * SLEEP SWITCHES
-XM16 NB_PRE PUB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM17 NB_CMP PUB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM18 PB_DAC PU VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM16 NB_PRE PUS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 NB_CMP PUS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM18 PB_DAC PUE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SETTLED-BIAS TIMER
 XM19 CHG PUB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -102,12 +127,12 @@ XM25 SB TMR SN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58
 XM26 SN TMR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM27 SN SB VDD VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* PUD = PU AND TIMER DONE
-* PUB goes straight into the NOR, so PUD falls two gate delays after PU.
+* PUD = PUF AND TIMER DONE
+* PUX goes straight into the NOR, so PUD falls ahead of PUB and well ahead of the sleep gate.
 XM28 NOR SB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM29 PUD PUB NOR VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM29 PUD PUX NOR VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM30 PUD SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM31 PUD PUB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM31 PUD PUX VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE
 CPREF PREF VSS 5f

@@ -89,8 +89,9 @@ the next STOP rising edge.
   shows the preset pattern, the count is zero and the bias is ready (PUD).
 - PU low puts the channel to sleep. Bias lines go to their rails, the DAC is off, the ring is held in
   preset, the comparator output is clamped, the logic's clocks are gated, and EN, the count and the
-  flags are cleared. PUD rises 55 to 71 ns after PU (schematic, doc/plan_changes.md), once the bias has
-  settled, so a conversion may start 100 ns after PU rises.
+  flags are cleared. PUD rises 58.5 to 78 ns after PU (schematic, benches/pu_glitch.sp), once the bias
+  has settled, so a conversion may start 100 ns after PU rises. The bias block filters PU, so a low
+  pulse shorter than about 3 ns leaves the bias and PUD alone, and a longer one also resets the timer.
 - TEST high free-runs the ring. The trim procedure times MSB from its rising to its falling edge
   (32 ring periods) and binary-searches TRIM for 69.12 ns at 27 C, then keeps the nearer of codes c
   and c + 1.
@@ -157,3 +158,6 @@ minutes and 149 CPU minutes.
 | disc | 3 | 0.3 | 0.9 |
 | offset | 30 | 0.1 | 1.5 |
 | logic, logic_reset | 2 | 0.1 | 0.1 |
+
+The pu_glitch bench came after that run. With `signoff sim` its runs took 2.3 (tt), 2.3 (ss_cold) and
+2.6 (ff_hot) CPU minutes, about 7 CPU minutes more for CI.

@@ -270,3 +270,46 @@ Failures met on the way:
   window 0 of channel_corners at ff_hot reads 62 against 80 before, and the row reads 1.779 LSB,
   because windows 3 and 4 now read 624 and 752 where the run without the latch read 626 and 750.
   The cause of that 2-code change is not found yet.
+
+## PU glitches
+The bias block filters PU and puts the bias to sleep only after the PUD timer has been emptied.
+PU passes through 50 kohm of res_high_po into 34 fF of MIM and a Schmitt trigger (XR2, XC1,
+XM32 to XM39), so short low pulses never reach PUF. PUD is the NOR of the timer's SB and the
+Schmitt output PUX, so it falls as soon as a pulse gets through. The reference and sleep switches
+now run from PUE, the NAND of PUB and SB (XM40 to XM45). They act only once TMR is below the
+timer Schmitt's lower threshold, and they release as soon as PUB falls.
+
+- **A 0.5 to 1.5 ns low pulse on PU collapsed the bias and left PUD high** (review finding C3).
+  PU drove the sleep switches directly, while XM20 needs more than a nanosecond to pull the
+  224 fF timer node below the Schmitt threshold. At tt a 0.5 ns pulse took NB_PRE to zero while
+  PUD was low for only 0.46 ns, and a 1 ns pulse reset the timer only part of the way (PUD low
+  for 50 ns).
+- **A filter alone still let a pulse through at its threshold.** Pulses within about 0.2 ns of the
+  filter's width gave PUF low pulses of 1 to 2 ns, which collapsed the bias fully but emptied the
+  timer only in part, so PUD was low for just 0.6 to 2 ns. Hand-run copies of the bench with
+  widths in 75 ps steps across the threshold read 17.9, 20.4 and 18.6 ns at tt, ss_cold and
+  ff_hot. No filter removes such a marginal pulse, so the sleep gate now waits for the timer.
+  The same copies in 25 ps steps read 0 with the gate. Near the threshold PUF then falls for 0.4
+  to 1.6 ns and part-discharges TMR, and the bias stays within 0.1% while PUD either stays high
+  or waits out the whole timer.
+
+benches/pu_glitch.sp holds the cells of ms_channel with its wire loads, the ring enabled and
+preset as between conversions, and one extra DAC unit on PB_DAC whose current stands for the DAC's.
+PU is driven through 1 kohm with 100 ps edges and pulsed low for 0.2 to 20 ns, once every 250 ns.
+The figure pud_unsettled_ns is the time during which PUD is high while NB_PRE, NB_CMP or the unit
+current is more than 1% off its value before the first pulse. The bench prints nan when a pulse
+does not reach PU at its width or PUD is not high again before the next pulse.
+
+| `signoff sim signoff/merit_stamp.toml pu_glitch --corner ...`, schematic | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pud_unsettled_ns before the fix (ns) | 32.14 | 44.61 | 30.62 |
+| pud_unsettled_ns with the fix (ns) | 0 | 0 | 0 |
+| PUD after the first PU rise, with the fix (ns) | 67.8 | 78.0 | 58.5 |
+| Widest low pulse that leaves PUF alone (ns, hand-run copies) | 4.35 | 6.0 | 3.15 |
+
+The filter delays both edges of PU by about its width. PUD now rises 58.5 to 78.0 ns after PU,
+against 55 to 71 ns before, so a conversion at PU + 100 ns still has 22 ns in hand at ss_cold. One
+pu_glitch run takes 2.3 to 2.6 CPU minutes.
+
+The sleep bench at ff_hot, 70 C reads 0.836 uA against 0.748 uA before the fix. The 88 nA is
+leakage of the new gates that are off in sleep (L = 0.15), and the row keeps its margin.

@@ -5,15 +5,16 @@ simulation or a review case showed the plan's version failing. Figures are from 
 
 ## Bias-ready signal PUD
 The bias block has an eighth port, PUD. It is PU delayed by an RC timer (200 kohm of res_high_po
-into a 224 fF MOS gate) and a Schmitt trigger, ANDed with PU, so it rises 55 to 71 ns after PU at
-the three corners and falls within 0.4 ns of PU falling (schematic, a wake-up deck of the bias
-block alone, outside the project's benches). PUD has two jobs:
+into a 224 fF MOS gate) and a Schmitt trigger, ANDed with PU. PU itself enters through a
+deglitch filter (doc/design_notes.md, PU glitches), so PUD rises 58.5 to 78 ns after PU at the
+three corners and falls about 3 to 6 ns after PU falls (schematic, benches/pu_glitch.sp). PUD has
+two jobs:
 - it drives the comparator's clamp input in place of PU, so START stays low while the bias lines
   slew and the comparator inputs are out of range;
 - the logic sets ARMED only while PUD is high, so a false START while the front end wakes sets
   nothing.
 
-A conversion may start 100 ns after PU rises, which leaves at least 29 ns between PUD rising and
+A conversion may start 100 ns after PU rises, which leaves at least 22 ns between PUD rising and
 the first valid START.
 
 ## Sleep clears a conversion
