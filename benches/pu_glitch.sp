@@ -97,6 +97,23 @@ meas tran nbcmp_ref find v(nb_cmp) at=480n
 meas tran iprobe_ref find i(vprobe) at=480n
 let references = (nbpre_ref gt 0.1) * (nbcmp_ref gt 0.1) * (abs(iprobe_ref) gt 0.1u)
 
+* PUD HIGH BEFORE EVERY PULSE
+* A PUD that never rose would never be high on a bad bias, so its return is required.
+let pud_returns = 0
+let index = 0
+while index le npulse
+  let before = (time gt tfirst + index * spacing - 40n) * (time lt tfirst + index * spacing - 20n)
+  if vecmin(v(pud) * before + 4 * vmid * (1 - before)) gt vmid
+    let pud_returns = pud_returns + 1
+  end
+  let index = index + 1
+end
+
+* FIRST POWER-UP
+let pud_wait = integ((v(pud) lt vmid) * (time gt 5.05n) * (time lt tref))
+let pud_delay_ns = pud_wait[length(pud_wait)-1] * 1e9
+echo "pud_delay_ns = $&pud_delay_ns"
+
 * BIAS OFF WHILE PUD IS HIGH
 let error_pre = abs(v(nb_pre) / nbpre_ref - 1)
 let error_cmp = abs(v(nb_cmp) / nbcmp_ref - 1)
@@ -129,11 +146,11 @@ while index lt npulse
   let index = index + 1
 end
 
-if complete * references * (pulses_seen eq npulse)
+if complete * references * (pulses_seen eq npulse) * (pud_returns eq npulse + 1)
   let pud_unsettled_ns = unsettled_time[length(unsettled_time)-1] * 1e9
   echo "pud_unsettled_ns = $&pud_unsettled_ns"
 else
-  echo "pulses seen $&pulses_seen of $&npulse"
+  echo "pulses seen $&pulses_seen of $&npulse, PUD high before $&pud_returns of them and at the end"
   echo "pud_unsettled_ns = nan"
 end
 .endc
