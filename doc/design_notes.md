@@ -312,4 +312,7 @@ against 55 to 71 ns before, so a conversion at PU + 100 ns still has 22 ns in ha
 pu_glitch run takes 2.3 to 2.6 CPU minutes.
 
 The sleep bench at ff_hot, 70 C reads 0.836 uA against 0.748 uA before the fix. The 88 nA is
-leakage of the new gates that are off in sleep (L = 0.15), and the row keeps its margin.
+leakage of the new gates that are off in sleep (L = 0.15), and the row keeps its margin. The
+wakeup bench at tt reads 0 LSB (codes 406 and 406, no false edge, START 4 ps late) in 10.7 CPU
+minutes. It had still probed VBP in ms_channel's old ring instance, which voided its runs, and
+now probes xdut.xcore.vbp.
