@@ -16,12 +16,12 @@ STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
 HEAD = (20.0, 0.5)                 # XMHx, starved header
 FOOT = (10.0, 0.5)                 # XMFx, starved footer
-IN_P = (1.5, 0.35)                 # XMPx, lvt
-IN_N = (0.84, 0.15)                # XMNx, lvt
+IN_P = (1.5, 0.15)                 # XMPx
+IN_N = (1.26, 0.15)                # XMNx, lvt
 EN_P = (8.0, 0.15)                 # XMPE
 EN_N = (4.0, 0.15)                 # XMNE
-PRE_P = (3.0, 0.15)                # XMPP
-PRE_N = (1.5, 0.15)                # XMNP
+PRE_P = (9.0, 0.15)                # XMPP
+PRE_N = (4.5, 0.15)                # XMNP
 BUF1_N, BUF1_P = (0.42, 0.15), (0.84, 0.15)   # XMBkN, XMBkP
 BUF2_N, BUF2_P = (0.84, 0.15), (1.68, 0.15)   # XMOkN, XMOkP
 TRIM_INV_N, TRIM_INV_P = (0.42, 0.15), (0.42, 0.15)   # XMINk, XMIPk
@@ -470,7 +470,7 @@ def stage_columns(k):
     cols = []
     for inp in "ABC":
         head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
-        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=True),
+        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}"),
                   Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
         if inp == "B":
             head, branch = [tuple(mirror(m) for m in col) for col in (branch, head)]
@@ -812,7 +812,7 @@ def build_top(d):
 def build_devices(d):
     row = Row(d, {"VBP": 0, "pu": 1, "A": 2, "pd": 3, "IDAC": 4}, ["VBP", "IDAC"], 0.0)
     pack(row, [(Mos("p", HEAD, "VDD VBP h"), Mos("n", FOOT, "VSS IDAC f")),
-               (Mos("p", IN_P, "h A pu", lvt=True), Mos("n", IN_N, "f A pd", lvt=True))], 1.0)
+               (Mos("p", IN_P, "h A pu"), Mos("n", IN_N, "f A pd", lvt=True))], 1.0)
     row.draw(0.0, 6.0)
     for net in ("VBP", "IDAC", "A", "pu", "pd"):
         x0, x1 = row.spans[net]

@@ -10,23 +10,23 @@ XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 * Each input has its own header and footer, so pu and pd follow the net current of the majority.
 * Sources stay narrow because their drains share charge with pu and pd when an input switches.
 XMHA hA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
-XMPA pu A hA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
-XMNA pd A fA VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
+XMPA pu A hA VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ short, for drive at ss, 1.62 V and a light node
+XMNA pd A fA VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ lvt for headroom at 1.62 V
 XMFA fA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 XMHB hB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
-XMPB pu B hB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
-XMNB pd B fB VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
+XMPB pu B hB VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ short, for drive at ss, 1.62 V and a light node
+XMNB pd B fB VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ lvt for headroom at 1.62 V
 XMFB fB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 XMHC hC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
-XMPC pu C hC VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt for headroom at 1.62 V, trip near VDD/2
-XMNC pd C fC VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ matched to XMP for a mid-rail trip
+XMPC pu C hC VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ short, for drive at ss, 1.62 V and a light node
+XMNC pd C fC VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ lvt for headroom at 1.62 V
 XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 
 * PRESET
 * PRE drives the pull-down and PREB the pull-up. The ring ties the unused one to its off rail as a dummy.
 * The ring stays enabled while preset, so each device must overpower three starved branches.
-XMPP Y PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ holds the node near its rail against three branches
-XMNP Y PRE VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ same, with the NMOS mobility
+XMPP Y PREB VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58      $ holds the node near its rail against three branches
+XMNP Y PRE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ same, with the NMOS mobility
 .ends
 
 .subckt ms_tdc_core VDD VSS PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
