@@ -7,8 +7,8 @@ import sys
 import gdstk
 
 # SIZES (W, L in um; they must agree with spice/ms_tdc_core.sp, and LVS says when they do not)
-DAC_W, DAC_L = 6.0, 1.0
-DAC_BASE = 22                      # always-on units
+DAC_W, DAC_L = 6.5, 1.0
+DAC_BASE = 21                      # always-on units
 DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
 DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units around it
 STAGES = 9

@@ -72,63 +72,62 @@ XMS4 G4 T4D PB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XMU4 G4 T4D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC UNITS
-* Four times the 1.5/1 diode unit of ms_bias (100 uA over 62 copies), so 6.45 uA at a VDSAT of
-* 0.18 V, and the diode and the sink under it keep their headroom at 1.62 V. 22 units always on,
-* so the 31 switched ones span 2.4 to 1 in current. ss at 1.62 V needs about 1.7 times the
-* current of ff for the same period, because its stages are less current-limited.
-XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU3 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU4 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU5 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU6 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU7 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU8 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU9 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU10 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU11 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU12 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU13 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU14 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU15 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU16 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU17 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU18 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU19 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU20 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU21 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU22 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU23 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU24 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU25 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU26 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU27 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU28 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU29 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU30 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU31 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU32 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU33 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU34 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU35 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU36 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU37 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU38 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU39 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU40 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU41 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU42 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU43 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU44 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU45 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU49 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU50 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU51 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU52 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6.5/1.5 of the diode unit of ms_bias (100 uA over 62 copies), so 7 uA at a VDSAT of 0.18 V,
+* and the diode and the sink under it keep their headroom at 1.62 V. 21 units always on, so the
+* 31 switched ones span 2.5 to 1 in current, because ss at 1.62 V needs about 1.9 times the
+* current of ff at 1.98 V for the same period.
+XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU3 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU4 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU5 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU6 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU7 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU8 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU9 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU10 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU11 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU12 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU13 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU14 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU15 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU16 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU17 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU18 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU19 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU20 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU21 IDAC G0 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU22 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU23 IDAC G1 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU24 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU25 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU26 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU27 IDAC G2 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU28 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU29 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU30 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU31 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU32 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU33 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU34 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU35 IDAC G3 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU36 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU37 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU38 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU39 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU40 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU41 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU42 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU43 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU44 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU45 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU46 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU47 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU48 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU49 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU50 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XU51 IDAC G4 VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * PB DECOUPLING
 * Holds the DAC gate line to VDD against the bias line's run from the front end.

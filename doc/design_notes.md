@@ -372,3 +372,28 @@ leakage of the new gates that are off in sleep (L = 0.15), and the row keeps its
 wakeup bench at tt reads 0 LSB (codes 406 and 406, no false edge, START 4 ps late) in 10.7 CPU
 minutes. It had still probed VBP in ms_channel's old ring instance, which voided its runs, and
 now probes xdut.xcore.vbp.
+
+## Drawn core
+- **The extracted ring ran 1.8 times slower than the schematic.** The first layout of ms_tdc_core
+  put each ring node on its own full-length met2 track over a row of stages 108 um long, which
+  gave every node 33 fF of wire (4.9 fF to each neighbouring track) where the schematic estimated
+  5 fF, against about 17 fF of device load. At tt, code 20, the extracted ring ran a 3.84 ns period
+  against the 2.16 ns target, and no code reached 120 ps (`signoff sim signoff/merit_stamp.toml trim`,
+  tt, extracted). Moving the tracks to met4 (39 fF) or spacing them wider (34 to 36 fF) made it
+  worse, and drawing each stage as one diffusion strip with shared contacts brought it to 29.8 fF.
+  Folding the wide devices to meet the latch-up tap rules (LU.2, LU.3) lengthened the row again,
+  to 35.6 fF a node. The fix was in the circuit: the branch currents and the DAC were scaled up
+  for the drawn load, as below.
+- **ss at 1.62 V is the least current-limited corner.** With 30 fF added to every node of the
+  schematic, tripling the IDAC took the LSB at tt from 172.7 ps to 70.3 ps but at ss_cold (27 C)
+  only from 177.2 ps to 94.5 ps (scratch decks of the core alone, code 16 and above). ss at 1.62 V
+  needs about 1.9 times the DAC current that ff at 1.98 V needs for the same period, which the
+  first DAC (31 base units, range 2 to 1) could not span. The DAC now has 22 base units of
+  6.45 uA (range 2.4 to 1), the headers are 20 um and the footers 10 um, and the stage inputs are
+  standard PMOS of L = 0.15 um, which carry the branch current with less gate load than the
+  L = 0.35 um LVT ones.
+- **The preset lost its pattern at high current.** With the 3 um and 1.5 um preset devices, the
+  node preset high against three pull-down branches (N1) sat at 0.36 V at ss_cold, code 31, and at
+  0.85 V at tt (scratch deck, schematic with 30 fF a node). The preset devices are now 9 um and
+  4.5 um, and in the same deck at code 31 the weakest node holds 1.40 V at ss_cold and 1.62 V at
+  tt, within 0.22 V of its rail.
