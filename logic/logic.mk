@@ -38,23 +38,29 @@ $(LOGIC_BUILD)/ms_count_test_gates.sp: $(LOGIC_BUILD)/ms_count_test_gates.json l
 	python3 logic/gates.py --top ms_count_test $< $@
 
 # TESTBENCHES
-# The bench runs with a freeze delay shorter and one longer than the 10 ns STOP high phase.
+# The bench runs with a freeze delay shorter and one longer than the 10 ns STOP high phase, and
+# with a 2 ns high phase, shorter than the capture tap.
 $(LOGIC_BUILD)/ms_logic_tb.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s ms_logic_tb -o $@ $^
 
 $(LOGIC_BUILD)/ms_logic_tb_long.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s ms_logic_tb -Pms_logic_tb.LATE=12730.0 -Pms_logic_tb.CAP=5200.0 -o $@ $^
+	$(IVERILOG) -g2012 -s ms_logic_tb -Pms_logic_tb.LATE=12730.0 -Pms_logic_tb.CAP=6500.0 -o $@ $^
+
+$(LOGIC_BUILD)/ms_logic_tb_short.vvp: $(LOGIC_TESTS)/ms_logic_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s ms_logic_tb -Pms_logic_tb.HIGH=2000.0 -o $@ $^
 
 $(LOGIC_BUILD)/ms_logic_reset_tb.vvp: $(LOGIC_TESTS)/ms_logic_reset_tb.sv $(LOGIC_TESTS)/ms_ring_model.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s ms_logic_reset_tb -o $@ $^
 
 # Each prints its figure (failures, unknown_outputs) and fails on a nonzero one.
-logic-bench: $(LOGIC_BUILD)/ms_logic_tb.vvp $(LOGIC_BUILD)/ms_logic_tb_long.vvp
+logic-bench: $(LOGIC_BUILD)/ms_logic_tb.vvp $(LOGIC_BUILD)/ms_logic_tb_long.vvp $(LOGIC_BUILD)/ms_logic_tb_short.vvp
 	$(VVP) -n $(LOGIC_BUILD)/ms_logic_tb.vvp
 	$(VVP) -n $(LOGIC_BUILD)/ms_logic_tb_long.vvp
+	$(VVP) -n $(LOGIC_BUILD)/ms_logic_tb_short.vvp
 
 logic-reset: $(LOGIC_BUILD)/ms_logic_reset_tb.vvp
 	$(VVP) -n $<

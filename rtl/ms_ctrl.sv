@@ -34,6 +34,8 @@ module ms_ctrl (
   logic close_toggle;
   logic open_toggle;
   logic closed;
+  logic pending_set;
+  logic pending_clear;
   logic free_run;
   logic armed;
   logic en_clear;
@@ -75,7 +77,19 @@ module ms_ctrl (
     if (!awake) open_toggle <= 1'b0;
     else        open_toggle <= close_toggle;
 
-  assign closed = close_toggle ^ open_toggle;
+  // CAPTURE PENDING
+  // Set by STOP rising and cleared by STOP_CAP rising. With a STOP high phase shorter than the
+  // capture tap, STOP_LATE falls before STOP_CAP rises, and without this a START in that gap
+  // would arm a ring that the capture then reads.
+  always_ff @(posedge stop_gated or negedge awake)
+    if (!awake) pending_set <= 1'b0;
+    else        pending_set <= ~pending_clear;
+
+  always_ff @(posedge cap_gated or negedge awake)
+    if (!awake) pending_clear <= 1'b0;
+    else        pending_clear <= pending_set;
+
+  assign closed = (close_toggle ^ open_toggle) | (pending_set ^ pending_clear);
 
   // ARMING
   assign armed = rearm & (ring == PRESET) & count_zero & pud & awake & ~stop_gated & ~closed;

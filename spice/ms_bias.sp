@@ -42,70 +42,22 @@ XM9 NB_CMP PREF VDD VDD sky130_fd_pr__pfet_01v8 W=10.25 L=1 ad=2.972 as=2.972 pd
 XM10 NB_CMP NB_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78    $ comparator tail / 3
 
 * DAC BRANCH
-* 62 copies of the DAC's unit, each its own instance, so that a DAC unit mirrors exactly
-* 100 uA / 62 at the unit's own current density and drain voltage.
-XMU0 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU1 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU2 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU3 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU4 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU5 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU6 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU7 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU8 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU9 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU10 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU11 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU12 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU13 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU14 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU15 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU16 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU17 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU18 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU19 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU20 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU21 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU22 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU23 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU24 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU25 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU26 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU27 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU28 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU29 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU30 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU31 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU32 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU33 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU34 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU35 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU36 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU37 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU38 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU39 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU40 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU41 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU42 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU43 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU44 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU45 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU46 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU47 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU48 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU49 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU50 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU51 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU52 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU53 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU54 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU55 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU56 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU57 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU58 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU59 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU60 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMU61 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 14 copies of the DAC's unit, each its own instance, so that a DAC unit mirrors exactly
+* 100 uA / 14 at the unit's own current density and drain voltage.
+XMU0 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU1 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU2 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU3 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU4 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU5 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU6 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU7 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU8 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU9 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU10 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU11 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU12 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMU13 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XM15 PB_DAC NB_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=11.7 L=0.5 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ 5 x NB_PRE diode, 100 uA
 
 * SLEEP SWITCHES

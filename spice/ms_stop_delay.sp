@@ -30,7 +30,7 @@ XD18 s17 VSS VSS VDD VDD s18 sky130_fd_sc_hd__clkdlybuf4s50_1
 XOUT s18 VSS VSS VDD VDD STOP_LATE sky130_fd_sc_hd__buf_1
 
 * CAPTURE TAP
-* Eight more stages, 3.2 ns at tt, for the ripple counter to settle before the capture.
+* Ten more stages, 4 ns at tt, for the ripple counter and the decoder to settle before the capture.
 XD19 s18 VSS VSS VDD VDD s19 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD20 s19 VSS VSS VDD VDD s20 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD21 s20 VSS VSS VDD VDD s21 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -39,7 +39,9 @@ XD23 s22 VSS VSS VDD VDD s23 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD24 s23 VSS VSS VDD VDD s24 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD25 s24 VSS VSS VDD VDD s25 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD26 s25 VSS VSS VDD VDD s26 sky130_fd_sc_hd__clkdlybuf4s50_1
-XCAP s26 VSS VSS VDD VDD STOP_CAP sky130_fd_sc_hd__buf_1
+XD27 s26 VSS VSS VDD VDD s27 sky130_fd_sc_hd__clkdlybuf4s50_1
+XD28 s27 VSS VSS VDD VDD s28 sky130_fd_sc_hd__clkdlybuf4s50_1
+XCAP s28 VSS VSS VDD VDD STOP_CAP sky130_fd_sc_hd__buf_1
 
 * ESTIMATED WIRE
 * Abutted cells in one row, 1 fF a link
@@ -70,4 +72,6 @@ CW23 s23 VSS 1f
 CW24 s24 VSS 1f
 CW25 s25 VSS 1f
 CW26 s26 VSS 1f
+CW27 s27 VSS 1f
+CW28 s28 VSS 1f
 .ends

@@ -10,15 +10,15 @@ XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 * Each input has its own header and footer, so pu and pd follow the net current of the majority.
 * Sources stay narrow because their drains share charge with pu and pd when an input switches.
 XMHA hA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
-XMPA pu A hA VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ short, for drive at ss, 1.62 V and a light node
+XMPA pu A hA VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ short for drive at ss, 1.62 V; the widest that keeps ff_hot in order
 XMNA pd A fA VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ lvt for headroom at 1.62 V
 XMFA fA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 XMHB hB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
-XMPB pu B hB VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ short, for drive at ss, 1.62 V and a light node
+XMPB pu B hB VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ short for drive at ss, 1.62 V; the widest that keeps ff_hot in order
 XMNB pd B fB VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ lvt for headroom at 1.62 V
 XMFB fB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 XMHC hC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ gm/ID 5 at tt, code 12
-XMPC pu C hC VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ short, for drive at ss, 1.62 V and a light node
+XMPC pu C hC VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ short for drive at ss, 1.62 V; the widest that keeps ff_hot in order
 XMNC pd C fC VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ lvt for headroom at 1.62 V
 XMFC fC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gm/ID 6.5 at tt, code 12
 
@@ -72,10 +72,10 @@ XMS4 G4 T4D PB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=
 XMU4 G4 T4D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC UNITS
-* 6.5/1.5 of the diode unit of ms_bias (100 uA over 62 copies), so 7 uA at a VDSAT of 0.18 V,
-* and the diode and the sink under it keep their headroom at 1.62 V. 21 units always on, so the
-* 31 switched ones span 2.5 to 1 in current, because ss at 1.62 V needs about 1.9 times the
-* current of ff at 1.98 V for the same period.
+* The diode unit of ms_bias (100 uA over 14 copies), so 7.1 uA at a VDSAT of 0.18 V, and the diode
+* and the sink under it keep their headroom at 1.62 V. 21 units always on, so the 31 switched ones
+* span 2.5 to 1 in current, because ss at 1.62 V needs about 1.9 times the current of ff at 1.98 V
+* for the same period.
 XU0 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XU1 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XU2 IDAC Gbase VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58

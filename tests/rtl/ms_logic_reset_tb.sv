@@ -6,7 +6,7 @@ module ms_logic_reset_tb;
   localparam real PERIOD = 160_000.0;
   localparam real HIGH   = 10_000.0;
   localparam real LATE   = 8_000.0;     // ms_stop_delay
-  localparam real CAP    = 3_200.0;
+  localparam real CAP    = 4_000.0;
 
   logic        STOP  = 1'b0;
   logic        STOP_LATE = 1'b0;

@@ -3,11 +3,12 @@
 
 module ms_logic_tb #(
     parameter real LATE = 8_030.0,      // ms_stop_delay, STOP to the freeze and the window opening
-    parameter real CAP  = 3_210.0       // ms_stop_delay, the freeze to the capture
+    parameter real CAP  = 4_010.0,      // ms_stop_delay, the freeze to the capture
+    parameter real HIGH = 10_000.0      // STOP high phase
 );
 
   localparam real PERIOD = 160_000.0;   // STOP at 6.25 MHz
-  localparam real HIGH   = 10_000.0;
+  localparam real OPEN   = LATE + ((HIGH > CAP) ? HIGH : CAP);   // STOP rising to the window opening
   localparam real LSB    = 120.0;
 
   logic        STOP  = 1'b0;
@@ -136,10 +137,14 @@ module ms_logic_tb #(
     end
   end
 
-  // Wait for the window to be captured, then settle.
+  // Wait for the window to be captured and closed, then settle. With a short STOP high phase
+  // STOP_LATE falls before STOP_CAP rises.
   task automatic capture();
     next_window();
-    @(negedge STOP_LATE);
+    fork
+      @(negedge STOP_LATE);
+      @(posedge STOP_CAP);
+    join
     #(1000);
   endtask
 
@@ -303,15 +308,27 @@ module ms_logic_tb #(
     capture();
     expect_result("window after a START before the capture", 1'b0, 0, 1'b0);
 
-    next_window();
-    pulse_at(stop_rise() + LATE + CAP + 1000.0, 1000.0);
-    capture();
-    expect_result("start between the capture and STOP_LATE falling", 1'b0, 0, 1'b0);
-    capture();
-    expect_result("window after a START before the window opened", 1'b0, 0, 1'b0);
+    if (CAP + 1000.0 < HIGH) begin
+      next_window();
+      pulse_at(stop_rise() + LATE + CAP + 1000.0, 1000.0);
+      capture();
+      expect_result("start between the capture and STOP_LATE falling", 1'b0, 0, 1'b0);
+      capture();
+      expect_result("window after a START before the window opened", 1'b0, 0, 1'b0);
+    end
+
+    // A STOP high phase shorter than the capture tap: STOP_LATE falls first.
+    if (HIGH + 500.0 < CAP) begin
+      next_window();
+      pulse_at(stop_rise() + LATE + HIGH + 500.0, 1000.0);
+      capture();
+      expect_result("start after STOP_LATE falls, before the capture", 1'b0, 0, 1'b0);
+      capture();
+      expect_result("window after a START before the capture", 1'b0, 0, 1'b0);
+    end
 
     // Past full scale, START 3 ns after the window opens.
-    convert("past full scale", PERIOD - HIGH - LATE - 3000.0, 0.0);
+    convert("past full scale", PERIOD - OPEN - 3000.0, 0.0);
 
     // A START between STOP falling and the capture is ignored, START just after re-arm converts.
     next_window();
@@ -324,7 +341,7 @@ module ms_logic_tb #(
 
     next_window();
     pulse_at(stop_rise() - 50_000.0, 2000.0);
-    t = stop_rise() + HIGH + LATE + 1000.0;
+    t = stop_rise() + OPEN + 1000.0;
     pulse_at(t, 1000.0);
     capture();
     expect_interval("conversion before a START after re-arm", 50_000.0);
@@ -332,7 +349,7 @@ module ms_logic_tb #(
     expect_true("count after a START just after re-arm", dut.count === 6'(steps(60_060.0) / 18),
                 $sformatf("count %0d, expected %0d", dut.count, steps(60_060.0) / 18));
     capture();
-    expect_interval("start just after re-arm", PERIOD - HIGH - LATE - 1000.0);
+    expect_interval("start just after re-arm", PERIOD - OPEN - 1000.0);
 
     // A short interval right after a freeze at fine 13.
     next_window();
