@@ -63,7 +63,11 @@ sizing:
 	$(PYTHON) sizing/ring.py
 
 # LAYOUT
-layout:
+# The core's LVS netlist is generated from the schematics the channel simulates.
+spice/ms_tdc_core.sp: layout/core_netlist.py spice/ms_dac.sp spice/ms_mgro.sp spice/ms_mgro_stage.sp
+	$(PYTHON) layout/core_netlist.py $@
+
+layout: spice/ms_tdc_core.sp
 	$(PYTHON) layout/ms_tdc_core.py build/gds/ms_tdc_core.gds
 
 # A small picture of the layout for the docs, drawn by KLayout in batch

@@ -1,6 +1,8 @@
 * merit-stamp ring bench: DAC and multipath ring from preset, run, freeze and resume
 .include spice/ms_bias.sp
-.include spice/ms_tdc_core.sp
+.include spice/ms_dac.sp
+.include spice/ms_mgro_stage.sp
+.include spice/ms_mgro.sp
 .include benches/tb.inc
 .param code=10
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
@@ -24,7 +26,8 @@ XT3 T3 0 tb_level level={b3*vdd}
 XT4 T4 0 tb_level level={b4*vdd}
 
 * CORE
-XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core
+XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac
+XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
 
 * RING CONTROL
 * Preset to 1.0 ns, run from 1.5 ns, freeze from 60 ns to 70 ns, resume to 100 ns
@@ -51,7 +54,7 @@ CQ8 Q8 0 7f
 
 .control
 set num_threads=1
-save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) i(VDD) v(xcore.idac)
+save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) i(VDD) v(idac)
 tran 20p 100n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
@@ -62,7 +65,7 @@ meas tran t_last when v(q0)=$&half rise=23
 let period_ns = (t_last - t_first) / 20 * 1e9
 meas tran idd_avg avg i(VDD) from=$&t_first to=$&t_last
 let idd_ua = -idd_avg * 1e6
-meas tran idac_v avg v(xcore.idac) from=$&t_first to=$&t_last
+meas tran idac_v avg v(idac) from=$&t_first to=$&t_last
 
 * PHASE WIDTHS
 * After Q0 rises, Q1..Q8 switch in turn, then Q0 falls, then Q1..Q8 again, then Q0 rises.

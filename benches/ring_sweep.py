@@ -27,7 +27,7 @@ EDGE = 50e-12
 TIME_STEP = 50e-12
 SETTLE = 50e-12               # node movement is counted from EN mid-rail plus this
 STATES = [tuple(1 if (20 * n - 200 * k) % 360 < 180 else 0 for k in range(9)) for n in range(18)]
-NODES = [f"v(xcore.n{k})" for k in range(9)]
+NODES = [f"v(xring.n{k})" for k in range(9)]
 OUTPUTS = [f"v(q{k})" for k in range(9)]
 CELLS = os.path.join(kit.PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
@@ -127,7 +127,7 @@ def deck(corner, code, cycles, raw):
     bits = [(code >> b) & 1 for b in range(5)]
     lines = [kit.header(corner, title="merit-stamp ring sweep across one period").rstrip()]
     lines += [f".include {os.path.join(ROOT, 'spice', name)}.sp"
-              for name in ("ms_bias", "ms_tdc_core")]
+              for name in ("ms_bias", "ms_dac", "ms_mgro_stage", "ms_mgro")]
     lines += [f".include {os.path.join(ROOT, 'benches', 'tb.inc')}", f".include {CELLS}", "",
               "VDD VDD 0 {vdd}", "",
               "* BIAS AND DAC",
@@ -135,9 +135,10 @@ def deck(corner, code, cycles, raw):
               "XPU PU 0 tb_level level={vdd}",
               "XBIAS VDD 0 IREF PU NB_PRE NB_CMP PB PUD ms_bias"]
     lines += [f"XT{b} T{b} 0 tb_level level={bits[b] * vdd:g}" for b in range(5)]
-    lines += ["CNBP NB_PRE 0 15f", "CNBC NB_CMP 0 15f", "CPBD PB 0 30f", "CPUD PUD 0 10f", "",
-              "* CORE",
-              "XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core", "",
+    lines += ["XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac",
+              "CNBP NB_PRE 0 15f", "CNBC NB_CMP 0 15f", "CPBD PB 0 30f", "CPUD PUD 0 10f", "CIDAC IDAC 0 10f", "",
+              "* RING",
+              "XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro", "",
               "* CONTROL DRIVERS",
               "* The logic's output buffers, fed with 50 ps edges. The ring stays enabled while preset.",
               f"VEN EN_S 0 {pwl(en_events, True, vdd)}",

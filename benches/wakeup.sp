@@ -61,7 +61,7 @@ CMSB msb 0 5f
 
 .control
 set num_threads=1
-save v(ft) v(stop) v(start) v(pre) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xcore.vbp)
+save v(ft) v(stop) v(start) v(pre) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xring.vbp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 tran 5n 4.7u
 
@@ -80,8 +80,8 @@ meas tran pb_wake find v(xdut.pb_dac) at=1560n
 meas tran pb_settled find v(xdut.pb_dac) at=4590n
 let inp_kick_mv = (vinp_wake - vcm_wake) * 1000
 let pbdac_error_mv = (pb_wake - pb_settled) * 1000
-meas tran vbp_wake find v(xdut.xcore.vbp) at=1560n
-meas tran vbp_settled find v(xdut.xcore.vbp) at=4590n
+meas tran vbp_wake find v(xdut.xring.vbp) at=1560n
+meas tran vbp_settled find v(xdut.xring.vbp) at=4590n
 let vbp_error_mv = (vbp_wake - vbp_settled) * 1000
 
 * START delay of the two conversions, against their FT pulses

@@ -314,3 +314,63 @@ behaviour in any mode. Its findings:
      - documentation
      - Both now name the CI run with the latch (channel_corners at ff_hot, window 0 reads 62)
      - doc/design_notes.md, signoff/pending
+
+Review of the capture tap and the drawn core
+--------------------------------------------
+
+The capture on STOP_CAP, the low-VSG DAC unit and the doubled ring currents (doc/plan_changes.md)
+were read by a reviewer with no part in them, who ran the RTL bench, scratch Icarus benches with
+short STOP high phases and resets at the capture, the synthesised logic with the delay chain at
+ss_cold, DC decks of a stage and the bias, and the trim and power benches on the extracted core.
+Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With a STOP high phase shorter than the capture tap, STOP_LATE falls before STOP_CAP
+       rises, a START in that gap arms, and the capture reads the running ring. With a 2 ns high
+       phase at tt an empty window read HIT 1, CODE 1 and the real conversion was lost.
+     - breaks function for short STOP high phases
+     - A capture-pending flag, set by STOP rising and cleared by STOP_CAP rising, keeps the
+       window closed until the capture
+     - make logic-bench (third build, 2 ns high phase, case "start after STOP_LATE falls,
+       before the capture"; it fails without the flag)
+   * - H2
+     - The trim failed at ss_cold on the extracted core: 148.0 ps at code 31, because the
+       doubled ring was no longer current-starved at 1.62 V.
+     - blocks lsb_trimmed and core_lsb_trimmed at ss_cold
+     - DAC of 21 base units of 7.1 uA (range 2.5 to 1), headers 20 um, footers 10 um, standard
+       PMOS inputs of 2.5 um, preset devices of 9 and 4.5 um
+     - trim bench and the ms_tdc_core configuration at ss_cold, extracted
+   * - H3
+     - A W = 3 um DAC unit mirrored from W = 1.5 um diode units carried 0.76 to 0.79 of the
+       planned current, because the threshold differs with width.
+     - costs trim range
+     - The PB_DAC diode is now 14 copies of the DAC's own unit (W = 6.5 um, L = 1 um)
+     - trim bench (codes found at each corner)
+   * - H4
+     - The preset devices were not scaled with the branch currents. At ss_cold, code 31, the
+       node preset high against three pull-down branches sat at 0.919 V, 117 mV above the node
+       buffer's trip.
+     - costs arming margin
+     - Preset devices of 9 um and 4.5 um. The weakest node holds 1.40 V at ss_cold, code 31
+       (scratch deck, schematic with 30 fF a node)
+     - wakeup and channel benches (a lost preset pattern never arms)
+   * - H5
+     - The power, channel, channel_corners, wakeup and sleep benches still held code 10 after the
+       trim code at tt moved.
+     - bench error
+     - Every deck holds the code that the trim bench finds at tt on the extracted core
+     - the decks' code parameter, with its source named beside it
+
+The reviewer also measured the decoder settling at ss_cold: the code was valid 5.12 ns after
+STOP_LATE rose, 0.32 ns ahead of the capture with the eight-cell tap. The tap now has ten cells.
+It checked as sound: PU or RST_N low at the capture and during the preset, a START exactly at
+STOP_CAP rising, the PB_DAC sink's headroom (0.274 V at ss_cold) and the DAC units' headroom.

@@ -7,29 +7,29 @@ import sys
 import gdstk
 
 # SIZES (W, L in um; they must agree with spice/ms_tdc_core.sp, and LVS says when they do not)
-DAC_W, DAC_L = 6.5, 1.0
-DAC_BASE = 21                      # always-on units
+DAC_W, DAC_L = 2.4, 1.6
+DAC_BASE = 31                      # always-on units
 DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
 DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units around it
 STAGES = 9
 STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
-HEAD = (20.0, 0.5)                 # XMHx, starved header
-FOOT = (10.0, 0.5)                 # XMFx, starved footer
-IN_P = (2.5, 0.15)                 # XMPx
-IN_N = (1.26, 0.15)                # XMNx, lvt
-EN_P = (8.0, 0.15)                 # XMPE
-EN_N = (4.0, 0.15)                 # XMNE
-PRE_P = (9.0, 0.15)                # XMPP
-PRE_N = (4.5, 0.15)                # XMNP
+HEAD = (5.0, 0.5)                  # XMHx, starved header
+FOOT = (2.5, 0.5)                  # XMFx, starved footer
+IN_P = (1.5, 0.35)                 # XMPx, lvt
+IN_N = (0.84, 0.15)                # XMNx, lvt
+EN_P = (4.0, 0.15)                 # XMPE
+EN_N = (2.0, 0.15)                 # XMNE
+PRE_P = (3.0, 0.15)                # XMPP
+PRE_N = (1.5, 0.15)                # XMNP
 BUF1_N, BUF1_P = (0.42, 0.15), (0.84, 0.15)   # XMBkN, XMBkP
 BUF2_N, BUF2_P = (0.84, 0.15), (1.68, 0.15)   # XMOkN, XMOkP
 TRIM_INV_N, TRIM_INV_P = (0.42, 0.15), (0.42, 0.15)   # XMINk, XMIPk
 TRIM_DRV_N, TRIM_DRV_P = (0.42, 0.15), (0.84, 0.15)   # XMDNk, XMDPk
 SWITCH_N, SWITCH_P = (0.42, 0.15), (0.42, 0.15)       # XMSk, XMUk
-BIAS_DN = (16.0, 0.5)               # XMDN
-BIAS_CN = (10.0, 0.5)               # XMCN
-BIAS_DP = (16.0, 0.5)               # XMDP
+BIAS_DN = (4.0, 0.5)                # XMDN
+BIAS_CN = (2.5, 0.5)                # XMCN
+BIAS_DP = (4.0, 0.5)                # XMDP
 DECAP_PB = (4.0, 4.0)              # XMCPB
 
 # FOLDING (widest finger drawn, so that every diffusion stays within 15 um of a tap for LU.2 and LU.3)
@@ -470,7 +470,7 @@ def stage_columns(k):
     cols = []
     for inp in "ABC":
         head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
-        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}"),
+        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=True),
                   Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
         if inp == "B":
             head, branch = [tuple(mirror(m) for m in col) for col in (branch, head)]
@@ -812,7 +812,7 @@ def build_top(d):
 def build_devices(d):
     row = Row(d, {"VBP": 0, "pu": 1, "A": 2, "pd": 3, "IDAC": 4}, ["VBP", "IDAC"], 0.0)
     pack(row, [(Mos("p", HEAD, "VDD VBP h"), Mos("n", FOOT, "VSS IDAC f")),
-               (Mos("p", IN_P, "h A pu"), Mos("n", IN_N, "f A pd", lvt=True))], 1.0)
+               (Mos("p", IN_P, "h A pu", lvt=True), Mos("n", IN_N, "f A pd", lvt=True))], 1.0)
     row.draw(0.0, 6.0)
     for net in ("VBP", "IDAC", "A", "pu", "pd"):
         x0, x1 = row.spans[net]

@@ -42,22 +42,70 @@ XM9 NB_CMP PREF VDD VDD sky130_fd_pr__pfet_01v8 W=10.25 L=1 ad=2.972 as=2.972 pd
 XM10 NB_CMP NB_CMP VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78    $ comparator tail / 3
 
 * DAC BRANCH
-* 14 copies of the DAC's unit, each its own instance, so that a DAC unit mirrors exactly
-* 100 uA / 14 at the unit's own current density and drain voltage.
-XMU0 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU1 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU2 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU3 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU4 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU5 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU6 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU7 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU8 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU9 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU10 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU11 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU12 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMU13 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=6.5 L=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* 62 copies of the DAC's unit, each its own instance, so that a DAC unit mirrors exactly
+* 100 uA / 62 at the unit's own current density and drain voltage.
+XMU0 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU1 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU2 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU3 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU4 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU5 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU6 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU7 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU8 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU9 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU10 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU11 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU12 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU13 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU14 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU15 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU16 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU17 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU18 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU19 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU20 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU21 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU22 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU23 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU24 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU25 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU26 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU27 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU28 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU29 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU30 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU31 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU32 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU33 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU34 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU35 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU36 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU37 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU38 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU39 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU40 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU41 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU42 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU43 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU44 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU45 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU46 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU47 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU48 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU49 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU50 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU51 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU52 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU53 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU54 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU55 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU56 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU57 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU58 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU59 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU60 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU61 PB_DAC PB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XM15 PB_DAC NB_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=11.7 L=0.5 ad=3.393 as=3.393 pd=23.98 ps=23.98   $ 5 x NB_PRE diode, 100 uA
 
 * SLEEP SWITCHES

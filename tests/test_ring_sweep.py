@@ -86,7 +86,7 @@ def ideal_ring(cycles, widths_ps, delay_ps=0.0):
     signals = {"time": t, "v(en)": np.interp(t, *zip(*en))}
     for k in range(9):
         signals[f"v(q{k})"] = q[k]
-        signals[f"v(xcore.n{k})"] = q[k]
+        signals[f"v(xring.n{k})"] = q[k]
     return signals
 
 
@@ -133,7 +133,7 @@ def test_dead_ring_fails():
 def test_missing_node_fails():
     cycles = cycles_of(0, 2)
     signals = ideal_ring(cycles, [120] * 18)
-    del signals["v(xcore.n4)"]
+    del signals["v(xring.n4)"]
     with pytest.raises(ring_sweep.SweepError):
         ring_sweep.analyse(signals, cycles, VDD)
 

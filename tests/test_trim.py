@@ -122,7 +122,7 @@ def test_rerun_stop_needs_the_first_edge(text):
 def test_deck_has_no_xspice_device(tmp_path, counter):
     import bench
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ms_tdc_core A B\n.ends\n")
+    netlist.write_text(".subckt ms_mgro_stage A B\n.ends\n")
     text = bench.deck("header.spice", str(netlist), 1.8, "count.sp" if counter else None)
     instances = [line for line in text.splitlines() if line and line[0] not in "*.+"]
     assert not [line for line in instances if line[0] in "aA"]

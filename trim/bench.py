@@ -57,7 +57,9 @@ def deck(header, netlist, vdd, counter=None):
     cells = defined_cells(netlist)
     lines = ["* merit-stamp trim search on the DAC and ring",
              f".include {header}", f".include {netlist}"]
-    for cell in ("ms_bias", "ms_tdc_core"):
+    # The drawn core where the netlist holds it, else the DAC and ring schematics
+    core = "ms_tdc_core" in cells
+    for cell in ("ms_bias",) + (() if core else ("ms_dac", "ms_mgro")):
         if cell not in cells:
             lines.append(f".include {os.path.join(ROOT, 'spice', cell + '.sp')}")
     lines += [f".include {os.path.join(ROOT, 'benches', 'tb.inc')}", f".include {kit_cells()}"]
@@ -78,7 +80,9 @@ def deck(header, netlist, vdd, counter=None):
               "* TRIM PINS"]
     lines += [f"XT{b} T{b} 0 tb_level level={{b{b}*vdd}}" for b in range(5)]
     lines += ["", "* CORE",
-              "XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core",
+              *(["XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core"] if core else
+                ["XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac",
+                 "XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro"]),
               "",
               "* RING CONTROL",
               "* Preset released, then the ring enabled, through the logic's buf_2 output drivers.",
