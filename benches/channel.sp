@@ -6,8 +6,8 @@ merit-stamp whole channel at the nominal trim code, tt
 
 .param amp=0.2
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, from the ring period at tt (2.180 ns at code 10, benches/ring_corner.py)
-.param code=10
+* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
+.param code=8
 .csparam ftmid={amp/2}
 .csparam vmid={vdd/2}
 

@@ -7,8 +7,8 @@ merit-stamp active power, back-to-back conversions near full range, logic as gat
 .param amp=0.2
 .param vcm=1.1 vth_offset=30m
 .csparam vsupply={vdd}
-* Nominal trim code, from the ring period at tt (2.180 ns at code 10, benches/ring_corner.py)
-.param code=10
+* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
+.param code=8
 
 * SUPPLIES
 * The macro's supply feeds the channel and its logic. The tile's reference mirror has a supply

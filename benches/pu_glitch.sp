@@ -2,8 +2,8 @@ merit-stamp low pulses on PU against the bias-ready signal
 .include benches/tb.inc
 
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, from the ring period at tt (2.180 ns at code 10, benches/ring_corner.py)
-.param code=10
+* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
+.param code=8
 .csparam vmid={vdd/2}
 
 * SUPPLY AND PINS

@@ -4,7 +4,7 @@
 .include spice/ms_mgro_stage.sp
 .include spice/ms_mgro.sp
 .include benches/tb.inc
-.param code=10
+.param code=8
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 + b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 

@@ -6,8 +6,8 @@ merit-stamp conversion 100 ns after power-up enable
 
 .param amp=0.2
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, from the ring period at tt (2.180 ns at code 10, benches/ring_corner.py)
-.param code=10
+* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
+.param code=8
 .csparam vmid={vdd/2}
 
 * SUPPLY AND PINS

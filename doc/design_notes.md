@@ -374,26 +374,46 @@ minutes. It had still probed VBP in ms_channel's old ring instance, which voided
 now probes xdut.xcore.vbp.
 
 ## Drawn core
-- **The extracted ring ran 1.8 times slower than the schematic.** The first layout of ms_tdc_core
-  put each ring node on its own full-length met2 track over a row of stages 108 um long, which
-  gave every node 33 fF of wire (4.9 fF to each neighbouring track) where the schematic estimated
-  5 fF, against about 17 fF of device load. At tt, code 20, the extracted ring ran a 3.84 ns period
-  against the 2.16 ns target, and no code reached 120 ps (`signoff sim signoff/merit_stamp.toml trim`,
-  tt, extracted). Moving the tracks to met4 (39 fF) or spacing them wider (34 to 36 fF) made it
-  worse, and drawing each stage as one diffusion strip with shared contacts brought it to 29.8 fF.
-  Folding the wide devices to meet the latch-up tap rules (LU.2, LU.3) lengthened the row again,
-  to 35.6 fF a node. The fix was in the circuit: the branch currents and the DAC were scaled up
-  for the drawn load, as below.
-- **ss at 1.62 V is the least current-limited corner.** With 30 fF added to every node of the
-  schematic, tripling the IDAC took the LSB at tt from 172.7 ps to 70.3 ps but at ss_cold (27 C)
-  only from 177.2 ps to 94.5 ps (scratch decks of the core alone, code 16 and above). ss at 1.62 V
-  needs about 1.9 times the DAC current that ff at 1.98 V needs for the same period, which the
-  first DAC (31 base units, range 2 to 1) could not span. The DAC now has 22 base units of
-  6.45 uA (range 2.4 to 1), the headers are 20 um and the footers 10 um, and the stage inputs are
-  standard PMOS of L = 0.15 um, which carry the branch current with less gate load than the
-  L = 0.35 um LVT ones.
-- **The preset lost its pattern at high current.** With the 3 um and 1.5 um preset devices, the
-  node preset high against three pull-down branches (N1) sat at 0.36 V at ss_cold, code 31, and at
-  0.85 V at tt (scratch deck, schematic with 30 fF a node). The preset devices are now 9 um and
-  4.5 um, and in the same deck at code 31 the weakest node holds 1.40 V at ss_cold and 1.62 V at
-  tt, within 0.22 V of its rail.
+The core (trim DAC, starve bias, ring and node buffers) is drawn by layout/ms_tdc_core.py and is
+DRC and LVS clean (`signoff run signoff/ms_tdc_core.toml --only drc,lvs,pex`). Its extracted
+ring is far slower than the schematic, and three resizings for the drawn load failed, so the
+channel still simulates the DAC and ring schematics with their estimated wire, and the drawn
+core carries the same sizes. These are the attempts, each with the command and corner of its
+figures.
+
+- **The drawn node wire is seven times the estimate.** Every ring node runs on its own
+  full-length track over the stage row, with drops to the three stages it feeds, so all nine
+  carry the same wire. The first layout gave 33 fF a node (4.9 fF to each neighbouring track)
+  where the schematic estimates 5 fF, against about 17 fF of device load. Tracks on met4 (39 fF)
+  or at a wider pitch (34 to 36 fF) were worse, stages drawn as one diffusion strip with shared
+  contacts gave 29.8 fF, and folding the wide devices for the latch-up tap rules (LU.2, LU.3)
+  gave 35.7 fF (sums of the extracted capacitors on each node). At tt, code 20, the extracted
+  ring ran a 3.84 ns period against the 2.16 ns target (scratch deck of the core alone).
+- **Attempt 1, branch currents doubled** (DAC units and headers, footers and bias mirror twice as
+  wide). The trim found 120.47 ps at code 27 at tt and no code at ss_cold, 148.0 ps at code 31
+  (`signoff sim signoff/merit_stamp.toml trim`, extracted core). The ring was no longer starved at
+  1.62 V: the headers sat at 0.09 V of VDS against a VDSAT of 0.34 V.
+- **Attempt 2, three times the currents with wider sources** (22 base DAC units of 6.45 uA,
+  headers 20 um, footers 10 um, enable devices doubled). tt trimmed at code 12 and ff_hot at 10,
+  and ss_cold reached only 131.7 ps at code 24 (same command, extracted). With 30 fF added to
+  every node of the schematic, tripling the DAC current took the LSB at tt from 172.7 to 70.3 ps
+  but at ss_cold (27 C) only from 177.2 to 94.5 ps, so ss at 1.62 V needs about 1.9 times the
+  current of ff at 1.98 V.
+- **Attempt 3, short standard PMOS inputs and three times stronger preset devices.** With the
+  3 um and 1.5 um preset devices, the node preset high against three pull-down branches sat at
+  0.36 V at ss_cold, code 31 (scratch deck, schematic with 30 fF a node), so the preset pattern
+  was lost. With 9 um and 4.5 um preset devices and 1.5 um, L = 0.15 um PMOS inputs, the trim
+  found 120.06 ps at code 7 at tt, 120.07 ps at code 28 at ss_cold and about code 5 at ff_hot
+  (extracted). But the ring then ran its 18 states in pairs: the ring bench at tt on the extracted
+  core read state widths of 20 and 190 ps in turn (`signoff sim signoff/merit_stamp.toml ring
+  --corner tt`), and halving the DAC current moved the period by only 17% while the core drew
+  2 mA, because the sources sat in triode. In scratch decks with 36 fF a node, no PMOS input
+  width from 1.5 to 2.5 um and no header mirror ratio kept the states in order with even widths
+  at tt, ss_cold and ff_hot together: ss_cold ran its even states 5 to 31 ps wide where ff_hot
+  ran its odd states short.
+- **What it needs.** A starved stage of three devices in series cannot drive 55 fF at 120 ps a
+  state and stay starved at 1.62 V. The node load must come down, for example with node tracks
+  laid over the stage row that shift by one position at each stage, so that every stage sees the
+  same track order and the drops stay short (about 12 fF a node by the layout's own estimate),
+  before the currents are sized again. Until then core_lsb_trimmed stays open on signoff/pending
+  with its figure.
