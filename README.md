@@ -66,7 +66,7 @@ CI prints it after every run.
 | IREF | in | 20 uA sunk by the tile's reference, opened and clamped to VSS in sleep |
 | PU | in | 1 is awake, 0 is sleep |
 | TRIM[4:0] | in | DAC code, static |
-| STOP | in | stop clock, at most 130 ns period with a 10 ns high phase for no overflow. A START is converted from the freeze delay plus 3 ns after STOP falls |
+| STOP | in | stop clock, 6.25 MHz with a 10 ns high phase in the benches. A START is converted from the freeze delay plus 3 ns after STOP falls, and a high phase shorter than the capture tap only shortens the preset |
 | RST_N | in | asynchronous reset of the logic |
 | TEST | in | 1 makes the ring free-run and the counter count, for trim |
 | CODE[10:0] | out | 18 x coarse + fine (0 to 1151), held for one STOP period |
@@ -80,13 +80,15 @@ the next STOP rising edge.
 - EN is a flop clocked by START rising, with D = ARMED, and cleared while STOP is high. A START still
   high when STOP falls gives no edge and sets nothing. A second START in a window is ignored.
 - STOP rising closes the window to new STARTs. The ring is frozen by STOP_LATE, a copy of STOP
-  delayed on chip by ms_stop_delay (24 kit delay cells, 5 to 10 ns over the corners), so that
-  every conversion runs the ring for at least about three periods and its start transient is a
+  delayed on chip by ms_stop_delay (18 kit delay cells, 5.1 to 11.6 ns over the corners), so that
+  every conversion runs the ring for at least about two periods and its start transient is a
   fixed offset. The code of an interval T is therefore about (T + delay) / LSB.
-- STOP_LATE falling captures the ring state and the count into CODE, HIT and OVF, then holds the
-  ring preset and the counter clear until EN rises. EN is held clear while STOP_LATE is high, so a
-  START between STOP falling and the capture is not converted. ARMED is set only when the ring
-  shows the preset pattern, the count is zero and the bias is ready (PUD).
+- STOP_CAP, ten delay cells further down the chain (about 4 ns after STOP_LATE at tt), captures the
+  ring state and the count into CODE, HIT and OVF, then holds the ring preset and the counter clear
+  until EN rises. The window opens again when STOP_LATE has fallen and STOP_CAP has risen, so with
+  the 10 ns high phase the ring is preset for 3.5 to 6 ns before any START can arm it, and the
+  starve bias has recovered from the preset's kick. ARMED is set only when the ring shows the
+  preset pattern, the count is zero and the bias is ready (PUD).
 - PU low puts the channel to sleep. Bias lines go to their rails, the DAC is off, the ring is held in
   preset, the comparator output is clamped, the logic's clocks are gated, and EN, the count and the
   flags are cleared. PUD rises 58.5 to 78 ns after PU (schematic, benches/pu_glitch.sp), once the bias
@@ -104,7 +106,8 @@ doc/design_review.rst.
 
 The project needs these tools on PATH, as the machine image provides them: `signoff` (the
 project's sign-off command), ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog 13, Yosys
-with read_slang, GNU make and Python 3 with pytest and numpy. The sky130A PDK must be under
+with read_slang, GNU make, and Python 3 with pytest, numpy and gdstk. signoff's DRC and LVS use
+Magic, netgen and KLayout from the image. The sky130A PDK must be under
 $PDK_ROOT.
 
 On a fresh machine two commands do the work:
@@ -130,7 +133,8 @@ that failed is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: ms_coupling, ms_bias, ms_preamp, ms_comp, ms_dac, ms_mgro_stage, ms_mgro, ms_channel (the analog top), and ms_stop_delay (the freeze delay of kit cells, part of the logic macro) |
+| spice/ | one subcircuit a file: ms_coupling, ms_bias, ms_preamp, ms_comp, ms_dac, ms_mgro_stage, ms_mgro, ms_channel (the analog top), ms_stop_delay (the freeze and capture delay of kit cells, part of the logic macro), and ms_tdc_core, the LVS netlist of the drawn core, generated from ms_dac, ms_mgro and ms_mgro_stage |
+| layout/ | the gdstk script of the drawn core (ms_tdc_core) and the generator of its LVS netlist |
 | sizing/ | kit sweeps (gm/ID, stage delay against starving current) that compute the sizes |
 | rtl/ | the conversion logic in SystemVerilog and the d_cosim wrapper |
 | logic/ | synthesis onto sky130_fd_sc_hd and the generator of the gate netlist for the power and sleep decks |
