@@ -146,9 +146,9 @@ cases in schematic decks of its own. Its findings:
        against a VDSAT of 151 mV, the branch carries 72.7 uA instead of 100 uA, and IDAC moves
        2.4% per 10 mV of supply.
      - costs margin on lsb_trimmed and lsb_drift
-     - Lower the unit's VSG at the same gate area (for example W/L = 0.84/2), and print the sink's
-       margin in the sizing script
-     - not fixed, listed in signoff/pending
+     - DAC unit of W = 2.4 um, L = 1.6 um (VDSAT about 0.18 V), and a PB_DAC diode of 62
+       copies of it, so PB_DAC sits about 0.3 V higher and the sink stays in saturation
+     - trim bench at ss_cold (code 12, where it was 30)
    * - C3
      - A 0.5 to 1.5 ns low pulse on PU collapses NB_PRE and IDAC but does not reset the PUD timer,
        so PUD returns 0.25 ns after PU, ARMED is true at once, and an FT pulse within about 30 ns
@@ -211,14 +211,14 @@ Its findings, with what covers each now:
    * - V4
      - The DAC unit needs 1.59 V of VSG, so the PB_DAC sink leaves saturation at ss_cold (C2).
      - costs lsb_trimmed and lsb_drift margin
-     - not fixed yet
-     - not covered yet (signoff/pending)
+     - As C2. The trim bench does not print the LSB's supply sensitivity yet
+     - trim bench at ss_cold (code 12, where it was 30)
    * - V5
      - State widths alternate 116/124 ps at tt, 71/171 ps at ss_cold and 146/96 ps at ff_hot.
      - costs dnl margin
-     - not fixed yet. The hard-freeze stage gives +-9% at tt, +-42% at ss_cold and +-35.5% at
-       ff_hot (benches/ring_corner.py, schematic)
-     - not covered yet (signoff/pending)
+     - not fixed yet. The widest state is 8.1% off the mean at tt, 32.9% at ss_cold and 37.6% at
+       ff_hot, and 18.2% to 46.5% over 10 mismatch seeds at tt (ring bench, schematic, code 8)
+     - ring bench, rows ring_state_spread and ring_state_mismatch (both on signoff/pending)
    * - V6
      - Any XSPICE device forces trtol = 1, and the trim searches took 378 of 527 CPU minutes.
      - blocks the CI budget
@@ -346,28 +346,29 @@ Its findings:
      - The trim failed at ss_cold on the extracted core: 148.0 ps at code 31, because the
        doubled ring was no longer current-starved at 1.62 V.
      - blocks lsb_trimmed and core_lsb_trimmed at ss_cold
-     - DAC of 21 base units of 7.1 uA (range 2.5 to 1), headers 20 um, footers 10 um, standard
-       PMOS inputs of 2.5 um, preset devices of 9 and 4.5 um
-     - trim bench and the ms_tdc_core configuration at ss_cold, extracted
+     - not fixed. Three resizings for the drawn node load failed (doc/design_notes.md, Drawn
+       core), so the channel stays on the DAC and ring schematics and the drawn core carries
+       their sizes until its node wire comes down
+     - row core_lsb_trimmed of the ms_tdc_core configuration (signoff/pending)
    * - H3
      - A W = 3 um DAC unit mirrored from W = 1.5 um diode units carried 0.76 to 0.79 of the
        planned current, because the threshold differs with width.
      - costs trim range
-     - The PB_DAC diode is now 14 copies of the DAC's own unit (W = 6.5 um, L = 1 um)
-     - trim bench (codes found at each corner)
+     - The PB_DAC diode is 62 copies of the DAC's own unit (W = 2.4 um, L = 1.6 um)
+     - trim bench (codes 8, 12 and 9 at tt, ss_cold and ff_hot)
    * - H4
      - The preset devices were not scaled with the branch currents. At ss_cold, code 31, the
        node preset high against three pull-down branches sat at 0.919 V, 117 mV above the node
        buffer's trip.
      - costs arming margin
-     - Preset devices of 9 um and 4.5 um. The weakest node holds 1.40 V at ss_cold, code 31
-       (scratch deck, schematic with 30 fF a node)
+     - The doubled currents were withdrawn with H2, and with the first sizes the node holds
+       1.285 V at ss_cold, code 31 (the reviewer's DC deck)
      - wakeup and channel benches (a lost preset pattern never arms)
    * - H5
      - The power, channel, channel_corners, wakeup and sleep benches still held code 10 after the
        trim code at tt moved.
      - bench error
-     - Every deck holds the code that the trim bench finds at tt on the extracted core
+     - Every deck holds code 8, the code that the trim bench finds at tt (120.10 ps, schematic)
      - the decks' code parameter, with its source named beside it
 
 The reviewer also measured the decoder settling at ss_cold: the code was valid 5.12 ns after

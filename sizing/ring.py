@@ -13,7 +13,12 @@ import kit  # noqa: E402
 TARGET_PERIOD = 2.16e-9
 NOMINAL_CODE = 12
 MARGIN = 1.05
-UNIT_CURRENT = 100e-6 / 60     # DAC unit, mirrored from the bias block's 60-unit diode
+UNIT_CURRENT = 100e-6 / 62     # DAC unit, mirrored from the bias block's 62-unit diode
+BASE_UNITS = 31
+# DAC unit: the smallest gate whose VDSAT stays under DAC_VDSAT at every corner, drawn as two
+# fingers of at least 1.2 um
+DAC_VDSAT = 0.2
+DAC_CHOICES = ((2.4, 1.6), (3.0, 2.0), (3.6, 2.4))
 FOOTER_SHARE = 0.625           # branch current / IDAC, checked against the period below
 STARVE_L = 0.5
 # The sources are kept as narrow as their headroom allows, because their drains share
@@ -107,7 +112,7 @@ def trip(args):
     """Input level at which Y crosses VDD/2 with one input low, one high and one swept."""
     corner, temp, code, s = args
     vdd = kit.CORNERS[corner]["vdd"]
-    deck = kit.header(corner, temp) + stage(s) + bias(s, (32 + code) * UNIT_CURRENT) + f"""
+    deck = kit.header(corner, temp) + stage(s) + bias(s, (BASE_UNITS + code) * UNIT_CURRENT) + f"""
 VA A 0 0
 VC C 0 {{vdd}}
 VB B 0 0
@@ -139,7 +144,7 @@ def ring_deck(corner, temp, code, s, data):
                  f"XON{k} Q{k} M{k} 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 {J(0.84)}",
                  f"XOP{k} Q{k} M{k} VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 {J(1.68)}",
                  f"CQ{k} Q{k} 0 7f"]
-    body = bias(s, (32 + code) * UNIT_CURRENT).replace(
+    body = bias(s, (BASE_UNITS + code) * UNIT_CURRENT).replace(
         "VEN EN 0 {vdd}\nVENB ENB 0 0\n",
         "VEN EN 0 PWL(0 0 1.5n 0 1.55n {vdd})\nVENB ENB 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0)\n")
     qs = " ".join(f"v(q{k})" for k in range(9))
@@ -195,9 +200,40 @@ def pool_map(function, jobs):
         return list(pool.map(function, jobs))
 
 
+def dac_unit(w, l, corner):
+    """VSG and VDSAT of a diode-connected DAC unit at its own current."""
+    deck = kit.header(corner) + f"""
+VS S 0 {{vdd}}
+IU G 0 {UNIT_CURRENT}
+XM G G S S sky130_fd_pr__pfet_01v8 W={w} L={l} {J(w)}
+.control
+op
+let vsg = v(s) - v(g)
+let vdsat = @m.xm.msky130_fd_pr__pfet_01v8[vdsat]
+echo vsg = $&vsg
+echo vdsat = $&vdsat
+.endc
+.end
+"""
+    out = kit.run(deck)
+    return kit.values(out, "vsg")[-1], abs(kit.values(out, "vdsat")[-1])
+
+
 def main():
+    # DAC UNIT
+    chosen = None
+    for w, l in DAC_CHOICES:
+        found = [dac_unit(w, l, corner) for corner in kit.CORNERS]
+        cells = ", ".join(f"{c} VSG {v:.3f} V VDSAT {d:.3f} V" for c, (v, d) in zip(kit.CORNERS, found))
+        print(f"DAC unit W = {w} um, L = {l} um: {cells}")
+        if chosen is None and all(d <= DAC_VDSAT for _, d in found):
+            chosen = (w, l)
+    if chosen is None:
+        raise SystemExit("no DAC unit keeps its VDSAT low enough")
+    print(f"chosen DAC unit W = {chosen[0]} um, L = {chosen[1]} um")
+
     # STARVE SOURCES
-    branch = FOOTER_SHARE * (32 + NOMINAL_CODE) * UNIT_CURRENT
+    branch = FOOTER_SHARE * (BASE_UNITS + NOMINAL_CODE) * UNIT_CURRENT
     footer, vgs_n = source_width("n", branch)
     header, vgs_p = source_width("p", branch)
     sizes = dict(footer=footer, header=header, diode_n=round(footer / FOOTER_SHARE, 2), diode_p=header)
@@ -260,8 +296,8 @@ def main():
             print(f"  {name:12s} NOT THE FUNDAMENTAL MODE")
             continue
         # The period goes as a power of the current, fitted through the two ends.
-        power = np.log(slow[0] / fast[0]) / np.log(63 / 32)
-        code = 32 * (slow[0] / TARGET_PERIOD) ** (1 / power) - 32
+        power = np.log(slow[0] / fast[0]) / np.log((BASE_UNITS + 31) / BASE_UNITS)
+        code = BASE_UNITS * (slow[0] / TARGET_PERIOD) ** (1 / power) - BASE_UNITS
         ok = slow[0] >= TARGET_PERIOD * MARGIN and fast[0] <= TARGET_PERIOD / MARGIN
         print(f"  {name:12s} {slow[0] * 1e9:.3f} / {fast[0] * 1e9:.3f} ns, error {slow[1]:.1f} / {fast[1]:.1f}%, "
               f"IDD {slow[2] * 1e6:.0f} / {fast[2] * 1e6:.0f} uA, code {code:5.1f}, "

@@ -38,13 +38,13 @@ during the wait, and every conversion starts from the same condition. The preset
 are gated by the running state (EN flop or TEST), not by EN.
 
 ## DAC unit and PB_DAC diode
-The DAC unit is a pfet_01v8 of W = 6.5 um, L = 1 um, with a VDSAT of about 0.18 V at 7.1 uA. The
-100 uA PB_DAC diode in the bias block is 14 copies of it, each its own instance, so every DAC unit
-mirrors 100 uA / 14 at the unit's own current density. 21 units are always on and T0 to T4 switch
-1, 2, 4, 8 and 16 more, so the DAC spans 2.5 to 1 in current. The first unit (W = 0.42, L = 4)
-needed 1.59 V of VSG, which put the PB_DAC sink in triode at 1.62 V. The wide range is needed
-because the drawn ring at ss and 1.62 V needs about 1.9 times the current of ff at 1.98 V for
-the same period.
+The DAC unit is a pfet_01v8 of W = 2.4 um, L = 1.6 um, with a VDSAT of about 0.18 V at 1.61 uA.
+The 100 uA PB_DAC diode in the bias block is 62 copies of it, each its own instance, so every DAC
+unit mirrors 100 uA / 62 at the unit's own current density. 31 units are always on and T0 to T4
+switch 1, 2, 4, 8 and 16 more. The first unit (W = 0.42, L = 4) needed 1.59 V of VSG, which put
+the PB_DAC sink in triode at 1.62 V, so the DAC gave 27% less current at ss_cold and that corner
+trimmed at code 30 of 31. It now trims at code 12, with tt at 8 and ff_hot at 9. The unit is
+2.4 um wide rather than 1.5 um because the drawn DAC row needs two fingers of at least 1.2 um.
 
 ## Rest level of INP
 VCM is 1.1 V. At 0.9 V the preamp tail had no headroom at ss_cold. The sizing script finds 0.99 to
@@ -115,9 +115,10 @@ frozen for 4 to 6.5 ns instead of 10 ns. A high phase of at least the tap plus 5
 at ss_cold) keeps the full benefit.
 
 The preset starts the branch currents of every stage at once, and the starve bias takes a few
-ns to recover from that kick. In a deck of the extracted core alone at tt (ring frozen for 10 ns,
-then preset for a time W before it runs), the Q0 edges of the run came 1.4, 0.84, 0.55, 0.38,
-0.18 and 0.03 LSB early for W of 0.5, 1, 2, 3, 5 and 10 ns. With the capture on STOP_LATE
+ns to recover from that kick. In a scratch deck of the DAC and ring alone at tt (ring frozen for
+10 ns, then preset for a time W before it runs; the first drawn core, extracted, at code 20),
+the Q0 edges of the run came 1.4, 0.84, 0.55, 0.38, 0.18 and 0.03 LSB early for W of 0.5, 1, 2,
+3, 5 and 10 ns. With the capture on STOP_LATE
 falling, a START 1 to 3 ns after the capture met the ring in that state. The ripple counter and
 the decoder must settle before the capture. At ss_cold the code was valid 5.12 ns after STOP_LATE
 rose (synthesised logic with the delay chain, scratch deck), and the ten-cell tap gives about
