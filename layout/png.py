@@ -1,4 +1,4 @@
-"""Write a small PNG of a GDS cell with KLayout in batch: python3 layout/png.py IN.gds OUT.png [WIDTH]"""
+# Usage: python3 layout/png.py IN.gds OUT.png [WIDTH], a small picture of a GDS cell drawn by KLayout in batch
 
 import sys
 

@@ -68,8 +68,8 @@ def deck(header, netlist, vdd, counter=None):
     lines += ["* The search runs at reltol 1e-3 to fit its CPU budget. Against 1e-4 the 32-period time",
               "* moved by 0.14% at tt, code 10.",
               ".option reltol=1e-3",
-              ".param b0=0 b1=0 b2=0 b3=0 b4=0",
-              "VDD VDD 0 {vdd}",
+              ".param b0=0 b1=0 b2=0 b3=0 b4=0 supply_step=0",
+              "VDD VDD 0 {vdd+supply_step}",
               "",
               "* BIAS",
               "* The tile's transistor sink into the bias block, awake from the start",
@@ -172,14 +172,14 @@ class Core:
     def expected_period(self, code):
         """Period from the nearest code timed so far, on the long side.
 
-        The period goes about as (32 + code)^-1.1 at tt. The exponent is taken as 1.5 towards
+        The period goes about as (31 + code)^-1.1 at tt. The exponent is taken as 1.5 towards
         slower codes and 0.8 towards faster ones, so that the estimate errs long.
         """
         if not self.periods:
             return FIRST_GUESS
         near = min(self.periods, key=lambda c: abs(c - code))
         slope = 1.5 if code < near else 0.8
-        return self.periods[near] * ((32 + near) / (32 + code)) ** slope
+        return self.periods[near] * ((31 + near) / (31 + code)) ** slope
 
     def set_temp(self, temp):
         self.temp = temp
@@ -241,6 +241,13 @@ def main():
         if sys.argv[1] == "trim":
             print(f"lsb_ps = {result.lsb * 1e12:.3f}")
             print(f"code = {result.code}")
+
+            # SUPPLY SENSITIVITY
+            # The found code timed again 10 mV up, the supply's share of the LSB's error budget.
+            session.run(["alterparam supply_step=0.01"])
+            raised = core.timed(result.code)
+            session.run(["alterparam supply_step=0"])
+            print(f"lsb_supply_pct_per_10mv = {(raised / result.high_time - 1) * 100:.3f}")
         else:
             core.set_temp(temp)
             drifted = core.high_time(result.code)
