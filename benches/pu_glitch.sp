@@ -1,5 +1,6 @@
 merit-stamp low pulses on PU against the bias-ready signal
 .include benches/tb.inc
+.include spice/ms_mgro.sp
 
 .param vcm=1.1 vth_offset=30m
 * Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
@@ -53,13 +54,15 @@ XCPL ft inp vcm 0 ms_coupling
 XAMP vdd 0 inp vth nb_pre op on ms_preamp
 XCMP vdd 0 op on nb_cmp pud start ms_comp
 XBIAS vdd 0 iref pu nb_pre nb_cmp pb_dac pud ms_bias
-XCORE vdd 0 pb_dac t0 t1 t2 t3 t4 en enb pre preb q0 q1 q2 q3 q4 q5 q6 q7 q8 ms_tdc_core
+XDAC vdd 0 pb_dac t0 t1 t2 t3 t4 idac ms_dac
+XRING vdd 0 idac en enb pre preb q0 q1 q2 q3 q4 q5 q6 q7 q8 ms_mgro
 CINP inp 0 8f
 COP op 0 4f
 CON on 0 4f
 CNBP nb_pre 0 15f
 CNBC nb_cmp 0 15f
 CPBD pb_dac 0 30f
+CIDAC idac 0 10f
 CPUD pud 0 12f          $ wire and one logic input
 CSTART start 0 7f
 CQ0 q0 0 7f
@@ -74,7 +77,7 @@ CQ8 q8 0 7f
 
 * DAC PROBE
 * One more DAC unit on PB_DAC, into a held drain, reads the unit current of the DAC.
-XPROBE dprobe pb_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPROBE dprobe pb_dac vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
 VPROBE dprobe 0 {vdd/2}
 
 .control
