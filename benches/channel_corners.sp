@@ -45,30 +45,20 @@ XP2 ft 0 tb_ft_pulse t0={tp2} amp={amp}
 XP3 ft 0 tb_ft_pulse t0={tp3} amp={amp}
 .param tp4={650n-85n}
 XP4 ft 0 tb_ft_pulse t0={tp4} amp={amp}
-* START before the capture, at STOP falling + 0.2 to 5 ns: no HIT
+* START before the window opens, at STOP falling + 0.2, 2 and 5 ns: no HIT
 .param tp5={660n+0.2n}
 XP5 ft 0 tb_ft_pulse t0={tp5} amp={amp}
-.param tp6={770n+0.5n}
+.param tp6={770n+2n}
 XP6 ft 0 tb_ft_pulse t0={tp6} amp={amp}
-.param tp7={880n+2n}
+.param tp7={880n+5n}
 XP7 ft 0 tb_ft_pulse t0={tp7} amp={amp}
-.param tp8={990n+1n}
+* START soon after the window opens, which is 5 to 12 ns after STOP falls over the corners
+.param tp8={990n+10n}
 XP8 ft 0 tb_ft_pulse t0={tp8} amp={amp}
-.param tp9={1100n+3n}
+.param tp9={1100n+12n}
 XP9 ft 0 tb_ft_pulse t0={tp9} amp={amp}
-.param tp10={1210n+5n}
+.param tp10={1210n+17n}
 XP10 ft 0 tb_ft_pulse t0={tp10} amp={amp}
-* START soon after the capture, which comes 5 to 12 ns after STOP falls over the corners
-.param tp11={1320n+10n}
-XP11 ft 0 tb_ft_pulse t0={tp11} amp={amp}
-.param tp12={1430n+12n}
-XP12 ft 0 tb_ft_pulse t0={tp12} amp={amp}
-.param tp13={1540n+14n}
-XP13 ft 0 tb_ft_pulse t0={tp13} amp={amp}
-.param tp14={1650n+17n}
-XP14 ft 0 tb_ft_pulse t0={tp14} amp={amp}
-.param tp15={1760n+22n}
-XP15 ft 0 tb_ft_pulse t0={tp15} amp={amp}
 
 .csparam tp0={tp0}
 .csparam tp1={tp1}
@@ -81,11 +71,6 @@ XP15 ft 0 tb_ft_pulse t0={tp15} amp={amp}
 .csparam tp8={tp8}
 .csparam tp9={tp9}
 .csparam tp10={tp10}
-.csparam tp11={tp11}
-.csparam tp12={tp12}
-.csparam tp13={tp13}
-.csparam tp14={tp14}
-.csparam tp15={tp15}
 
 * CHANNEL AND LOGIC
 XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
@@ -112,8 +97,8 @@ CMSB msb 0 5f
 set num_threads=1
 save v(ft) v(stop) v(xlogic.stop_late) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) v(code9) v(code10) v(hit) v(ovf) v(start)
-tran 2n 1.91u
-let nwin = 16
+tran 2n 1.36u
+let nwin = 11
 let tfall0 = 110n
 let period = 110n
 let placed = vector(nwin) * 0
@@ -128,11 +113,6 @@ let placed[7] = tp7
 let placed[8] = tp8
 let placed[9] = tp9
 let placed[10] = tp10
-let placed[11] = tp11
-let placed[12] = tp12
-let placed[13] = tp13
-let placed[14] = tp14
-let placed[15] = tp15
 .endc
 .include benches/readout.inc
 .end

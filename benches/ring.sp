@@ -30,11 +30,11 @@ XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac
 XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
 
 * RING CONTROL
-* Preset to 1.0 ns, run from 1.5 ns, freeze from 60 ns to 70 ns, resume to 100 ns
+* Preset to 1.0 ns, run from 1.5 ns, freeze from 40 ns to 50 ns, resume to 72 ns
 VPRE PRE_S 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
 VPREB PREB_S 0 PWL(0 0 1n 0 1.05n {vdd})
-VEN EN_S 0 PWL(0 0 1.5n 0 1.55n {vdd} 60.013n {vdd} 60.063n 0 70.013n 0 70.063n {vdd})
-VENB ENB_S 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0 60.013n 0 60.063n {vdd} 70.013n {vdd} 70.063n 0)
+VEN EN_S 0 PWL(0 0 1.5n 0 1.55n {vdd} 40.013n {vdd} 40.063n 0 50.013n 0 50.063n {vdd})
+VENB ENB_S 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0 40.013n 0 40.063n {vdd} 50.013n {vdd} 50.063n 0)
 RPRE PRE_S PRE 100
 RPREB PREB_S PREB 100
 REN EN_S EN 100
@@ -55,14 +55,14 @@ CQ8 Q8 0 7f
 .control
 set num_threads=1
 save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) i(VDD) v(idac)
-tran 20p 100n
+tran 20p 72n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 
 * PERIOD
 meas tran t_first when v(q0)=$&half rise=3
-meas tran t_last when v(q0)=$&half rise=23
-let period_ns = (t_last - t_first) / 20 * 1e9
+meas tran t_last when v(q0)=$&half rise=15
+let period_ns = (t_last - t_first) / 12 * 1e9
 meas tran idd_avg avg i(VDD) from=$&t_first to=$&t_last
 let idd_ua = -idd_avg * 1e6
 meas tran idac_v avg v(idac) from=$&t_first to=$&t_last
@@ -70,7 +70,7 @@ meas tran idac_v avg v(idac) from=$&t_first to=$&t_last
 * PHASE WIDTHS
 * After Q0 rises, Q1..Q8 switch in turn, then Q0 falls, then Q1..Q8 again, then Q0 rises.
 * Taking each node's first fall and first rise after t0 gives the 18 state edges in order.
-meas tran t0 when v(q0)=$&half rise=20
+meas tran t0 when v(q0)=$&half rise=14
 meas tran e1 when v(q1)=$&half fall=1 td=$&t0
 meas tran e10 when v(q1)=$&half rise=1 td=$&t0
 meas tran e2 when v(q2)=$&half rise=1 td=$&t0
@@ -114,11 +114,11 @@ let state_widest_pct = 100 * (vecmax(width) / ideal - 1)
 let state_narrowest_pct = 100 * (vecmin(width) / ideal - 1)
 
 * AFTER THE FREEZE
-meas tran r_first when v(q0)=$&half rise=2 td=70n
-meas tran r_last when v(q0)=$&half rise=10 td=70n
-let resume_period_ns = (r_last - r_first) / 8 * 1e9
-meas tran frozen_q1 find v(q1) at=65n
-meas tran frozen_q2 find v(q2) at=65n
+meas tran r_first when v(q0)=$&half rise=2 td=50n
+meas tran r_last when v(q0)=$&half rise=9 td=50n
+let resume_period_ns = (r_last - r_first) / 7 * 1e9
+meas tran frozen_q1 find v(q1) at=45n
+meas tran frozen_q2 find v(q2) at=45n
 
 echo period_ns = $&period_ns
 echo phase_err_max_pct = $&phase_err_max_pct

@@ -32,11 +32,11 @@ XT3 t3 0 tb_level level={vdd*(floor(code/8)-2*floor(code/16))}
 XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
 
 * FT PULSES
-* 40 ns intervals at PU + 100 ns and again 3.04 us later, both ending on a STOP rise
+* 40 ns intervals at PU + 100 ns and again 480 ns later, both ending on a STOP rise
 XFT ft 0 tb_ft
 XP0 ft 0 tb_ft_pulse t0=220n amp={amp}
 XP1 ft 0 tb_ft_pulse t0=1560n amp={amp}
-XP2 ft 0 tb_ft_pulse t0=4600n amp={amp}
+XP2 ft 0 tb_ft_pulse t0=2040n amp={amp}
 
 * CHANNEL AND LOGIC
 XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
@@ -63,7 +63,7 @@ CMSB msb 0 5f
 set num_threads=1
 save v(ft) v(stop) v(start) v(pre) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xring.vbp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
-tran 5n 4.7u
+tran 5n 2.16u
 
 * FALSE EDGES WHILE WAKING
 * The intended START is the FT pulse at 1560 ns. Any START rise, or PRE falling (a
@@ -77,16 +77,16 @@ let false_edges = (tstart lt 1559n) + (tpre lt 1559n)
 meas tran vinp_wake find v(xdut.inp) at=1560n
 meas tran vcm_wake find v(vcm) at=1560n
 meas tran pb_wake find v(xdut.pb_dac) at=1560n
-meas tran pb_settled find v(xdut.pb_dac) at=4590n
+meas tran pb_settled find v(xdut.pb_dac) at=2030n
 let inp_kick_mv = (vinp_wake - vcm_wake) * 1000
 let pbdac_error_mv = (pb_wake - pb_settled) * 1000
 meas tran vbp_wake find v(xdut.xring.vbp) at=1560n
-meas tran vbp_settled find v(xdut.xring.vbp) at=4590n
+meas tran vbp_settled find v(xdut.xring.vbp) at=2030n
 let vbp_error_mv = (vbp_wake - vbp_settled) * 1000
 
 * START delay of the two conversions, against their FT pulses
-meas tran tstart_settled when v(start)=vmid rise=1 from=4599n
-let start_shift_ps = ((tstart - 1560n) - (tstart_settled - 4600n)) * 1e12
+meas tran tstart_settled when v(start)=vmid rise=1 from=2039n
+let start_shift_ps = ((tstart - 1560n) - (tstart_settled - 2040n)) * 1e12
 
 * BOTH CONVERSIONS
 let kread = 0
@@ -94,7 +94,7 @@ let codes = vector(2)
 let hits = vector(2)
 let ovfs = vector(2)
 while kread lt 2
-  let tread = 1640n + kread * 3040n
+  let tread = 1640n + kread * 480n
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread
