@@ -115,8 +115,8 @@ let state_narrowest_pct = 100 * (vecmin(width) / ideal - 1)
 
 * AFTER THE FREEZE
 meas tran r_first when v(q0)=$&half rise=2 td=50n
-meas tran r_last when v(q0)=$&half rise=9 td=50n
-let resume_period_ns = (r_last - r_first) / 7 * 1e9
+meas tran r_last when v(q0)=$&half rise=8 td=50n
+let resume_period_ns = (r_last - r_first) / 6 * 1e9
 meas tran frozen_q1 find v(q1) at=45n
 meas tran frozen_q2 find v(q2) at=45n
 
