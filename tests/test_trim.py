@@ -55,6 +55,20 @@ def test_halved_time_is_rejected():
         search.trim(lambda code: times[code] / 2)
 
 
+@pytest.mark.parametrize("scale, code", [(1.15, 31), (0.85, 0)])
+def test_short_range_returns_its_end_code(scale, code):
+    times = {c: TARGET * scale * (1 - 0.01) ** (c - code) for c in range(32)}
+    result = search.trim(times.__getitem__)
+    assert result.short and result.code == code
+    assert result.lsb == pytest.approx(search.TARGET_LSB * scale, rel=1e-9)
+
+
+def test_far_short_range_is_rejected():
+    times = {c: TARGET * 1.4 * (1 - 0.01) ** (c - 31) for c in range(32)}
+    with pytest.raises(search.TrimError):
+        search.trim(times.__getitem__)
+
+
 def test_time_rising_with_code_is_rejected():
     times = table(12, +1)
     with pytest.raises(search.TrimError):

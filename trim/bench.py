@@ -238,6 +238,8 @@ def main():
         core.set_temp(TRIM_TEMP)
         result = search.trim(core.high_time)
         print(f"trim search: code {result.code}, timed codes {sorted(result.timed)}")
+        if result.short:
+            print(f"range_short = 1 (code {result.code} is {(result.lsb / search.TARGET_LSB - 1) * 100:+.1f}% off)")
         if sys.argv[1] == "trim":
             print(f"lsb_ps = {result.lsb * 1e12:.3f}")
             print(f"code = {result.code}")

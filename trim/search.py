@@ -8,6 +8,7 @@ STATES = 18                  # ring states per period
 TARGET_LSB = 120e-12
 TARGET = PERIODS * STATES * TARGET_LSB
 SANITY = 0.10                # a trimmed time further off than this is a timing fault, not a trim result
+SHORT = 0.20                 # unless it is at an end of the range and no further off than this
 
 
 class TrimError(RuntimeError):
@@ -19,6 +20,7 @@ class Trim:
     code: int
     high_time: float
     timed: dict = field(default_factory=dict)
+    short: bool = False          # the range ends short of the target
 
     @property
     def lsb(self):
@@ -62,8 +64,11 @@ def trim(msb_high_time, target=TARGET):
     # is broken (wrong edges or a miscounted period), so no code is returned.
     if len(candidates) == 2 and time_of(code + 1) > time_of(code):
         raise TrimError(f"MSB high time rises from code {code} to {code + 1}")
+    # A code at an end of the range that is still off shows a DAC range too short for the
+    # ring, and is returned with its figure, so that the row reads the shortfall.
     error = time_of(best) / target - 1
-    if abs(error) > SANITY:
+    short = best in (0, CODES - 1) and SANITY < abs(error) <= SHORT
+    if abs(error) > SANITY and not short:
         raise TrimError(f"code {best}: MSB high time {time_of(best) * 1e9:.3f} ns is "
                         f"{error * 100:+.1f}% from the target {target * 1e9:.3f} ns")
-    return Trim(best, time_of(best), dict(timed))
+    return Trim(best, time_of(best), dict(timed), short)
