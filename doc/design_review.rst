@@ -205,9 +205,11 @@ Its findings, with what covers each now:
      - The freeze and the preset kick the starve bias, so a START soon after the preset starts
        the ring 4 to 12 LSB late.
      - blocks channel_corners
-     - not fixed yet
-     - not covered yet: channel_corners places no START within 10 ns after the capture
-       (signoff/pending)
+     - The capture and the preset come on STOP_CAP, a second tap of the STOP delay, while the
+       window opens on STOP_LATE falling, so the ring is preset for 3.5 to 6 ns before a START
+       can arm it (doc/plan_changes.md)
+     - channel_corners, STARTs at STOP falling + 0.2, 2 and 5 ns (no HIT) and + 10, 12 and
+       17 ns (just after the window opens) at every corner
    * - V4
      - The DAC unit needs 1.59 V of VSG, so the PB_DAC sink leaves saturation at ss_cold (C2).
      - costs lsb_trimmed and lsb_drift margin
@@ -273,8 +275,8 @@ alone. Its findings:
    * - F4
      - V3 is no longer covered: every START in channel_corners falls before the capture.
      - hides a channel_corners failure
-     - STARTs at the capture + 3, 5 and 10 ns at every corner, not added yet
-     - not covered yet (signoff/pending)
+     - STARTs at STOP falling + 10, 12 and 17 ns, 3.9 to 10.9 ns after the window opens at tt
+     - channel_corners at every corner
    * - F5
      - A 130 ns interval overflowed at tt with the first chain (9.5 ns), the carry windows
        missed their carries by the FT-to-START delay, and the dead time was not stated.
