@@ -31,7 +31,8 @@ a 6-bit ripple counter, decodes the frozen ring state and forms CODE = 18 x coar
 
 ## Results
 
-All figures are from schematic simulations, because no layout is drawn yet. They come from one
+The figures of the channel's rows are from schematic simulations, with the DAC and ring
+schematics and their estimated wire (the drawn core is described below). They come from one
 `signoff run signoff/merit_stamp.toml`, called by `bash .ci/run` in a clean clone, at the corners
 named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 
@@ -54,6 +55,22 @@ ring is frozen on STOP_LATE. At tt the offset is 6.5 ns (54 codes), so a 0.95 ns
 
 The full list of rows not met yet, with the measured figure and the reason, is signoff/pending.
 CI prints it after every run.
+
+## Drawn core
+
+The trim DAC, starve bias, ring and node buffers are drawn as ms_tdc_core by
+layout/ms_tdc_core.py (142.1 um x 48.8 um, picture in doc/ms_tdc_core_layout.png). The DAC units
+sit in a 16 x 4 common-centroid array inside a ring of dummies, the nine stages are identical and
+in one orientation, every ring node runs on its own full-length track so that all nine carry the
+same wire, and guard rings surround the DAC and the row. signoff/ms_tdc_core.toml checks it: DRC
+is clean in KLayout and Magic and LVS matches spice/ms_tdc_core.sp, which layout/core_netlist.py
+generates from the DAC and ring schematics.
+
+The extracted ring nodes carry 35.7 fF of wire each, against the 5 fF that the schematic
+estimates, and the drawn ring is too slow: its trim search ends at code 31, the top of the DAC
+range, with 137.3 ps at tt (`signoff sim signoff/ms_tdc_core.toml trim --corner tt`, extracted).
+The channel, trim and drift benches therefore still simulate the DAC and ring schematics. The
+attempts to size the core for its drawn load are in doc/design_notes.md under Drawn core.
 
 ## Pins
 
