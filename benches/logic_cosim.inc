@@ -2,10 +2,10 @@
 * $ROOT is the project root, which signoff fills in. The image is built by make logic-cosim.
 .model ms_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ms_cosim.vvp"] delay=20p
 .model ms_logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-* The output ramps are 100 ps, into the kit's buf_2 drivers. With 20 ps ramps, and at a START
-* just after the window opens also with 50 ps ones, ngspice rejected a step across a ramp more
-* than one Icarus tick back at ss_cold, which the shim reports as a time reversal.
-.model ms_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+* The output ramps are 50 ps, near a flop's own output edge. With 20 ps ramps ngspice rejected a
+* step across a ramp more than one Icarus tick back at ss_cold, which the shim reports as a
+* time reversal.
+.model ms_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 
 .subckt ms_logic VDD VSS STOP RST_N PU PUD TEST START Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 EN ENB PRE PREB
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 HIT OVF MSB
