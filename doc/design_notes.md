@@ -431,8 +431,10 @@ figures.
   figure at ss_cold. A 20 ps Icarus tick would hide such steps, but Verilog has no 20 ps
   timescale, and the 9.73 ps step cap costs 2.6 times the CPU. The two windows were dropped to
   fit the CI budget, together with the STARTs at STOP falling + 0.5, 1 and 3 ns, which test the
-  same closed window as those at + 0.2, 2 and 5 ns. The time reversal itself is not mended, and
-  a START at another place can meet it again.
+  same closed window as those at + 0.2, 2 and 5 ns. The time reversal itself is not mended: the
+  next run at ss_cold (`signoff sim signoff/merit_stamp.toml channel_corners --corner ss_cold`)
+  met an 11 ps one at the START at STOP falling + 10 ns, with 50 ps and again with 100 ps output
+  ramps, so channel_corners stays on signoff/pending at ss_cold.
 - **A short STOP high phase armed before the capture** (review finding H1). A capture-pending
   flag now keeps the window closed from STOP rising to STOP_CAP rising, and the logic bench runs
   a third time with a 2 ns high phase.
