@@ -38,20 +38,25 @@ named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| Trimmed LSB, 27 C (trim bench) | 116.4 to 123.6 ps | 118.77 ps (code 11), 120.43 ps (code 30), 118.85 ps (code 10) | tt, ss_cold, ff_hot | met on the schematic |
-| LSB drift to 0 C / 70 C, code held | +-10% | -0.32 / +0.33%, +0.71 / -0.97%, -0.19 / +0.19% | tt, ss_cold, ff_hot | met |
-| Wake-up error at PU + 100 ns | <= 1 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | met |
+| Trimmed LSB, 27 C (trim bench) | 116.4 to 123.6 ps | 120.10 ps (code 8), 119.83 ps (code 12), 120.94 ps (code 9) | tt, ss_cold, ff_hot | met on the schematic |
+| LSB supply sensitivity at the trimmed code | (printed) | +0.006, -0.615, +0.189 % per 10 mV | tt, ss_cold, ff_hot | printed |
+| LSB drift to 0 C / 70 C, code held | +-10% | -0.144 / +0.083%, +0.115 / -0.035%, -0.068 / -0.041% | tt, ss_cold, ff_hot | met |
+| Wake-up error at PU + 100 ns | <= 1 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot | met |
 | Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met |
-| Offset sigma, no trim | <= 5 mV | 2.57 mV (30 samples, mean -1.41 mV) | tt mismatch | met |
-| Active power | <= 3.6 mW | 2.06 mW (logic 0.22 mW, as gates) | tt | met |
-| Sleep current, 70 C | <= 2 uA | 0.096, 0.030, 0.748 uA | tt, ss_cold, ff_hot | met |
-| Channel linearity | <= 1.5 LSB | 0.965 LSB (20 windows, intervals 0.5 to 136 ns, HIT and OVF right in every one) | tt | met |
-| Channel linearity, every corner | <= 1.5 LSB | 0.460 LSB tt, 0.288 LSB ss_cold, 1.779 LSB ff_hot | tt, ss_cold, ff_hot | not met at ff_hot |
-| Logic bench, reset test | 0, 0 | 0 failures (two freeze delays), 0 unknown outputs | RTL in Icarus | met |
+| Offset sigma, no trim | <= 5 mV | 2.85 mV (30 samples) | tt mismatch | met |
+| Active power | <= 3.6 mW | 2.10 mW (logic 0.22 mW, as gates) | tt | met |
+| Sleep current, 70 C | <= 2 uA | 0.108, 0.031, 0.856 uA | tt, ss_cold, ff_hot | met |
+| Channel linearity | <= 1.5 LSB | 1.000 LSB (20 windows, intervals 0.5 to 136 ns, HIT and OVF right in every one) | tt | met |
+| Channel linearity, every corner | <= 1.5 LSB | 0.667 LSB tt, 0.767 LSB ff_hot; the ss_cold run is voided by a time reversal in the Icarus shim | tt, ss_cold, ff_hot | not met at ss_cold |
+| PUD never high on an unsettled bias, PU low pulses of 0.2 to 20 ns | 0 ns | 0 ns | tt, ss_cold, ff_hot | met (project row) |
+| Widest ring state against the mean | <= 20% | 8.1%, 32.9%, 37.6% | tt, ss_cold, ff_hot | not met at ss_cold, ff_hot (project row) |
+| The same, 10 mismatch seeds | <= 20% | 18.2% to 46.5% | tt | not met (project row) |
+| Logic bench, reset test | 0, 0 | 0 failures (three builds: two freeze delays and a 2 ns STOP high phase), 0 unknown outputs | RTL in Icarus | met |
+| Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 137.3 ps at tt and 121.7 ps at ff_hot, both at code 31, the top of the DAC range; 176.5 ps at code 31 at ss_cold, so the search there gives no code | tt, ss_cold, ff_hot | not met at tt and ss_cold, extracted |
+| Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 6908 um2 | | met |
 
 The code of an interval is about (interval + discriminator delay + freeze delay) / LSB, because the
-ring is frozen on STOP_LATE. At tt the offset is 6.5 ns (54 codes), so a 0.95 ns interval reads
-62 and a 131.15 ns interval reads 1135 (channel bench at tt, the CI run above, schematic).
+ring is frozen on STOP_LATE, about 6 ns after STOP rises at tt.
 
 The full list of rows not met yet, with the measured figure and the reason, is signoff/pending.
 CI prints it after every run.
@@ -166,24 +171,25 @@ that failed is listed in signoff/pending.
 
 Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone
 with 8 cores, from each run's folder times and, for trim and drift, the CPU time the bench
-prints. The whole `.ci/run` took 29.8 minutes of wall time and 126 CPU minutes (user and system
-time of the shell), within the 60 minutes and 200 CPU minutes that CI must hold. On 2 cores the
-same work would take about 63 minutes (126 CPU minutes over two cores, an estimate, not a run),
-inside CI's 120-minute stop. An earlier CI run of the same benches on a busier machine took 35.2
-minutes and 149 CPU minutes.
+prints. The whole `.ci/run` took 59.5 minutes of wall time and 251 CPU minutes (user and system
+time of the shell). That is over the 200 CPU minutes that CI must hold and at the edge of its
+60 minutes, so on 2 cores it would run about 126 minutes (an estimate, not a run) and be stopped
+at 120. The growth came from the 11-window channel_corners bench (8 windows before), the
+ms_tdc_core configuration's trim searches on the extracted core, and the slower searches that
+run to code 31 there. Cutting it is open work.
 
-| Bench | Runs | Longest run (min) | Sum of runs (min) |
-|---|---|---|---|
-| channel | 1 | 23.1 | 23.1 |
-| channel_corners | 3 | 8.5 | 23.4 |
-| trim | 3 | 3.9 | 10.6 |
-| drift | 6 | 4.8 | 25.4 |
-| power | 1 | 13.0 | 13.0 |
-| wakeup | 3 | 8.2 | 23.1 |
-| sleep | 3 | 1.9 | 5.4 |
-| disc | 3 | 0.3 | 0.9 |
-| offset | 30 | 0.1 | 1.5 |
-| logic, logic_reset | 2 | 0.1 | 0.1 |
-
-The pu_glitch bench came after that run. With `signoff sim` its runs took 2.3 (tt), 2.3 (ss_cold) and
-2.6 (ff_hot) CPU minutes, about 7 CPU minutes more for CI.
+| Configuration | Bench | Runs | Longest run (min) | Sum of runs (min) |
+|---|---|---|---|---|
+| merit_stamp | channel | 1 | 38.0 | 38.0 |
+| merit_stamp | channel_corners | 3 | 25.1 | 64.5 |
+| merit_stamp | drift | 6 | 7.7 | 39.3 |
+| merit_stamp | wakeup | 3 | 7.7 | 21.2 |
+| merit_stamp | trim | 3 | 7.3 | 20.0 |
+| merit_stamp | power | 1 | 17.7 | 17.7 |
+| merit_stamp | sleep | 3 | 2.6 | 7.4 |
+| merit_stamp | pu_glitch | 3 | 2.5 | 6.8 |
+| merit_stamp | ring | 13 | 0.4 | 4.3 |
+| merit_stamp | disc | 3 | 0.5 | 1.4 |
+| merit_stamp | offset | 30 | 0.1 | 1.3 |
+| merit_stamp | logic, logic_reset | 2 | 0.1 | 0.1 |
+| ms_tdc_core | trim (extracted) | 3 | 10.9 | 27.9 |
