@@ -164,7 +164,7 @@ that failed is listed in signoff/pending.
 | benches/ | ngspice decks, the shared bench sources, the conversion readout and the ring freeze sweep |
 | trim/ | the production trim procedure and its command bench, which times MSB from the counter's kit cells at transistor level |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest and Icarus tests (tests/cases holds the project's own inputs) |
+| tests/ | pytest and Icarus tests (tests/cases holds the project's own inputs), and in tests/faults the planted faults that signoff applies to a copy |
 | doc/ | design notes, review table and plan changes |
 
 ## CPU time

@@ -446,3 +446,25 @@ figures.
   has 11 windows, wakeup reads its settled code 480 ns after the wake-up conversion instead of
   3.04 us after it (its bias error lines print how far PB_DAC and VBP still were from the later
   level), and the ring bench runs 72 ns.
+
+## Planted faults
+Each fault is a patch in tests/faults that signoff applies to a copy of the tree, named by a
+[[fault]] entry in the configuration that must catch it.
+
+| Fault | Patch | Slip | Configuration | Must fail |
+|---|---|---|---|---|
+| fault_circuit | bias_timer_resistor.patch | XR1 of the settled-bias timer in ms_bias is 21.4 um long instead of 214 um | signoff/merit_stamp.toml | spec:pu_glitch |
+| fault_layout | dac_idac_via.patch | the via2 where the DAC's IDAC drop meets the core's IDAC track is left out | signoff/ms_tdc_core.toml | lvs |
+
+- **fault_layout is caught.** `signoff run signoff/ms_tdc_core.toml --only faults` passed its
+  faults check in 6 s. LVS of the planted copy found 130 nets against the schematic's 129, with
+  idac split between the DAC's drains and the bias diode with the footer gates. The clean tree
+  passes `signoff run signoff/ms_tdc_core.toml --only drc,lvs`.
+- **fault_circuit fails pu_glitch, but signoff has not judged the catch.** With the short timer
+  PUD rose 15.6, 20.3 and 12.8 ns after the first PU rise at tt, ss_cold and ff_hot, and
+  pud_unsettled_ns read 148.1, 92.4 and 186.4 ns (planted copy in
+  `signoff run signoff/merit_stamp.toml --only faults`, schematic). The clean tree reads 0 ns at
+  each (`signoff sim signoff/merit_stamp.toml pu_glitch --corner tt,ss_cold,ff_hot`, schematic).
+  The same faults run started the clean copy with an empty item list, which ran trim and drift
+  as well, so it was stopped after 14 minutes and the row stays on signoff/pending with a tool
+  reason.
