@@ -213,13 +213,16 @@ Its findings, with what covers each now:
    * - V4
      - The DAC unit needs 1.59 V of VSG, so the PB_DAC sink leaves saturation at ss_cold (C2).
      - costs lsb_trimmed and lsb_drift margin
-     - As C2. The trim bench does not print the LSB's supply sensitivity yet
-     - trim bench at ss_cold (code 12, where it was 30)
+     - As C2. The trim bench prints the LSB's supply sensitivity at the code it finds
+     - trim bench at ss_cold (code 12, where it was 30), figure lsb_supply_pct_per_10mv at each
+       corner
    * - V5
      - State widths alternate 116/124 ps at tt, 71/171 ps at ss_cold and 146/96 ps at ff_hot.
      - costs dnl margin
      - not fixed yet. The widest state is 8.1% off the mean at tt, 32.9% at ss_cold and 37.6% at
-       ff_hot, and 18.2% to 46.5% over 10 mismatch seeds at tt (ring bench, schematic, code 8)
+       ff_hot, and 18.2% to 46.5% over 10 mismatch seeds at tt (ring bench, schematic, code 8).
+       On the extracted core the states alternate 65/180 ps at tt (scratch deck, code 31), and
+       source and branch sizing does not cure it (doc/design_notes.md, Drawn core)
      - ring bench, rows ring_state_spread and ring_state_mismatch (both on signoff/pending)
    * - V6
      - Any XSPICE device forces trtol = 1, and the trim searches took 378 of 527 CPU minutes.

@@ -61,6 +61,9 @@ SLOT = 0.48           # channel track pitch
 DROP = 0.36           # met3 drop width
 NODE_PITCH = 1.20     # ring node track pitch
 NODE_W = 0.16         # ring node track width, widened to a via2 pad only where a drop lands
+# Tracks in phase order, so that neighbouring nodes switch the same way two states apart. In index
+# order each neighbour switched the other way one state later and doubled its coupling.
+NODE_ORDER = (0, 2, 4, 6, 8, 1, 3, 5, 7)   # bottom to top
 RAIL = 0.48           # met1 rail height
 TAP_H = 0.41          # tap strip height
 WELL_OVER = 0.18      # nwell over P diffusion and N tap
@@ -716,26 +719,27 @@ def build_buffers(d, stages, x0, x1, y_vss):
 def draw_nodes(d, core, stages, y_top_min):
     """Node tracks, the buffer row above them, and the drops; returns the buffer row and y of the top."""
     y_node0 = core.y_top + 1.0 + NODE_PITCH
-    node_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
+    track_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
+    node_y = [track_y[NODE_ORDER.index(n)] for n in range(STAGES)]
     sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
-    # A VDD shield under N0 gives it the load of a neighbour. N8 has no shield above it, because in
-    # Magic's extraction N8 already comes out 4% above the others, and a shield raises that to 6%.
-    shield = node_y[0] - NODE_PITCH
-    for y in [shield] + node_y:
+    # A VDD shield under the bottom track gives it the load of a neighbour. The top track has none,
+    # because in Magic's extraction it already comes out 4% above the others.
+    shield = track_y[0] - NODE_PITCH
+    for y in [shield] + track_y:
         d.rect(MET2, sx0, y - NODE_W / 2, sx1, y + NODE_W / 2)
     d.via1(sx0 + 0.3, shield)
     d.rect(MET1, sx0 + 0.3 - STUB / 2, core.y_vdd, sx0 + 0.3 + STUB / 2, shield)
-    bufs, places = build_buffers(d, stages, sx0, core.x1, node_y[-1] + NODE_PITCH + (shield - core.y_vdd))
+    bufs, places = build_buffers(d, stages, sx0, core.x1, track_y[-1] + NODE_PITCH + (shield - core.y_vdd))
     # every stage drop runs from its pin track to the top node track
     for k, st in enumerate(stages):
         for name, shift in (("Y", 0), ("A", STAGE_INPUTS[0]), ("B", STAGE_INPUTS[1]), ("C", STAGE_INPUTS[2])):
             x = st["pins"][name]
-            drop(d, x, core.slot_y(f"{name}@{k}") - 0.2, node_y[-1] + 0.18)
+            drop(d, x, core.slot_y(f"{name}@{k}") - 0.2, track_y[-1] + 0.18)
             d.via2(x, node_y[(k - shift) % STAGES])
     # every buffer drop runs from the bottom node track to the buffer input track
     y_top = max(bufs.y_top, y_top_min) + 1.5
     for k, pl in enumerate(places):
-        drop(d, pl["n"], node_y[0] - 0.18, bufs.slot_y("N") + 0.2)
+        drop(d, pl["n"], track_y[0] - 0.18, bufs.slot_y("N") + 0.2)
         d.via2(pl["n"], node_y[k])
         drop(d, pl["q"], bufs.slot_y("Q") - 0.2, y_top)
         d.label(MET3, f"Q{k}", pl["q"], y_top - 0.3)

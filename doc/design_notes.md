@@ -418,6 +418,40 @@ figures.
   before the currents are sized again. Until then core_lsb_trimmed stays open on signoff/pending
   with its figure.
 
+- **Attempt 4, node tracks in phase order.** The nine node tracks now run bottom to top in the
+  order N0, N2, N4, N6, N8, N1, N3, N5, N7, so that each track's neighbours switch the same way
+  two states apart. In index order each neighbour switched the other way one state later, which
+  doubled its 3.6 fF of coupling. The sum of extracted capacitors stays at 28.9 to 32.0 fF a
+  node, but the ring runs faster: the trim search on the extracted core
+  (`signoff sim signoff/ms_tdc_core.toml trim`) ends at code 31 with 122.63 ps at tt, which
+  meets core_lsb_trimmed, and reads 156.91 ps at code 31 at ss_cold (137.3 and 176.5 ps before).
+- **The extracted ring alternates its states.** Scratch decks of the extracted core alone (Q0
+  to Q8 and N0 to N8 read at VDD/2, 27 C) show states of 65 and 180 ps in turn at tt, code 31,
+  and of 3 to 17 and about 300 ps at ss_cold, code 31, where the ring nearly runs in pairs.
+  The old track order gave the same pattern (74 and 200 ps at tt). Each node takes about
+  700 ps from 10% to 90%, six states, because a stage starts to move on its inputs k-3 and k-5
+  long before k-1 arrives. A state boundary is where two such slow ramps cross mid-rail at
+  about 2 mV/ps, so a 1 mV shift of a stage's trip moves it by 0.5 ps, and a few percent of
+  difference between the rising and falling currents by tens of ps. With the schematic's 5 fF
+  of wire the edges were sharper, and tt read 8.1%.
+- **Scans that did not fix it.** Starting from the extracted netlist in scratch decks: headers,
+  footers and their mirrors 3 to 5 times wider, with PMOS diodes from 16 to 24 um, turned the
+  alternation round between a diode of 20 and 24 um at tt (153/57 and 46/174 ps) while ss_cold
+  stayed near pairs at every width; the A branch (input k-1) two to four times the width of B
+  and C left 48% at tt and pairs at ss_cold. The ring's speed at ss_cold also saturates: twice
+  the DAC current took code 31 only from 130 to 115 ps with three times wider sources.
+- **What it needs.** Rise and fall that cannot differ, rather than currents balanced at one
+  corner. A pseudo-differential ring does that: two copies of the ring with complementary
+  presets, node k of one tied to node k of the other by a pair of weak inverters, and every
+  state boundary read where a node crosses its complement, so that one edge of every boundary
+  rises and the other falls. In a scratch deck (not in the repository) of two schematic rings
+  with 30 fF added to every node, each fed by its own DAC at code 31, 27 C, the 18 boundaries
+  read that way lay within 1.1% (tt) and 5.7% (ss) of their mean with no coupling and within
+  0.1% with inverters of 0.42/0.84 um at L = 0.5 um, where the same nodes read at VDD/2 gave
+  26% to 64%. The coupling slowed the ring by 1.2 to 1.3 times at code 31, and mismatch was not
+  run. It doubles the ring, its tracks and its current, changes the capture to differential
+  reads of nine node pairs, and is an architecture change that needs its own review.
+
 ## Capture tap and STARTs after the window opens
 - **A START soon after the capture met a kicked bias.** The preset starts the branch currents of
   every stage at once, and the starve bias recovers over a few ns. The capture and the preset
@@ -460,11 +494,9 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the tree
   faults check in 6 s. LVS of the planted copy found 130 nets against the schematic's 129, with
   idac split between the DAC's drains and the bias diode with the footer gates. The clean tree
   passes `signoff run signoff/ms_tdc_core.toml --only drc,lvs`.
-- **fault_circuit fails pu_glitch, but signoff has not judged the catch.** With the short timer
-  PUD rose 15.6, 20.3 and 12.8 ns after the first PU rise at tt, ss_cold and ff_hot, and
-  pud_unsettled_ns read 148.1, 92.4 and 186.4 ns (planted copy in
-  `signoff run signoff/merit_stamp.toml --only faults`, schematic). The clean tree reads 0 ns at
-  each (`signoff sim signoff/merit_stamp.toml pu_glitch --corner tt,ss_cold,ff_hot`, schematic).
-  The same faults run started the clean copy with an empty item list, which ran trim and drift
-  as well, so it was stopped after 14 minutes and the row stays on signoff/pending with a tool
-  reason.
+- **fault_circuit is caught.** With the short timer PUD rose 15.6, 20.3 and 12.8 ns after the
+  first PU rise at tt, ss_cold and ff_hot, and pud_unsettled_ns read 148.1, 92.4 and 186.4 ns
+  (planted copy, schematic), against 0 ns on the clean tree. A whole `signoff run` judges the
+  catch from its own spec results and reruns only pu_glitch on the planted copy: in a scratch
+  copy whose configuration kept the pu_glitch bench alone, the faults check passed in 178 s.
+  Only `--only faults` reruns the clean copy's rows as well, so CI does not pay for that.

@@ -123,3 +123,28 @@ falling, a START 1 to 3 ns after the capture met the ring in that state. The rip
 the decoder must settle before the capture. At ss_cold the code was valid 5.12 ns after STOP_LATE
 rose (synthesised logic with the delay chain, scratch deck), and the ten-cell tap gives about
 6.5 ns there.
+
+## Pseudo-differential ring (proposed, not built)
+The drawn ring reads its 18 states where single slow ramps cross a threshold, and its states
+alternate 65/180 ps at tt on the extracted core (doc/design_notes.md, Drawn core). The proposed
+ring makes every state boundary the crossing of a node and its complement:
+- Two copies of the nine-stage multipath ring, RA and RB, with the same stage, the same EN, ENB,
+  PRE and PREB, and the same trim. RB is preset to the complement of RA's pattern (110101010),
+  so that node k of RB is the complement of node k of RA.
+- Node k of RA and node k of RB are joined by two weak inverters (0.42/0.84 um, L = 0.5 um) in
+  a loop, one latch per node pair. While the rings run, the latches hold the two rings in
+  antiphase. Once EN falls and the stages leave their nodes, each latch regenerates its pair to
+  the sign of NA_k - NB_k, so the fine state is decided differentially before STOP_CAP captures
+  it.
+- The node buffers, Q0 to Q8, stay on RA. RB's nodes get the same buffers as dummies, so the two
+  rings carry the same load. The counter still counts RA's Q0, whose single-ended crossing lies
+  within a fraction of a state of the differential boundary, inside the coarse correction's
+  window of fine 0 to 4 and 14 to 17.
+- Each ring has its own starve bias from a DAC of twice the present unit current, or one bias
+  of twice the size serves both.
+
+In a scratch deck of two schematic rings with 30 fF added to each node, each on its own DAC at
+code 31 (code 0 at ff), 27 C, the 18 differential boundaries lay within 0.1% of their mean at
+tt, ss and ff, against 16% to 64% for the same nodes read at VDD/2, and the coupling slowed
+the ring by 1.2 to 1.3 times. Mismatch, the regeneration after the freeze, power and the trim
+range were not run.
