@@ -52,7 +52,7 @@ named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 | Widest ring state against the mean | <= 20% | 8.1%, 32.9%, 37.6% | tt, ss_cold, ff_hot | not met at ss_cold, ff_hot (project row) |
 | The same, 10 mismatch seeds | <= 20% | 18.2% to 46.5% | tt | not met (project row) |
 | Logic bench, reset test | 0, 0 | 0 failures (three builds: two freeze delays and a 2 ns STOP high phase), 0 unknown outputs | RTL in Icarus | met |
-| Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 137.3 ps at tt and 121.7 ps at ff_hot, both at code 31, the top of the DAC range; 176.5 ps at code 31 at ss_cold, so the search there gives no code | tt, ss_cold, ff_hot | not met at tt and ss_cold, extracted |
+| Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 122.63 ps (code 31) at tt, 119.49 ps (code 24) at ff_hot; 156.91 ps at code 31 at ss_cold, so the search there gives no code | tt, ss_cold, ff_hot | not met at ss_cold, extracted |
 | Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 6908 um2 | | met |
 
 The code of an interval is about (interval + discriminator delay + freeze delay) / LSB, because the
@@ -67,15 +67,18 @@ The trim DAC, starve bias, ring and node buffers are drawn as ms_tdc_core by
 layout/ms_tdc_core.py (142.1 um x 48.8 um, picture in doc/ms_tdc_core_layout.png). The DAC units
 sit in a 16 x 4 common-centroid array inside a ring of dummies, the nine stages are identical and
 in one orientation, every ring node runs on its own full-length track so that all nine carry the
-same wire, and guard rings surround the DAC and the row. signoff/ms_tdc_core.toml checks it: DRC
-is clean in KLayout and Magic and LVS matches spice/ms_tdc_core.sp, which layout/core_netlist.py
-generates from the DAC and ring schematics.
+same wire, and guard rings surround the DAC and the row. The tracks are laid in phase order (N0,
+N2, N4, N6, N8, N1, N3, N5, N7), so that neighbouring tracks switch the same way.
+signoff/ms_tdc_core.toml checks it: DRC is clean in KLayout and Magic and LVS matches
+spice/ms_tdc_core.sp, which layout/core_netlist.py generates from the DAC and ring schematics.
 
-The extracted ring nodes carry 35.7 fF of wire each, against the 5 fF that the schematic
-estimates, and the drawn ring is too slow: its trim search ends at code 31, the top of the DAC
-range, with 137.3 ps at tt (`signoff sim signoff/ms_tdc_core.toml trim --corner tt`, extracted).
-The channel, trim and drift benches therefore still simulate the DAC and ring schematics. The
-attempts to size the core for its drawn load are in doc/design_notes.md under Drawn core.
+The extracted ring nodes carry 28.9 to 32.0 fF of wire each, against the 5 fF that the schematic
+estimates. The drawn ring trims at tt and ff_hot but not at ss_cold
+(`signoff sim signoff/ms_tdc_core.toml trim`, extracted), and it runs its 18 states
+alternately short and long (65 and 180 ps at tt, code 31, scratch deck). The channel, trim and
+drift benches therefore still simulate the DAC and ring schematics. The attempts are in
+doc/design_notes.md under Drawn core, and doc/plan_changes.md proposes a pseudo-differential
+ring as the cure.
 
 ## Pins
 
