@@ -148,3 +148,11 @@ code 31 (code 0 at ff), 27 C, the 18 differential boundaries lay within 0.1% of 
 tt, ss and ff, against 16% to 64% for the same nodes read at VDD/2, and the coupling slowed
 the ring by 1.2 to 1.3 times. Mismatch, the regeneration after the freeze, power and the trim
 range were not run.
+
+A first schematic of it (the complement ring, the pair latches and dummy buffers in ms_mgro,
+the starve bias doubled, DAC units of 7.2 um for three times the unit current) was run in a
+scratch deck with the schematics' 5 fF of estimated wire, at 27 C. The states read 165 ps at tt,
+code 8 and 123.4 ps at ss, code 31, with a differential spread of 0.0% and a single-ended one of
+14% and 72%. Every pair sat at the rails 6 ns after the freeze. The DAC and both rings drew
+1.25 to 1.30 mA while running, so the trim range at ss and the active power need the review's
+cases before anything is built.
