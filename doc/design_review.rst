@@ -380,3 +380,77 @@ The reviewer also measured the decoder settling at ss_cold: the code was valid 5
 STOP_LATE rose, 0.32 ns ahead of the capture with the eight-cell tap. The tap now has ten cells.
 It checked as sound: PU or RST_N low at the capture and during the preset, a START exactly at
 STOP_CAP rising, the PB_DAC sink's headroom (0.274 V at ss_cold) and the DAC units' headroom.
+
+Review of the pseudo-differential ring
+--------------------------------------
+
+The pseudo-differential ring proposed in doc/plan_changes.md was read by a reviewer with no part
+in it, who ran scratch decks of two coupled schematic rings with 30 fF added to each node (not in
+the repository). This model runs slower than the extracted core (142.1 against 122.63 ps at tt,
+code 31, one ring), and the reviewer scaled by that where it mattered. The proposal is not built,
+so no test covers these rows yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The trim does not reach 123.6 ps at ss. At 1.62 V, 27 C, code 31 the coupled pair ran
+       208.6 ps with the present unit current and 164.5 ps with twice that (about 151 ps scaled
+       to the extracted core). Twice the current sped ss up only 1.27 times, against 1.49 at tt.
+     - blocks core_lsb_trimmed and lsb_trimmed
+     - none by current alone. The node load must come down first
+     - not built
+   * - P2
+     - The pair latches barely regenerate at ss_cold. A pair frozen 0.29 V apart took 4.96 ns
+       to pass 0.8 VDD and one frozen 32 mV apart near 0.58 V did not resolve in 11.9 ns,
+       against about 1.4 ns left before the capture. Such pairs are read through RA's own
+       buffers, whose states come in swapped pairs of 28 to 300 ps at ss_cold.
+     - blocks ring_state_spread and the DNL gain
+     - a switched-tail latch or sense stage per pair, enabled after EN falls
+     - not built
+   * - P3
+     - Active power. The DAC and rings drew 560 uA at tt, code 8 today (1.01 mW of the 2.10 mW
+       row) and 1979 to 2162 uA for the coupled pair at twice the current, codes 20 and 31, so
+       the row would read 4.65 to 4.98 mW against 3.6 mW.
+     - blocks active_power
+     - none within this topology at 120 ps on the drawn load
+     - not built
+   * - P4
+     - CI time. 50 ns of the coupled pair at tt took 31.1 and 41.5 CPU seconds (once and twice
+       the current) against 9.8 s for one ring, so the ring-bound benches (91.5 CPU minutes in
+       the last CI run) would grow to about 290 to 380 minutes.
+     - blocks the CI budget
+     - none estimated
+     - not built
+   * - P5
+     - The counter's Q0 lags the differential boundary by 1.49, 2.06 and 2.18 LSB at the buffer
+       output (tt, ss at 27 C, ss_cold), not a fraction of a state, and the lag adds to the
+       counter latch's lead (G1).
+     - costs margin
+     - correction windows derived with the lag, or a counter clocked from a differential read
+       of pair 0
+     - not built
+   * - P6
+     - With twice the current the node preset high against three branches held 0.985 V at
+       ss_cold, code 31, against 1.319 V today (H4 again).
+     - costs arming margin
+     - preset devices scaled with the DAC current
+     - not built
+   * - P7
+     - The ring bench reads Q, which stays single-ended on RA, so the ring rows would judge the
+       wrong boundaries (81.8% at tt with the proposal).
+     - documentation
+     - state widths judged in the code domain, by a freeze sweep read at the capture delay
+     - not built
+
+The reviewer also checked as sound: ten mismatch seeds at tt, code 31 (differential widths
+within 4.1% to 7.5% of their mean, LSB 120.7 to 127.9 ps), start-up from the preset into 18
+ordered antiphase states at every corner and at codes 0 and 31, and the bottom of the trim range
+at ff. Sleep current, wake-up, the extracted core, the channel with the logic, latch offset,
+decoder timing with a slow pair and the layout were not run.

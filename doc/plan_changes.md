@@ -124,7 +124,7 @@ the decoder must settle before the capture. At ss_cold the code was valid 5.12 n
 rose (synthesised logic with the delay chain, scratch deck), and the ten-cell tap gives about
 6.5 ns there.
 
-## Pseudo-differential ring (proposed, not built)
+## Pseudo-differential ring (proposed, rejected in this form)
 The drawn ring reads its 18 states where single slow ramps cross a threshold, and its states
 alternate 65/180 ps at tt on the extracted core (doc/design_notes.md, Drawn core). The proposed
 ring makes every state boundary the crossing of a node and its complement:
@@ -156,3 +156,8 @@ code 8 and 123.4 ps at ss, code 31, with a differential spread of 0.0% and a sin
 14% and 72%. Every pair sat at the rails 6 ns after the freeze. The DAC and both rings drew
 1.25 to 1.30 mA while running, so the trim range at ss and the active power need the review's
 cases before anything is built.
+
+The review (doc/design_review.rst, P1 to P7) found the proposal short in four rows as it stands:
+the trim range at ss_cold, the regeneration of the pair latches before the capture, active
+power (about 4.7 to 5.0 mW against 3.6 mW) and the CI time of the ring benches. It is not built.
+Whatever cures the alternating states must first bring the drawn node load down.
