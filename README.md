@@ -77,8 +77,8 @@ estimates. The drawn ring trims at tt and ff_hot but not at ss_cold
 (`signoff sim signoff/ms_tdc_core.toml trim`, extracted), and it runs its 18 states
 alternately short and long (65 and 180 ps at tt, code 31, scratch deck). The channel, trim and
 drift benches therefore still simulate the DAC and ring schematics. The attempts are in
-doc/design_notes.md under Drawn core, and doc/plan_changes.md proposes a pseudo-differential
-ring as the cure.
+doc/design_notes.md under Drawn core. A pseudo-differential ring was proposed as the cure
+(doc/plan_changes.md) and rejected by its review (doc/design_review.rst, P1 to P7).
 
 ## Pins
 

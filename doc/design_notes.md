@@ -449,8 +449,10 @@ figures.
   read that way lay within 1.1% (tt) and 5.7% (ss) of their mean with no coupling and within
   0.1% with inverters of 0.42/0.84 um at L = 0.5 um, where the same nodes read at VDD/2 gave
   26% to 64%. The coupling slowed the ring by 1.2 to 1.3 times at code 31, and mismatch was not
-  run. It doubles the ring, its tracks and its current, changes the capture to differential
-  reads of nine node pairs, and is an architecture change that needs its own review.
+  run. Its review (doc/design_review.rst, P1 to P7) found that it does not trim at ss_cold on
+  the drawn load, that its pair latches do not regenerate before the capture at ss_cold, and
+  that it would take the active power to about 4.7 to 5.0 mW and the ring benches to three or
+  four times their CPU time. The drawn node load must come down before any cure of the states.
 
 ## Capture tap and STARTs after the window opens
 - **A START soon after the capture met a kicked bias.** The preset starts the branch currents of
