@@ -292,17 +292,20 @@ disc, offset, sleep, wakeup and trim at each crossing, two benches side by side.
 still applies, so trim searches at 27 C and sleep is measured at 70 C at every crossing, ss_high
 included.
 
-Figures are from the schematic, on the tree where the DAC, starve bias and ring form ms_tdc_core
-with 1.5 x 1 um DAC units. Each comes from the `signoff sim` command above at the corner of its
-column, as run by `make crossed`.
+Figures are from the schematic. Disc, offset and sleep were run on the tree where the DAC,
+starve bias and ring formed ms_tdc_core with 1.5 x 1 um DAC units. Trim and wakeup were run again
+(`make crossed-trim crossed-wakeup`) on the present DAC (2.4 x 1.6 um units, 31 always on) and
+ring schematics with the capture tap, and they are still to be run on the drawn core once it
+replaces the schematics. Each figure comes from the `signoff sim` command above at the corner of
+its column.
 
 | Bench, figure | Limit | ff_low | ss_high | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|
 | disc, delay_ns | at most 2 ns | 1.382 | 1.240 | 1.279 | 1.306 |
 | offset, sigma of offset_mv (30 samples) | at most 5 mV | 2.857 | 3.136 | 2.990 | 2.989 |
 | sleep, idd_ua at 70 C | at most 2 uA | 0.391 | 0.043 | 0.096 | 0.096 |
-| trim, lsb_ps at 27 C | 116.4 to 123.6 ps | none (105.13 at code 0) | none (106.40 at code 0) | none (104.99 at code 0) | none (104.99 at code 0) |
-| wakeup, error_lsb | at most 1 LSB | voided (log: 0) | voided (log: 0) | voided (log: 0) | voided (log: 1) |
+| trim, lsb_ps at 27 C (code) | 116.4 to 123.6 ps | 119.85 (8) | 119.20 (9) | 120.10 (8) | 120.10 (8) |
+| wakeup, error_lsb | at most 1 LSB | 0 | 0 | 0 | 0 |
 
 Disc, offset and sleep meet their limits at every crossing. The runs took 0.3 to 0.4 CPU minutes
 for disc, about 1 for offset, 1.9 to 2.3 for sleep, 4.6 to 5.0 for trim and 7.8 to 10.3 for wakeup,
@@ -310,22 +313,17 @@ with five to six of the eight cores busy. The first pass ran without `-j 1` and 
 spread the 30 offset samples over about three cores. Offset and disc were run again with the
 recipe as committed and gave the same figures.
 
-- **The trim DAC no longer reaches 120 ps, at the crossings or at tt.** The search steps down to
-  code 0, which is still 11% to 13% short of the 69.12 ns MSB target. Beyond 10% the trim bench
-  returns no code, so signoff has no lsb_ps figure. The same command at tt (`signoff sim
-  benches/crossed.toml trim --corner tt`, schematic) also gives 104.99 ps at code 0, so the
-  crossings are not the cause. The CI figures in the README (code 11 at tt) predate the new DAC
-  units. The four crossings lie within 1.4% of tt at code 0 and within 1.7% at code 16 (73.43 to
-  74.68 ps).
+- **Trim and wakeup meet their rows at every crossing.** The trim search ends at codes 8 and 9,
+  next to the locked corners' 8, 12 and 9, and the supply sensitivity of the LSB reads -0.171,
+  +0.118, +0.025 and +0.058% per 10 mV. The wake-up conversions read the same code as the
+  settled ones (398, 380, 387 and 387) with no false edge and no time reversal from the Icarus
+  shim. Trim took 4.9 to 7.0 CPU minutes and wakeup 6.1 to 8.1.
 - **tt_rc_high and tt_rc_low give the same trim times, offset and sleep current.** The DAC and
   ring hold no kit resistor or capacitor. Only the disc delay moves, by 28 ps, because the MIM
   coupling ratio sets the overdrive at INP (20.43 mV high, 19.95 mV low).
-- **Every wakeup run is voided by a stale probe.** wakeup.sp saves and measures
-  v(xdut.xring.vbp), and that node is now xdut.xcore.vbp inside ms_tdc_core, so ngspice reports
-  "no such vector" and signoff records no figure. The deck still ran to the end. Its run.log prints
-  error_lsb = 0 at ff_low, ss_high and tt_rc_high, and 1 at tt_rc_low (codes 571 and 572), with no
-  false edge and no time reversal from the Icarus shim. Note that these are read from voided runs,
-  and that the bench holds code 10, which no longer gives a 120 ps LSB.
+- **The first pass of trim and wakeup failed on the tree of that time.** The DAC of 1.5 x 1 um
+  units reached only 105 ps at code 0, and wakeup.sp probed a node that had moved into
+  ms_tdc_core. Both were mended before the runs above.
 
 ## PU glitches
 The bias block filters PU and puts the bias to sleep only after the PUD timer has been emptied.
