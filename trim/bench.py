@@ -19,9 +19,9 @@ TIMING = os.environ.get("TRIM_TIMING", "msb")
 
 PRESET_END = 1.0e-9
 ENABLE_AT = 1.5e-9
-FIRST_GUESS = 2.16e-9 * 1.3   # longest period expected at code 16, for the first run
+FIRST_GUESS = 5e-9            # longer than any period met at code 16, drawn core at ss_cold included
 START_UP = 8e-9
-MARGIN = 1.03
+MARGIN = 1.5                  # stop time past the expected edge, which autostop makes free
 STEP = 50e-12
 COUNTER = "ms_count_test_gates.sp"
 
@@ -55,6 +55,7 @@ def buf(name, source, target, kind="buf_1"):
 
 def deck(header, netlist, vdd, counter=None):
     cells = defined_cells(netlist)
+    half = vdd / 2
     lines = ["* merit-stamp trim search on the DAC and ring",
              f".include {header}", f".include {netlist}"]
     # The drawn core where the netlist holds it, else the DAC and ring schematics
@@ -107,10 +108,17 @@ def deck(header, netlist, vdd, counter=None):
                   "XRST RST_N 0 tb_step t0=0.1n v0=0 v1={vdd}",
                   "XCOUNT VDD 0 q0_count RST_N PU COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 MSB CARRY TOGGLE "
                   "ms_count_test",
-                  ".save v(msb)"]
+                  ".save v(msb)",
+                  f".meas tran msb_done when v(msb)={half} fall=1"]
     else:
-        lines += ["Cin_q0_count q0_count 0 3f", ".save v(q0)"]
-    lines.append(".end")
+        lines += ["Cin_q0_count q0_count 0 3f", ".save v(q0)",
+                  f".meas tran q0_done when v(q0)={half} rise=64"]
+    lines += ["",
+              "* END OF RUN",
+              "* Every transient ends on the edge that closes the timed span, so its stop time only",
+              "* needs to lie past that edge. The control block's own measures read the same points.",
+              ".option autostop",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -172,7 +180,7 @@ class Core:
     def expected_period(self, code):
         """Period from the nearest code timed so far, on the long side.
 
-        The period goes about as (31 + code)^-1.1 at tt. The exponent is taken as 1.5 towards
+        The period goes about as (31 + code)^-0.85 at tt. The exponent is taken as 1.5 towards
         slower codes and 0.8 towards faster ones, so that the estimate errs long.
         """
         if not self.periods:
