@@ -56,6 +56,9 @@ CHIT hit 0 5f
 COVF ovf 0 5f
 CMSB msb 0 5f
 
+* KLU solver, faster here than the default sparse one at the same tolerances
+.option klu
+
 .control
 set num_threads=1
 save i(vdd) i(vddl) v(hit)

@@ -80,6 +80,9 @@ CQ8 q8 0 7f
 XPROBE dprobe pb_dac vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.6 ad=0.696 as=0.696 pd=5.38 ps=5.38
 VPROBE dprobe 0 {vdd/2}
 
+* KLU solver, faster here than the default sparse one at the same tolerances
+.option klu
+
 .control
 set num_threads=1
 save v(pu) v(pud) v(nb_pre) v(nb_cmp) i(vprobe)

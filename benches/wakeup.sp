@@ -59,6 +59,9 @@ CHIT hit 0 5f
 COVF ovf 0 5f
 CMSB msb 0 5f
 
+* KLU solver, faster here than the default sparse one at the same tolerances
+.option klu
+
 .control
 set num_threads=1
 save v(ft) v(stop) v(start) v(pre) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xring.vbp)
