@@ -94,10 +94,16 @@ def test_interpolated_search_times_few_codes_on_the_nominal_law(answer):
 
 
 def test_known_codes_are_timed():
-    # Nominal law crossing the target at code 8.3: 16 first, then the prediction 8 and its neighbour.
+    # Nominal law crossing the target at 12.3: code 8 first, then the prediction 12 and its neighbour.
+    result, calls = counted(power_law(12))
+    assert result.code == 12
+    assert calls == [8, 12, 13]
+
+
+def test_nominal_code_and_its_neighbour_are_enough():
     result, calls = counted(power_law(8))
     assert result.code == 8
-    assert calls == [16, 8, 9]
+    assert calls == [8, 9]
 
 
 def test_random_falling_tables_match_the_binary_search():
@@ -144,7 +150,7 @@ def test_garbled_order_falls_back_to_the_binary_search(swap):
     except search.TrimError:
         result = None
     assert result == search_with_binary_only(times)
-    assert {16, 8} <= set(calls)
+    assert search.FIRST in calls
 
 
 def test_garbled_order_seen_by_the_search_times_the_binary_trials():
@@ -180,7 +186,7 @@ def search_with_binary_only(times):
 def test_garbled_time_is_rejected(value):
     times = power_law(8)
     with pytest.raises(search.TrimError):
-        search.trim(lambda code: value if code == 16 else times[code])
+        search.trim(lambda code: value if code == search.FIRST else times[code])
 
 
 def test_doubled_time_is_rejected():

@@ -19,7 +19,7 @@ TIMING = os.environ.get("TRIM_TIMING", "msb")
 
 PRESET_END = 1.0e-9
 ENABLE_AT = 1.5e-9
-FIRST_GUESS = 5e-9            # longer than any period met at code 16, drawn core at ss_cold included
+FIRST_GUESS = 5e-9            # longer than any period met at the first code, drawn core at ss_cold included
 START_UP = 8e-9
 MARGIN = 1.5                  # stop time past the expected edge, which autostop makes free
 STEP = 50e-12

@@ -10,7 +10,7 @@ TARGET_LSB = 120e-12
 TARGET = PERIODS * STATES * TARGET_LSB
 SANITY = 0.10                # a trimmed time further off than this is a timing fault, not a trim result
 SHORT = 0.20                 # unless it is at an end of the range and no further off than this
-FIRST = 16                   # first code timed, as in the binary search
+FIRST = 8                    # first code timed, the nominal code of the channel benches
 OFFSET = 31                  # the time goes about as (OFFSET + code) ** -EXPONENT
 EXPONENT = 0.85              # schematic at tt, codes 8 to 16
 
