@@ -446,3 +446,65 @@ figures.
   has 11 windows, wakeup reads its settled code 480 ns after the wake-up conversion instead of
   3.04 us after it (its bias error lines print how far PB_DAC and VBP still were from the later
   level), and the ring bench runs 72 ns.
+- **Trim and drift simulated codes that the result never needed.** The binary search timed five
+  codes before its neighbour step, and every transient ran 3% past the expected MSB fall (30% on
+  the first code, whose period is not known yet). The search now brackets the target between two
+  timed neighbours on the power law of the MSB time against the code (offset 31, exponent 0.85
+  from codes 8 to 16 at tt). It starts at code 8, the channel benches' nominal code, where the
+  binary search started at 16. It keeps exactly the binary search's code whenever the times fall
+  with the code, and any timed pair that rises sends it back to the binary search with its own
+  checks. Each transient ends at the MSB fall through `.option autostop` and a `.meas` on that
+  edge, so the stop time is placed 50% late at no cost. The time points up to the edge are the
+  same, and every code timed in both versions printed the same MSB time to the picosecond.
+- **KLU for the channel decks.** sleep, power, wakeup and pu_glitch now use `.option klu`. The trim
+  deck keeps the default solver: with KLU the supply sensitivity at tt read +0.027% per 10 mV
+  against +0.006%, 14 ps apart in 69 ns, and it ran no faster (215 s against 193 s at tt).
+- **A longer trim step saves nothing.** Every timed code takes about 2800 time points for about
+  140 ns, so `tran 50p` and not the error control sets the step. With a 100 ps step
+  (`signoff sim signoff/merit_stamp.toml trim --corner tt`, schematic, not kept) a code took about
+  1750 points, but the search took 195 CPU seconds against 193, and the LSB read 120.122 ps
+  against 120.096 ps, so the step stays at 50 ps.
+
+The trim and drift figures did not move. The runs below are `signoff sim -j 1
+signoff/merit_stamp.toml BENCH --corner C` (schematic) and `signoff sim -j 1
+signoff/ms_tdc_core.toml trim --corner C` (extracted), timed as the user and system time of the
+whole command before and after the change. Five to seven other ngspice runs shared the 8 cores,
+and equal work took up to 1.5 times as long at busy moments, so the table also gives the time
+points of each trim session, which do not depend on the load.
+
+| Bench, corner | Codes timed before | Codes timed after | Time points | CPU (min) | Result, both versions |
+|---|---|---|---|---|---|
+| trim, tt | 16 8 12 10 9 | 8 9 | 19467 to 8653 | 6.72 to 3.31 | code 8, 120.096 ps, +0.006% per 10 mV |
+| trim, ss_cold | 16 8 12 10 11 | 8 11 12 | 20182 to 11732 | 7.71 to 4.19 | code 12, 119.829 ps, -0.615% per 10 mV |
+| trim, ff_hot | 16 8 12 10 9 | 8 9 10 | 20326 to 11842 | 7.78 to 4.39 | code 9, 120.935 ps, +0.189% per 10 mV |
+| drift, tt (0 C, 70 C) | 16 8 12 10 9 | 8 9 | 38930 to 17300 | 13.06 to 6.31 | -0.144%, +0.083% |
+| drift, ss_cold | | 8 11 12 | 23500 after | 7.53 after | +0.115%, -0.035% |
+| drift, ff_hot | | 8 9 10 | 23684 after | 7.62 after | -0.068%, -0.041% |
+| core trim, tt | | 8 31 | 10944 after | 3.35 after | code 31, 137.313 ps (range short) |
+| core trim, ss_cold | | 8 31 | 9260 after | 4.20 after | no code, 176.52 ps at code 31 |
+| core trim, ff_hot | | 8 31 | 10273 after | 4.69 after | code 31, 121.727 ps |
+
+The trim rows give the supply sensitivity as well, and the drift rows the drift at 0 C and 70 C.
+The drift and core results are those of the last CI run (README), where drift took 39.3 CPU
+minutes and the core trim 27.9. The drift time points include the code timed at the row's
+temperature. On the core every code is slow, so the binary search timed 16, 24, 28, 30 and 31.
+
+KLU figures at tt, before and after (`signoff sim -j 1 signoff/merit_stamp.toml BENCH --corner
+tt`, schematic):
+
+| Bench | CPU (min) | Figure before | Figure after | Limit |
+|---|---|---|---|---|
+| power | 17.08 to 9.60 | 2.0984 mW (logic 0.2202) | 2.0952 mW (logic 0.2152) | 3.6 mW |
+| wakeup | 8.65 to 6.39 | 0 LSB (codes 387, 387) | 0 LSB (codes 387, 387) | 1 LSB |
+| sleep, 70 C | 2.45 to 1.34 | 0.108232 uA | 0.108228 uA | 2 uA |
+| pu_glitch | 2.87 to 1.96 | 0 ns (PUD 67.8432 ns) | 0 ns (PUD 67.8432 ns) | 0 ns |
+
+At ss_cold and ff_hot the KLU runs read the CI run's figures: wakeup 1 and 0 LSB (4.18 and 4.58
+CPU minutes), sleep 0.0314 and 0.856 uA (1.30 and 1.17), pu_glitch 0 and 0 ns (1.58 and 1.83).
+The power figure moved by 0.15%, most of it in the logic's share, because the two solvers
+take different steps through the gate edges.
+
+Scaled by these ratios (time points for trim and drift, 8 against 17 timed codes for the core,
+CPU time for the KLU decks), the benches that took 140.3 of the last CI run's 251 CPU minutes
+would take about 79, which would bring CI to about 190 CPU minutes. That is an estimate, not a
+CI run.
