@@ -120,8 +120,9 @@ the next STOP rising edge.
   has settled, so a conversion may start 100 ns after PU rises. The bias block filters PU, so a low
   pulse shorter than about 3 ns leaves the bias and PUD alone, and a longer one also resets the timer.
 - TEST high free-runs the ring. The trim procedure times MSB from its rising to its falling edge
-  (32 ring periods) and binary-searches TRIM for 69.12 ns at 27 C, then keeps the nearer of codes c
-  and c + 1. A result more than 10% off is a timing fault, unless it is code 0 or 31 and within
+  (32 ring periods) and searches TRIM for 69.12 ns at 27 C, then keeps the nearer of codes c
+  and c + 1. The search starts at code 8 and interpolates until two neighbouring codes straddle
+  the target, which gives the code of a binary search with fewer timed codes. A result more than 10% off is a timing fault, unless it is code 0 or 31 and within
   20%, which shows a DAC range too short for the ring and is reported as such.
 
 The changes made to the original plan while building the first cut are listed in

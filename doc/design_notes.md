@@ -141,8 +141,9 @@ clear it sees in TEST, and `logic/gates.py --top ms_count_test` writes it as a s
 
 The deck holds no XSPICE device, so one ngspice session runs the whole search. Codes are stepped with
 alterparam and `reset`, the temperature is set after the reset, and the drift bench times the found
-code at the row's temperature in the same session. Each transient stops 3% past the 64th period
-expected from the nearest code timed so far, and a run too short for the falling edge is repeated.
+code at the row's temperature in the same session. Each transient stopped 3% past the 64th period
+expected from the nearest code timed so far, and a run too short for the falling edge was repeated.
+It now ends at the falling edge itself (CI budget, below).
 
 | Run (`signoff sim signoff/merit_stamp.toml ...`, schematic) | Code | Result | CPU (min) |
 |---|---|---|---|
