@@ -33,52 +33,52 @@ XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
 * The first pulse of each window is placed at tpk, which the readout checks on FT.
 XFT ft 0 tb_ft
 .param tp0={260n-2n}
-XP0 ft 0 tb_ft_pulse t0={tp0} amp={amp}
+XP0 ft 0 tb_ft_pulse_cosim t0={tp0} amp={amp}
 * two pulses in window 1, the first one counts
 .param tp1={420n-9.7n}
-XP1 ft 0 tb_ft_pulse t0={tp1} amp={amp}
-XP1b ft 0 tb_ft_pulse t0={420n-4n} amp={amp}
+XP1 ft 0 tb_ft_pulse_cosim t0={tp1} amp={amp}
+XP1b ft 0 tb_ft_pulse_cosim t0={420n-4n} amp={amp}
 .param tp2={580n-17.3n}
-XP2 ft 0 tb_ft_pulse t0={tp2} amp={amp}
+XP2 ft 0 tb_ft_pulse_cosim t0={tp2} amp={amp}
 .param tp3={740n-45n}
-XP3 ft 0 tb_ft_pulse t0={tp3} amp={amp}
+XP3 ft 0 tb_ft_pulse_cosim t0={tp3} amp={amp}
 * freeze near fine 13 (a run of about 73.6 ns with the freeze delay)
 .param tp4={900n-67n}
-XP4 ft 0 tb_ft_pulse t0={tp4} amp={amp}
+XP4 ft 0 tb_ft_pulse_cosim t0={tp4} amp={amp}
 * a 3 ns interval right after that freeze, its START still high when STOP falls
 .param tp5={1060n-3n}
-XP5 ft 0 tb_ft_pulse t0={tp5} amp={amp}
+XP5 ft 0 tb_ft_pulse_cosim t0={tp5} amp={amp}
 * carry from coarse 31 to 32, runs of about 69.8 ns with the freeze delay
 .param tp6={1220n-62.7n}
-XP6 ft 0 tb_ft_pulse t0={tp6} amp={amp}
+XP6 ft 0 tb_ft_pulse_cosim t0={tp6} amp={amp}
 .param tp7={1380n-63.15n}
-XP7 ft 0 tb_ft_pulse t0={tp7} amp={amp}
+XP7 ft 0 tb_ft_pulse_cosim t0={tp7} amp={amp}
 .param tp8={1540n-63.6n}
-XP8 ft 0 tb_ft_pulse t0={tp8} amp={amp}
+XP8 ft 0 tb_ft_pulse_cosim t0={tp8} amp={amp}
 .param tp9={1700n-100n}
-XP9 ft 0 tb_ft_pulse t0={tp9} amp={amp}
+XP9 ft 0 tb_ft_pulse_cosim t0={tp9} amp={amp}
 .param tp10={1860n-125n}
-XP10 ft 0 tb_ft_pulse t0={tp10} amp={amp}
+XP10 ft 0 tb_ft_pulse_cosim t0={tp10} amp={amp}
 * carry from coarse 62 to 63 at the top of the range
 .param tp11={2020n-130n}
-XP11 ft 0 tb_ft_pulse t0={tp11} amp={amp}
+XP11 ft 0 tb_ft_pulse_cosim t0={tp11} amp={amp}
 .param tp12={2180n-131.2n}
-XP12 ft 0 tb_ft_pulse t0={tp12} amp={amp}
+XP12 ft 0 tb_ft_pulse_cosim t0={tp12} amp={amp}
 * START held across the capture, then a window with no pulse that must read no HIT
 .param tp13={2340n-5n}
-XP13 ft 0 tb_ft_pulse t0={tp13} amp={amp}
+XP13 ft 0 tb_ft_pulse_cosim t0={tp13} amp={amp}
 * START 14 ns after STOP falls, just after re-arm: OVF and 1151
 .param tp15={2660n-136n}
-XP15 ft 0 tb_ft_pulse t0={tp15} amp={amp}
+XP15 ft 0 tb_ft_pulse_cosim t0={tp15} amp={amp}
 * the low end of the range, where START reaches the logic close to STOP rising
 .param tp16={2820n-0.5n}
-XP16 ft 0 tb_ft_pulse t0={tp16} amp={amp}
+XP16 ft 0 tb_ft_pulse_cosim t0={tp16} amp={amp}
 .param tp17={2980n-1n}
-XP17 ft 0 tb_ft_pulse t0={tp17} amp={amp}
+XP17 ft 0 tb_ft_pulse_cosim t0={tp17} amp={amp}
 .param tp18={3140n-2.5n}
-XP18 ft 0 tb_ft_pulse t0={tp18} amp={amp}
+XP18 ft 0 tb_ft_pulse_cosim t0={tp18} amp={amp}
 .param tp19={3300n-4n}
-XP19 ft 0 tb_ft_pulse t0={tp19} amp={amp}
+XP19 ft 0 tb_ft_pulse_cosim t0={tp19} amp={amp}
 
 .csparam tp0={tp0}
 .csparam tp1={tp1}

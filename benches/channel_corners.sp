@@ -36,29 +36,29 @@ XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
 * The first pulse of each window is placed at tpk, which the readout checks on FT.
 XFT ft 0 tb_ft
 .param tp0={210n-3n}
-XP0 ft 0 tb_ft_pulse t0={tp0} amp={amp}
+XP0 ft 0 tb_ft_pulse_cosim t0={tp0} amp={amp}
 .param tp1={320n-25n}
-XP1 ft 0 tb_ft_pulse t0={tp1} amp={amp}
+XP1 ft 0 tb_ft_pulse_cosim t0={tp1} amp={amp}
 .param tp2={430n-50n}
-XP2 ft 0 tb_ft_pulse t0={tp2} amp={amp}
+XP2 ft 0 tb_ft_pulse_cosim t0={tp2} amp={amp}
 .param tp3={540n-70n}
-XP3 ft 0 tb_ft_pulse t0={tp3} amp={amp}
+XP3 ft 0 tb_ft_pulse_cosim t0={tp3} amp={amp}
 .param tp4={650n-85n}
-XP4 ft 0 tb_ft_pulse t0={tp4} amp={amp}
+XP4 ft 0 tb_ft_pulse_cosim t0={tp4} amp={amp}
 * START before the window opens, at STOP falling + 0.2, 2 and 5 ns: no HIT
 .param tp5={660n+0.2n}
-XP5 ft 0 tb_ft_pulse t0={tp5} amp={amp}
+XP5 ft 0 tb_ft_pulse_cosim t0={tp5} amp={amp}
 .param tp6={770n+2n}
-XP6 ft 0 tb_ft_pulse t0={tp6} amp={amp}
+XP6 ft 0 tb_ft_pulse_cosim t0={tp6} amp={amp}
 .param tp7={880n+5n}
-XP7 ft 0 tb_ft_pulse t0={tp7} amp={amp}
+XP7 ft 0 tb_ft_pulse_cosim t0={tp7} amp={amp}
 * START soon after the window opens, which is 5 to 12 ns after STOP falls over the corners
 .param tp8={990n+10n}
-XP8 ft 0 tb_ft_pulse t0={tp8} amp={amp}
+XP8 ft 0 tb_ft_pulse_cosim t0={tp8} amp={amp}
 .param tp9={1100n+12n}
-XP9 ft 0 tb_ft_pulse t0={tp9} amp={amp}
+XP9 ft 0 tb_ft_pulse_cosim t0={tp9} amp={amp}
 .param tp10={1210n+17n}
-XP10 ft 0 tb_ft_pulse t0={tp10} amp={amp}
+XP10 ft 0 tb_ft_pulse_cosim t0={tp10} amp={amp}
 
 .csparam tp0={tp0}
 .csparam tp1={tp1}

@@ -22,6 +22,23 @@ I1 VSS FT PWL(0 0 {t0} 0 {t0+100p} {amp*40p/100p} {t0+200p} 0 {t0+1n} 0
 + {t0+21n} {-amp*40p/20n} {t0+41n} 0)
 .ends
 
+* The same burst for a deck that runs d_cosim. d_cosim runs the logic to the end of every step
+* before ngspice checks the step's truncation error, and the Icarus shim reports a time reversal
+* when a rejected step falls back more than one 10 ps tick. The hint keeps every step under a tick
+* from 0.3 ns to 1.5 ns after t0, where START and its logic input buffer switch at every corner.
+.subckt tb_ft_pulse_cosim FT VSS t0=10n amp=70m
+XP FT VSS tb_ft_pulse t0={t0} amp={amp}
+XH VSS tb_step_hint t0={t0+0.3n} span=1.2n
+.ends
+
+* STEP HINT
+* Breakpoints 22 ps apart. ngspice starts a tenth of the gap after each breakpoint and at most
+* doubles the step, so no step in the span is longer than 9 ps.
+.subckt tb_step_hint VSS t0=0 span=1n
+V1 n VSS PULSE(0 1m {t0} 22p 22p 22p 88p {ceil(span/88p)})
+R1 n VSS 1k
+.ends
+
 * CLOCK AND STATIC DRIVERS
 * 100 ohm source and 100 ps edges, as an on-tile clock buffer gives
 .subckt tb_clock OUT VSS delay=0 period=160n high=10n
