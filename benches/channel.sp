@@ -4,6 +4,9 @@ merit-stamp whole channel at the nominal trim code, tt
 .include spice/ms_channel.sp
 .include benches/logic_cosim.inc
 
+* KLU runs this deck about a fifth faster than the default Sparse solver
+.option klu
+
 .param amp=0.2
 .param vcm=1.1 vth_offset=30m
 * Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)

@@ -446,3 +446,57 @@ figures.
   has 11 windows, wakeup reads its settled code 480 ns after the wake-up conversion instead of
   3.04 us after it (its bias error lines print how far PB_DAC and VBP still were from the later
   level), and the ring bench runs 72 ns.
+
+## Time reversal at the START edge
+- **The shim's report at ss_cold came from START's logic input buffer.** We cut channel_corners
+  down to five windows with STARTs at STOP falling + 10, 14, 22, 12 and 17 ns and ran it at
+  ss_cold with plain ngspice and the header that signoff writes (schematic). The shim reported
+  352.93 ns back to 352.919 ns, 0.93 ns after the third FT pulse. The accepted time points show
+  START crossing mid-rail 0.77 ns after the pulse, on 25 to 33 ps steps, and start_b (the output
+  of Xin_start, which feeds the adc_bridge) crossing the bridge threshold at 352.916 ns. The next
+  step ended on the bridge's event 20 ps later, d_cosim ran the logic to 352.93 ns, and ngspice
+  then rejected the step and went on from a 3.3 ps one. The full run
+  (`signoff sim signoff/merit_stamp.toml channel_corners --corner ss_cold`, schematic) failed at
+  the same point of window 8 (1000.93 ns back to 1000.914 ns). Slower output ramps could not
+  help, because nothing that the logic drives has moved when the step is rejected.
+- **Fix.** The channel decks place their bursts with tb_ft_pulse_cosim, which adds a step hint to
+  tb_ft_pulse: breakpoints 22 ps apart from 0.3 ns to 1.5 ns after the pulse. ngspice starts each
+  gap at a tenth of it and at most doubles the step, so no step there exceeds 9 ps and a rejected
+  one can never fall a whole tick back. The logic, the bridges and the readout are unchanged.
+  START comes 0.69 ns after the pulse at tt, 0.74 to 0.80 ns at ss_cold and 0.78 to 0.82 ns at
+  ff_hot. A three-window copy ran past the failing START with no report, read the same codes in
+  windows 0 and 1 (789 and 757) and took 6% more time points.
+- With the hint, every run of `signoff sim signoff/merit_stamp.toml BENCH --corner CORNER`
+  below ended with no shim report (schematic, CPU as user time of the command, with five to
+  six other runs on the host):
+
+| Bench, corner | max_error_lsb | lsb_ps | CPU (min) |
+|---|---|---|---|
+| channel_corners, ss_cold | 1.145 | 128.01 | 24.2 |
+| channel_corners, tt | 0.667 | 120.00 | 22.9 |
+| channel_corners, ff_hot | 0.767 | 123.93 | 27.4 |
+| channel, tt | 1.000 | 120.00 | 46.0 |
+
+## CPU time of the channel decks
+While the ring runs, the truncation error at trtol = 1 holds the decks to 17 to 19 ps steps
+(about 112 time points a ring period at tt). Between conversions the steps grow to 2 ns, with 2 to 3 time points a ns against 55 to 59
+while the ring runs (a three-window copy of channel_corners at tt). The cost therefore follows the
+total run time of the ring, which every judged window needs. These figures are from scratch copies
+run with plain ngspice on this 8-core host beside other runs, schematic.
+
+- **KLU.** `.option klu` took the three-window copy at tt from 350 to 280 CPU seconds with the
+  same codes and edge times to 1 ps, so the two channel decks now use it. The whole channel bench
+  at tt then took 32.6 CPU minutes against 46.0, with every code, HIT and OVF the same and
+  STOP_LATE within 10 ps (`signoff sim signoff/merit_stamp.toml channel --corner tt`, schematic,
+  1.000 LSB). channel_corners at ss_cold took 13.1 CPU minutes against 24.2 and read 0.851 LSB,
+  because window 2 read 476 where Sparse gave 475 (same command with `--corner ss_cold`). It
+  has not been run with KLU at tt or ff_hot yet.
+- **The hint** costs 8% at ss_cold: the full channel_corners run took 22.4 CPU minutes without it
+  (voided by the report) and 24.2 with it, on the same host.
+- **`set xtrtol=7` was tried and dropped.** It lifts the trtol = 1 that XSPICE devices force and
+  made the copies 2.4 times faster at tt and 3.9 times at ss_cold. But STOP_LATE fell 0.6 to
+  1.0 ns later at tt and 1.5 ns later at ss_cold, the codes at tt moved by 1 to 2, and at ss_cold
+  the START at STOP falling + 10 ns came before the window opened and gave no HIT.
+- The idle time was not shortened, because it holds less than a tenth of the time points at tt.
+  The phase copies of the ring are already gated ahead of their bridges (V6), and the counter
+  copy of Q0 must see every ring period.
