@@ -479,10 +479,11 @@ figures.
 
 ## CPU time of the channel decks
 While the ring runs, the truncation error at trtol = 1 holds the decks to 17 to 19 ps steps
-(about 112 time points a ring period at tt). Between conversions the steps grow to 2 ns, with 2 to 3 time points a ns against 55 to 59
-while the ring runs (a three-window copy of channel_corners at tt). The cost therefore follows the
-total run time of the ring, which every judged window needs. These figures are from scratch copies
-run with plain ngspice on this 8-core host beside other runs, schematic.
+(about 112 time points a ring period at tt). Between conversions the steps grow to 2 ns, with 2
+to 3 time points a ns against 55 to 59 while the ring runs (a three-window copy of channel_corners
+at tt). The cost therefore follows the total run time of the ring, which every judged window
+needs. These figures are from scratch copies run with plain ngspice on this 8-core host beside
+other runs, schematic.
 
 - **KLU.** `.option klu` took the three-window copy at tt from 350 to 280 CPU seconds with the
   same codes and edge times to 1 ps, so the two channel decks now use it. The whole channel bench
