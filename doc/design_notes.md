@@ -236,7 +236,9 @@ Failures met on the way:
   turned off it gave delays at ss shorter than at tt, and the kit's Liberty gives about twice the
   tt delay. The chain is now 18 clkdlybuf4s50_1, whose devices pass the check at every corner:
   7.2 ns at tt, 11.6 ns at ss_cold, 5.1 to 5.3 ns at ff_hot and 9.4 ns at tt, 1.62 V (a deck of
-  the chain alone with the model check on, schematic).
+  the chain alone with the model check on, schematic). In the channel decks, which run at
+  trtol = 1 because of their XSPICE devices, STOP_LATE falls 6.1 ns after STOP at tt, so the
+  chain-alone figures depend on the step control by about 1 ns.
 - **The channel armed between STOP falling and STOP_LATE rising.** With a delay longer than the
   10 ns high phase (tt at 1.62 V, ss_cold), STOP and STOP_LATE were both low for a few ns while
   re-arm still stood, and a START there converted into the window that STOP had closed. A
