@@ -47,13 +47,17 @@ named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 | Active power | <= 3.6 mW | 2.10 mW (logic 0.22 mW, as gates) | tt | met |
 | Sleep current, 70 C | <= 2 uA | 0.108, 0.031, 0.856 uA | tt, ss_cold, ff_hot | met |
 | Channel linearity | <= 1.5 LSB | 1.000 LSB (20 windows, intervals 0.5 to 136 ns, HIT and OVF right in every one) | tt | met |
-| Channel linearity, every corner | <= 1.5 LSB | 0.667 LSB tt, 0.767 LSB ff_hot; the ss_cold run is voided by a time reversal in the Icarus shim | tt, ss_cold, ff_hot | not met at ss_cold |
+| Channel linearity, every corner | <= 1.5 LSB | 0.667, 0.851, 0.767 LSB (11 windows each, STARTs 0.2 to 17 ns after STOP falls among them) | tt, ss_cold, ff_hot | met |
 | PUD never high on an unsettled bias, PU low pulses of 0.2 to 20 ns | 0 ns | 0 ns | tt, ss_cold, ff_hot | met (project row) |
-| Widest ring state against the mean | <= 20% | 8.1%, 32.9%, 37.6% | tt, ss_cold, ff_hot | not met at ss_cold, ff_hot (project row) |
+| Widest ring state against the mean | <= 20% | 8.3%, 32.9%, 37.6% | tt, ss_cold, ff_hot | not met at ss_cold, ff_hot (project row) |
 | The same, 10 mismatch seeds | <= 20% | 18.2% to 46.5% | tt | not met (project row) |
 | Logic bench, reset test | 0, 0 | 0 failures (three builds: two freeze delays and a 2 ns STOP high phase), 0 unknown outputs | RTL in Icarus | met |
 | Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 122.63 ps (code 31) at tt, 119.49 ps (code 24) at ff_hot; 156.91 ps at code 31 at ss_cold, so the search there gives no code | tt, ss_cold, ff_hot | not met at ss_cold, extracted |
 | Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 6908 um2 | | met |
+
+The same run caught both planted faults: a timer resistor drawn a tenth of its length in ms_bias
+failed pu_glitch at every corner, and a missing via in the drawn core failed LVS
+(tests/faults, doc/design_notes.md under Planted faults).
 
 The code of an interval is about (interval + discriminator delay + freeze delay) / LSB, because the
 ring is frozen on STOP_LATE, about 6 ns after STOP rises at tt.
@@ -122,8 +126,9 @@ the next STOP rising edge.
 - TEST high free-runs the ring. The trim procedure times MSB from its rising to its falling edge
   (32 ring periods) and searches TRIM for 69.12 ns at 27 C, then keeps the nearer of codes c
   and c + 1. The search starts at code 8 and interpolates until two neighbouring codes straddle
-  the target, which gives the code of a binary search with fewer timed codes. A result more than 10% off is a timing fault, unless it is code 0 or 31 and within
-  20%, which shows a DAC range too short for the ring and is reported as such.
+  the target, which gives the code of a binary search with fewer timed codes. A result more than
+  10% off is a timing fault, unless it is code 0 or 31 and within 20%, which shows a DAC range
+  too short for the ring and is reported as such.
 
 The changes made to the original plan while building the first cut are listed in
 doc/plan_changes.md, and the review findings with the test or run that covers each are in
@@ -140,7 +145,7 @@ $PDK_ROOT.
 On a fresh machine two commands do the work:
 
 ```
-make channel      # the whole channel converting intervals at tt (about 37 CPU minutes)
+make channel      # the whole channel converting intervals at tt (about 29 CPU minutes)
 make check        # build, the project's own tests, then signoff run on every configuration
 ```
 
@@ -175,25 +180,27 @@ that failed is listed in signoff/pending.
 
 Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone
 with 8 cores, from each run's folder times and, for trim and drift, the CPU time the bench
-prints. The whole `.ci/run` took 59.5 minutes of wall time and 251 CPU minutes (user and system
-time of the shell). That is over the 200 CPU minutes that CI must hold and at the edge of its
-60 minutes, so on 2 cores it would run about 126 minutes (an estimate, not a run) and be stopped
-at 120. The growth came from the 11-window channel_corners bench (8 windows before), the
-ms_tdc_core configuration's trim searches on the extracted core, and the slower searches that
-run to code 31 there. Cutting it is open work.
+prints. The whole `.ci/run` took 43.1 minutes of wall time and 171 CPU minutes (user and system
+time of the shell), inside the 200 CPU minutes and 60 minutes that CI must hold. On 2 cores it
+would take about 90 minutes (an estimate from the CPU time, not a run), under the 120 at which CI
+is stopped. The channel bench alone, 29.2 minutes, is the longest run, and the two
+configurations run one after the other. The cut from 251 CPU minutes came from the interpolating
+trim search, trim transients that end on the MSB edge, and KLU in the channel, power, wakeup,
+sleep and pu_glitch decks (doc/design_notes.md, CI budget).
 
 | Configuration | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|---|
-| merit_stamp | channel | 1 | 38.0 | 38.0 |
-| merit_stamp | channel_corners | 3 | 25.1 | 64.5 |
-| merit_stamp | drift | 6 | 7.7 | 39.3 |
-| merit_stamp | wakeup | 3 | 7.7 | 21.2 |
-| merit_stamp | trim | 3 | 7.3 | 20.0 |
-| merit_stamp | power | 1 | 17.7 | 17.7 |
-| merit_stamp | sleep | 3 | 2.6 | 7.4 |
-| merit_stamp | pu_glitch | 3 | 2.5 | 6.8 |
-| merit_stamp | ring | 13 | 0.4 | 4.3 |
-| merit_stamp | disc | 3 | 0.5 | 1.4 |
-| merit_stamp | offset | 30 | 0.1 | 1.3 |
+| merit_stamp | channel | 1 | 29.2 | 29.2 |
+| merit_stamp | channel_corners | 3 | 17.3 | 47.4 |
+| merit_stamp | drift | 6 | 4.5 | 21.8 |
+| merit_stamp | wakeup | 3 | 6.3 | 16.9 |
+| merit_stamp | trim | 3 | 4.3 | 11.2 |
+| merit_stamp | power | 1 | 8.6 | 8.6 |
+| merit_stamp | pu_glitch | 3 | 2.2 | 6.2 |
+| merit_stamp | pu_glitch on the planted fault_circuit | 3 | 1.5 | 4.3 |
+| merit_stamp | ring | 13 | 0.4 | 4.7 |
+| merit_stamp | sleep | 3 | 1.4 | 4.0 |
+| merit_stamp | disc | 3 | 0.5 | 1.3 |
+| merit_stamp | offset | 30 | 0.04 | 1.1 |
 | merit_stamp | logic, logic_reset | 2 | 0.1 | 0.1 |
-| ms_tdc_core | trim (extracted) | 3 | 10.9 | 27.9 |
+| ms_tdc_core | trim (extracted) | 3 | 5.6 | 13.2 |

@@ -547,6 +547,10 @@ CPU time for the KLU decks), the benches that took 140.3 of the last CI run's 25
 would take about 79, which would bring CI to about 190 CPU minutes. That is an estimate, not a
 CI run.
 
+- **The next CI run took 171 CPU minutes and 43.1 minutes of wall time** (`bash .ci/run` in a
+  clean clone on 8 cores), with KLU in the channel decks and the step hint at every START as
+  well (Time reversal at the START edge, below). The README's CPU table gives each bench.
+
 ## Planted faults
 Each fault is a patch in tests/faults that signoff applies to a copy of the tree, named by a
 [[fault]] entry in the configuration that must catch it.
