@@ -219,7 +219,7 @@ Its findings, with what covers each now:
    * - V5
      - State widths alternate 116/124 ps at tt, 71/171 ps at ss_cold and 146/96 ps at ff_hot.
      - costs dnl margin
-     - not fixed yet. The widest state is 8.1% off the mean at tt, 32.9% at ss_cold and 37.6% at
+     - not fixed yet. The widest state is 8.3% off the mean at tt, 32.9% at ss_cold and 37.6% at
        ff_hot, and 18.2% to 46.5% over 10 mismatch seeds at tt (ring bench, schematic, code 8).
        On the extracted core the states alternate 65/180 ps at tt (scratch deck, code 31), and
        source and branch sizing does not cure it (doc/design_notes.md, Drawn core)
