@@ -1,4 +1,4 @@
-# Usage: python3 layout/ms_tdc_core.py [OUT.gds] [--part core|devices]
+# Usage: python3 layout/ms_tdc_core.py [OUT.gds]
 
 import math
 import os
@@ -12,12 +12,13 @@ DAC_BASE = 31                      # always-on units
 DAC_GROUPS = [1, 2, 4, 8, 16]      # units switched by T0..T4
 DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units around it
 STAGES = 9
-STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5
+STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5 on its inputs A, B, C
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
 HEAD = (5.0, 0.5)                  # XMHx, starved header
 FOOT = (2.5, 0.5)                  # XMFx, starved footer
-IN_P = (1.5, 0.35)                 # XMPx, lvt
-IN_N = (0.84, 0.15)                # XMNx, lvt
+IN_P = (1.5, 0.35)                 # XMPx
+IN_N = (0.84, 0.15)                # XMNx
+IN_P_LVT, IN_N_LVT = True, True    # inputs drawn as lvt devices
 EN_P = (4.0, 0.15)                 # XMPE
 EN_N = (2.0, 0.15)                 # XMNE
 PRE_P = (3.0, 0.15)                # XMPP
@@ -33,9 +34,19 @@ BIAS_DP = (4.0, 0.5)                # XMDP
 DECAP_PB = (4.0, 4.0)              # XMCPB
 
 # FOLDING (widest finger drawn, so that every diffusion stays within 15 um of a tap for LU.2 and LU.3)
-FINGER_P = 10.0       # core row P devices
-FINGER_N = 5.0        # core row N devices
+FINGER_P = 10.0       # P devices of both rows
+FINGER_N = 2.5        # N devices of both rows, so that the bias diode folds to the height of a footer
 FINGER_DAC = 3.0      # DAC units, always an even count so that neighbouring units share VDD
+
+# RING PLACEMENT
+LOOP = (0, 7, 5, 3, 1, 8, 6, 4, 2)    # stage at each place; the readers of a node sit 2, 3 and 4 places on
+LOWER = 5                             # places 0..4 run right in the lower row, 5..8 back left in the upper row
+UPPER_SHIFT = 0.0                     # place 5 stands this far left of place 4
+ACCESS_X = 4.0                        # centre of a cell's lane access points, from its left diffusion edge
+ACCESS = {"A": -2.4, "B": -1.08, "C": 0.24, "J": 1.28, "Y": 2.32}   # in loop order, mirrored in the upper row
+LANE_PITCH, LANE_W = 0.75, 0.14
+LANE_GAP = 0.3                        # outermost lane to the rail beside it
+PINS = ("A", "B", "C", "Y")           # ring node pins, drawn narrow in the stage channel
 
 # LAYERS (layer, datatype) from the kit's layers_def.py
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
@@ -58,12 +69,7 @@ TAP_GAP = 0.3         # DAC diffusion to the n-tap strips between row pairs
 STUB = 0.26           # met1 stub width, one via1 wide
 TRACK = 0.30          # met2 track width, one via2 wide
 SLOT = 0.48           # channel track pitch
-DROP = 0.36           # met3 drop width
-NODE_PITCH = 1.20     # ring node track pitch
-NODE_W = 0.16         # ring node track width, widened to a via2 pad only where a drop lands
-# Tracks in phase order, so that neighbouring nodes switch the same way two states apart. In index
-# order each neighbour switched the other way one state later and doubled its coupling.
-NODE_ORDER = (0, 2, 4, 6, 8, 1, 3, 5, 7)   # bottom to top
+DROP = 0.30           # met3 drop width
 RAIL = 0.48           # met1 rail height
 TAP_H = 0.41          # tap strip height
 WELL_OVER = 0.18      # nwell over P diffusion and N tap
@@ -212,88 +218,59 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=
     return pins
 
 
+def cuts(d, layer, a, b, length, pitch, fixed, vertical=False):
+    """As many square cuts as fit in length at pitch, centred on a..b, at the other coordinate fixed."""
+    n = int(length / pitch) + 1
+    start = snap((a + b) / 2 - (n - 1) * pitch / 2)
+    for i in range(n):
+        x, y = (fixed, start + i * pitch) if vertical else (start + i * pitch, fixed)
+        d.box(layer, x, y, CUT / 2, CUT / 2)
+
+
 def tap_strip(d, kind, x0, x1, y):
     """A row of tap contacts centred at y from x0 to x1, with li and a met1 rail."""
     d.rect(TAP, x0, y - TAP_H / 2, x1, y + TAP_H / 2)
     d.rect(PSDM if kind == "p" else NSDM, x0 - IMPLANT_OVER, y - TAP_H / 2 - IMPLANT_OVER,
            x1 + IMPLANT_OVER, y + TAP_H / 2 + IMPLANT_OVER)
     d.rect(LI, x0 + 0.04, y - CUT / 2 - 0.08, x1 - 0.04, y + CUT / 2 + 0.08)
-    n = int((x1 - x0 - 2 * 0.12 - CUT) / CUT_PITCH) + 1
-    start = snap((x0 + x1) / 2 - (n - 1) * CUT_PITCH / 2)
-    for i in range(n):
-        d.box(LICON, start + i * CUT_PITCH, y, CUT / 2, CUT / 2)
-    m = int((x1 - x0 - 0.4) / 0.36) + 1
-    start = snap((x0 + x1) / 2 - (m - 1) * 0.36 / 2)
-    for i in range(m):
-        d.mcon(start + i * 0.36, y)
+    cuts(d, LICON, x0, x1, x1 - x0 - 2 * 0.12 - CUT, CUT_PITCH, y)
+    cuts(d, MCON, x0, x1, x1 - x0 - 0.4, 0.36, y)
     d.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
 
 
 def tap_ring(d, kind, x0, y0, x1, y1):
     """A closed ring of tap (li only) whose inner edge is the box x0, y0, x1, y1."""
-    h = TAP_H
-    for (a, b, c, e) in ((x0 - h, y0 - h, x1 + h, y0), (x0 - h, y1, x1 + h, y1 + h)):
-        d.rect(TAP, a, b, c, e)
-    for (a, b, c, e) in ((x0 - h, y0 - h, x0, y1 + h), (x1, y0 - h, x1 + h, y1 + h)):
-        d.rect(TAP, a, b, c, e)
-    imp = PSDM if kind == "p" else NSDM
-    o = IMPLANT_OVER
-    for (a, b, c, e) in ((x0 - h - o, y0 - h - o, x1 + h + o, y0 + o), (x0 - h - o, y1 - o, x1 + h + o, y1 + h + o),
-                         (x0 - h - o, y0 - h - o, x0 + o, y1 + h + o), (x1 - o, y0 - h - o, x1 + h + o, y1 + h + o)):
-        d.rect(imp, a, b, c, e)
-    li = CUT / 2 + 0.08
+    h, o, li = TAP_H, IMPLANT_OVER, CUT / 2 + 0.08
     xm0, xm1, ym0, ym1 = x0 - h / 2, x1 + h / 2, y0 - h / 2, y1 + h / 2
-    d.rect(LI, xm0 - li, ym0 - li, xm1 + li, ym0 + li)
-    d.rect(LI, xm0 - li, ym1 - li, xm1 + li, ym1 + li)
-    d.rect(LI, xm0 - li, ym0 - li, xm0 + li, ym1 + li)
-    d.rect(LI, xm1 - li, ym0 - li, xm1 + li, ym1 + li)
-    for (a, b, horizontal) in ((xm0, xm1, ym0), (xm0, xm1, ym1)):
-        n = int((b - a - 0.6) / CUT_PITCH) + 1
-        s = snap((a + b) / 2 - (n - 1) * CUT_PITCH / 2)
-        for i in range(n):
-            d.box(LICON, s + i * CUT_PITCH, horizontal, CUT / 2, CUT / 2)
-    for (a, b, vertical) in ((ym0, ym1, xm0), (ym0, ym1, xm1)):
-        n = int((b - a - 0.6) / CUT_PITCH) + 1
-        s = snap((a + b) / 2 - (n - 1) * CUT_PITCH / 2)
-        for i in range(n):
-            d.box(LICON, vertical, s + i * CUT_PITCH, CUT / 2, CUT / 2)
+    for a, b, c, e in ((xm0, ym0, xm1, ym0), (xm0, ym1, xm1, ym1), (xm0, ym0, xm0, ym1), (xm1, ym0, xm1, ym1)):
+        d.rect(TAP, a - h / 2, b - h / 2, c + h / 2, e + h / 2)
+        d.rect(PSDM if kind == "p" else NSDM, a - h / 2 - o, b - h / 2 - o, c + h / 2 + o, e + h / 2 + o)
+        d.rect(LI, a - li, b - li, c + li, e + li)
+        if a == c:
+            cuts(d, LICON, b, e, e - b - 0.6, CUT_PITCH, a, vertical=True)
+        else:
+            cuts(d, LICON, a, c, c - a - 0.6, CUT_PITCH, b)
     return xm0, ym0, xm1, ym1
 
 
 # ROW: N DEVICES, CHANNEL, P DEVICES
 class Row:
-    """Columns of (P device, N device) over a channel of met2 tracks.
-
-    slots maps a net's base name (before '@') to its track slot, 0 at the top of the channel.
-    Nets named in global_nets run the full row. A net shared by a right and the next left
-    terminal in the same device row, and on no slot, is joined by li, and so are the contacts of
-    such a net within one folded device. VDD (P) and VSS (N) go to rails.
-    """
+    """Columns of (P device, N device) over a channel of met2 tracks. slots maps a net's base name
+    (before '@') to its track slot, 0 at the top of the channel.
+    Nets named in global_nets run the full row. The contacts of a net on no slot within one folded
+    device are joined by li. VDD (P) and VSS (N) go to rails."""
 
     def __init__(self, d, slots, global_nets, y_vss):
-        self.d, self.slots, self.global_nets = d, slots, set(global_nets)
+        self.d, self.slots, self.global_nets, self.y_vss = d, slots, set(global_nets), y_vss
         self.columns = []                 # (x, sd, pdev, ndev)
         self.shared = []                  # column shares its left contacts with the previous one
-        self.y_vss = y_vss
         self.drops = []                   # (x, net) via2 landings
         self.extra = []                   # (x, net) via1 landings of stubs
+        self.reach = []                   # (x, net) points a track spans without a via
 
     def add(self, x, pdev, ndev, shared=False):
         self.columns.append((x, max(m.sd() for m in (pdev, ndev) if m), pdev, ndev))
         self.shared.append(shared)
-
-    @staticmethod
-    def width(pdev, ndev):
-        sd = max(m.sd() for m in (pdev, ndev) if m)
-        return 2 * ((pdev or ndev).nf * sd + CUT / 2 + DIFF_END)
-
-    def contact_x(self, index, net):
-        """x of the first contact of column index on net, P side first."""
-        x, sd, pdev, ndev = self.columns[index]
-        for m in (pdev, ndev):
-            if m and net in m.contacts:
-                return x + (2 * m.contacts.index(net) - m.nf) * sd
-        raise KeyError(net)
 
     def outer_x(self, index, side):
         """x of the leftmost (side -1) or rightmost (+1) contact of column index."""
@@ -301,12 +278,12 @@ class Row:
         return x + side * (pdev or ndev).nf * sd
 
     def geometry(self):
-        n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
-        p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
-        self.y_n = self.y_vss + TAP_H / 2 + FAR_GAP + n_w      # channel-side edge of N diffusions
+        self.n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
+        self.p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
+        self.y_n = self.y_vss + TAP_H / 2 + FAR_GAP + self.n_w      # channel-side edge of N diffusions
         self.y_slot0 = self.y_n + 0.8 + (len(set(self.slots.values())) - 1) * SLOT
-        self.y_p = self.y_slot0 + 0.8                          # channel-side edge of P diffusions
-        self.y_vdd = self.y_p + p_w + FAR_GAP + TAP_H / 2
+        self.y_p = self.y_slot0 + 0.8                               # channel-side edge of P diffusions
+        self.y_vdd = self.y_p + self.p_w + FAR_GAP + TAP_H / 2
         self.y_top = self.y_vdd + TAP_H / 2 + WELL_OVER
 
     def slot_y(self, net):
@@ -321,10 +298,8 @@ class Row:
         d.rect(NWELL, x0 - WELL_OVER, self.y_p - 0.3, x1 + WELL_OVER, self.y_top)
         left = min(self.outer_x(i, -1) for i in range(len(self.columns))) - CUT / 2 - DIFF_END - IMPLANT_OVER
         right = max(self.outer_x(i, +1) for i in range(len(self.columns))) + CUT / 2 + DIFF_END + IMPLANT_OVER
-        n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
-        p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
-        d.rect(NSDM, left, self.y_n - n_w - IMPLANT_OVER, right, self.y_n + IMPLANT_OVER)
-        d.rect(PSDM, left, self.y_p - IMPLANT_OVER, right, self.y_p + p_w + IMPLANT_OVER)
+        d.rect(NSDM, left, self.y_n - self.n_w - IMPLANT_OVER, right, self.y_n + IMPLANT_OVER)
+        d.rect(PSDM, left, self.y_p - IMPLANT_OVER, right, self.y_p + self.p_w + IMPLANT_OVER)
         links = []     # (x, y_a, y_b) met1 lines
         vias = []      # (x, y, net)
         for i, (x, sd, pdev, ndev) in enumerate(self.columns):
@@ -354,7 +329,6 @@ class Row:
                 pnet = (pdev.gate if t == "g" else pdev.contacts[t]) if pdev else None
                 nnet = (ndev.gate if t == "g" else ndev.contacts[t]) if ndev else None
                 self.terminal(pins, t, pnet, nnet, links, vias)
-        self.bridges()
         for x, ya, yb in links:
             d.rect(MET1, x - STUB / 2, ya, x + STUB / 2, yb)
         self.tracks(vias)
@@ -397,23 +371,10 @@ class Row:
         if hi is not None and lo is not None:
             assert hi - lo >= 0.14, f"stubs of {pnet} and {nnet} collide at x={x:.2f}"
 
-    def bridges(self):
-        """li between a right terminal and the next column's left one on a local net."""
-        for i, shared in enumerate(self.shared[1:], 1):
-            if shared:
-                continue
-            xa, xb = self.outer_x(i - 1, +1), self.outer_x(i, -1)
-            for a, b, edge, face in ((self.columns[i - 1][2], self.columns[i][2], self.y_p, -1),
-                                     (self.columns[i - 1][3], self.columns[i][3], self.y_n, +1)):
-                if a and b and a.right == b.left and a.right.split("@")[0] not in self.slots \
-                        and a.right not in RAILS:
-                    y1 = edge - face * min(a.w, b.w, 0.6)
-                    self.d.rect(LI, xa - CUT / 2, edge, xb + CUT / 2, y1)
-
     def tracks(self, vias):
         spans = {}
         vias = vias + [(x, self.slot_y(n), n) for x, n in self.extra]
-        for x, y, net in vias + [(x, self.slot_y(n), n) for x, n in self.drops]:
+        for x, y, net in vias + [(x, self.slot_y(n), n) for x, n in self.drops + self.reach]:
             spans.setdefault(net, []).append(x)
         for x, y, net in vias:
             self.d.via1(x, y)
@@ -429,22 +390,20 @@ class Row:
                 assert b + 0.2 < oa or ob + 0.2 < a, f"tracks {net} and {other} overlap"
             placed.setdefault(slot, {})[net] = (a, b)
             y = self.slot_y(net)
-            self.d.rect(MET2, a, y - TRACK / 2, b, y + TRACK / 2)
-        self.spans = {net: ab for s in placed.values() for net, ab in s.items()}
+            half = LANE_W / 2 if net.split("@")[0] in PINS else TRACK / 2
+            self.d.rect(MET2, a, y - half, b, y + half)
 
 
 def pack(row, items, x, share=False):
-    """Place (pdev, ndev) columns side by side from x; returns the centres and the end x.
-
-    With share, a column whose left nets are the right nets of the column before it (P and N)
-    continues that column's diffusion and uses its contacts."""
+    """Place (pdev, ndev) columns side by side from x; returns the centres and the end x. With share,
+    a column whose left nets are the right nets of the one before continues its diffusion."""
     xs = []
     for pdev, ndev in items:
         present = [m for m in (pdev, ndev) if m]
         nf = fingers(present, lambda m: FINGER_P if m.kind == "p" else FINGER_N)
         for m in present:
             m.fold(nf)
-        w = Row.width(pdev, ndev)
+        w = 2 * (nf * max(m.sd() for m in present) + CUT / 2 + DIFF_END)
         last = row.columns[-1] if row.columns else None
         if share and last and last[2] and last[3] and pdev and ndev \
                 and last[2].right == pdev.left and last[3].right == ndev.left:
@@ -459,52 +418,178 @@ def pack(row, items, x, share=False):
     return xs, x
 
 
-# RING STAGE
+# CHANNEL TRACKS
+# SHD (VDD) and SHS (VSS) shield the bias lines VBP and IDAC from the enable and preset lines.
+# The pins sit below the middle of the row, so the upper row's drops come out shorter than the
+# lower row's. Every fold is then lengthened rather than shortened, and the fold turns keep apart.
+CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "pd": 5, "T": 5, "M": 5,
+              "A": 6, "TB": 6, "Q": 6, "B": 7, "TD": 7, "C": 8, "G0": 8, "G1": 8, "G2": 8, "G3": 8,
+              "G4": 8, "Gbase": 8, "Y": 9, "EN": 10, "PRE": 11, "SHS": 12, "IDAC": 13}
+CORE_GLOBAL = ["VBP", "SHD", "ENB", "PREB", "EN", "PRE", "SHS", "IDAC"]
+
+
+# RING CELL
 def mirror(m):
     return Mos(m.kind, (m.total, m.l), f"{m.ends[1]} {m.gate} {m.ends[0]}", m.lvt)
 
 
-def stage_columns(k):
-    """The eight columns of stage k: three starved branches, enable, preset.
-
-    Branch B is mirrored, so that every column continues the diffusion of the one before it."""
+def cell_columns(k):
+    """Stage k and its node buffer: three starved branches, enable, preset and two inverters. Branch B
+    is mirrored, so that every column but the last continues the diffusion of the one before it."""
     s = f"@{k}"
     high = k in PRESET_HIGH
     cols = []
     for inp in "ABC":
         head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
-        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=True),
-                  Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
+        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=IN_P_LVT),
+                  Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=IN_N_LVT))
         if inp == "B":
             head, branch = [tuple(mirror(m) for m in col) for col in (branch, head)]
         cols += [head, branch]
     cols.append((Mos("p", EN_P, f"pu{s} ENB Y{s}"), Mos("n", EN_N, f"pd{s} EN Y{s}")))
     cols.append((Mos("p", PRE_P, f"Y{s} {'PREB' if high else 'VDD'} VDD"),
-                  Mos("n", PRE_N, f"Y{s} {'VSS' if high else 'PRE'} VSS")))
+                 Mos("n", PRE_N, f"Y{s} {'VSS' if high else 'PRE'} VSS")))
+    cols.append((Mos("p", BUF1_P, f"VDD Y{s} M{s}"), Mos("n", BUF1_N, f"VSS Y{s} M{s}")))
+    cols.append((Mos("p", BUF2_P, f"Q{s} M{s} VDD"), Mos("n", BUF2_N, f"Q{s} M{s} VSS")))
     return cols
+
+
+def cell_pitch():
+    probe = Row(Drawing("probe"), CORE_SLOTS, [], 0.0)
+    pack(probe, cell_columns(0) + cell_columns(1), 0.0, share=True)
+    return probe.columns[len(cell_columns(0))][0] - probe.columns[0][0]
+
+
+def place_ring(rows, x, pitch):
+    """The nine cells in loop order, each pin track reaching the access points of both rows."""
+    cells = [None] * STAGES
+    order = [range(LOWER), range(STAGES - 1, LOWER - 1, -1)]
+    starts = [x, x + (2 * LOWER - STAGES) * pitch + UPPER_SHIFT]
+    for r, (row, places, x) in enumerate(zip(rows, order, starts)):
+        for q in places:
+            k = LOOP[q]
+            assert [LOOP[(q - PIN_LAG[p]) % STAGES] for p in "ABC"] == [(k - i) % STAGES for i in STAGE_INPUTS]
+            first, cols = len(row.columns), cell_columns(k)
+            _, x = pack(row, cols, x, share=True)
+            mid = row.outer_x(first, -1) - CUT / 2 - DIFF_END + ACCESS_X
+            cell = {"row": r, "q": row.columns[first + len(cols) - 1][0],
+                    "x": {p: mid + (1 - 2 * r) * u for p, u in ACCESS.items()}}
+            for pin in PINS:
+                row.drops.append((cell["x"][pin], f"{pin}@{k}"))
+                row.reach.append((2 * mid - cell["x"][pin], f"{pin}@{k}"))
+            row.drops.append((cell["q"], f"Q@{k}"))
+            cells[q] = cell
+    return cells
+
+
+# NODE LANES
+# Four lanes a row, the lower row's counting down from the shield and the upper row's up. A node
+# leaves its driver's Y on lane 0 and steps out one lane at every place, at the jog J and then at
+# the drops of its readers C and B, until reader A ends it. Every node so runs four links and has
+# the same neighbours, the nodes driven one place before and after it.
+PIN_LANES = {"Y": (0,), "C": (1, 2), "B": (2, 3), "A": (3,)}
+PIN_LAG = {"Y": 0, "C": 2, "B": 3, "A": 4}      # places back to the node's driver
+ROLE_START, ROLE_END = "YJCB", "JCBA"           # lanes 0..3 of a link run between these access points
+
+
+def lane_y(ch, row, role):
+    return ch + ((3 - role) if row == 0 else (5 + role)) * LANE_PITCH
+
+
+def ring_wires(cells, rows, ch):
+    """Each node's pieces (layer, x0, y0, x1, y1) by its driver's place, and the drops' landings.
+    One node turns no fold, and every other fold is drawn long enough to match its wire length."""
+    wires = {p: [] for p in range(STAGES)}
+    folds, landings = [], []
+    for q, cell in enumerate(cells):
+        r, nxt = cell["row"], cells[(q + 1) % STAGES]
+        for pin, lanes in PIN_LANES.items():
+            x, ys = cell["x"][pin], [lane_y(ch, r, j) for j in lanes]
+            landings += [(x, y) for y in ys]
+            far = max(ys) if r == 0 else min(ys)
+            wires[(q - PIN_LAG[pin]) % STAGES].append((MET3, x, rows[r].slot_y(pin), x, far))
+        x = cell["x"]["J"]
+        wires[(q - 1) % STAGES].append((MET1, x, lane_y(ch, r, 0), x, lane_y(ch, r, 1)))
+        for role in range(4):
+            node = (q - role) % STAGES
+            xs, xe = cell["x"][ROLE_START[role]], nxt["x"][ROLE_END[role]]
+            ys, ye = lane_y(ch, r, role), lane_y(ch, nxt["row"], role)
+            if nxt["row"] == r:
+                wires[node].append((MET2, xs, ys, xe, ys))
+            else:
+                folds.append((node, xs, ys, xe, ye, 1 if r == 0 else -1))
+
+    def length(p):
+        return sum(abs(x1 - x0) + abs(y1 - y0) for _, x0, y0, x1, y1 in wires[p])
+    target = length((set(range(STAGES)) - {f[0] for f in folds}).pop())
+    for node, xs, ys, xe, ye, side in folds:
+        turn = side * max(side * xs, side * xe)
+        slack = target - length(node) - abs(turn - xs) - abs(turn - xe) - abs(ye - ys)
+        assert slack > -1e-6, f"the node of place {node} is {-slack:.2f} um too long at its shortest fold"
+        turn = snap(turn + side * slack / 2)
+        wires[node] += [(MET2, xs, ys, turn, ys), (MET1, turn, ys, turn, ye), (MET2, turn, ye, xe, ye)]
+    check_ring(wires)
+    return wires, landings
+
+
+def check_ring(wires):
+    """Pieces of different nodes on one layer, with their via pads, must keep 0.14 um apart."""
+    pad = {MET1: (0.16, 0.16), MET2: (0.185, 0.15), MET3: (0.18, 0.18)}
+    boxes = [(layer, node, min(x0, x1) - pad[layer][0], min(y0, y1) - pad[layer][1], max(x0, x1) + pad[layer][0],
+              max(y0, y1) + pad[layer][1]) for node, pieces in wires.items() for layer, x0, y0, x1, y1 in pieces]
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            gap = max(b[2] - a[4], a[2] - b[4], b[3] - a[5], a[3] - b[5])
+            assert a[0] != b[0] or a[1] == b[1] or gap >= 0.14, \
+                f"nodes of places {a[1]} and {b[1]} meet near x={a[2]:.2f}"
+
+
+def draw_ring(d, wires, landings):
+    """Lanes in met2, drops in met3, jogs and fold turns in met1; returns the lanes' x extent."""
+    xs = []
+    for pieces in wires.values():
+        for layer, x0, y0, x1, y1 in pieces:
+            xs += [x0, x1]
+            if layer == MET2:
+                d.rect(MET2, x0, y0 - LANE_W / 2, x1, y1 + LANE_W / 2)
+            elif layer == MET1:
+                d.rect(MET1, x0 - STUB / 2, y0, x1 + STUB / 2, y1)
+                d.via1(x0, y0)
+                d.via1(x1, y1)
+            else:
+                drop(d, x0, min(y0, y1) - 0.18, max(y0, y1) + 0.18)
+    for x, y in landings:
+        d.via2(x, y)
+    return min(xs), max(xs)
 
 
 # TRIM LOGIC, BIAS AND DECOUPLING
 def periphery_columns():
-    cols = []
+    """Bias and decoupling for the lower row, trim logic for the upper row."""
+    trim = []
     for k in range(len(DAC_GROUPS)):
         s = f"@{k}"
-        cols.append((Mos("p", TRIM_INV_P, f"VDD T{s} TB{s}"), Mos("n", TRIM_INV_N, f"VSS T{s} TB{s}")))
-        cols.append((Mos("p", TRIM_DRV_P, f"VDD TB{s} TD{s}"), Mos("n", TRIM_DRV_N, f"VSS TB{s} TD{s}")))
-        cols.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
-    cols.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
-    cols.append((Mos("p", BIAS_DP, "VDD VBP VBP"), Mos("n", BIAS_CN, "VSS IDAC VBP")))
-    cols.append((Mos("p", DECAP_PB, "VDD PB VDD"), None))
-    cols.append((None, Mos("n", BIAS_DN, "VSS IDAC IDAC")))
-    return cols
+        trim.append((Mos("p", TRIM_INV_P, f"VDD T{s} TB{s}"), Mos("n", TRIM_INV_N, f"VSS T{s} TB{s}")))
+        trim.append((Mos("p", TRIM_DRV_P, f"VDD TB{s} TD{s}"), Mos("n", TRIM_DRV_N, f"VSS TB{s} TD{s}")))
+        trim.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
+    trim.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
+    bias = [(Mos("p", BIAS_DP, "VDD VBP VBP"), Mos("n", BIAS_CN, "VSS IDAC VBP")),
+            (Mos("p", DECAP_PB, "VDD PB VDD"), None), (None, Mos("n", BIAS_DN, "VSS IDAC IDAC"))]
+    return bias, trim
 
 
-# SHD (VDD) and SHS (VSS) shield the bias lines VBP and IDAC from the enable and preset lines
-CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "A": 5, "T": 5, "B": 6, "TB": 6,
-              "C": 7, "TD": 7, "Y": 8, "G0": 8, "G1": 8, "G2": 8, "G3": 8, "G4": 8, "Gbase": 8,
-              "pd": 9, "EN": 10, "PRE": 11, "SHS": 12, "IDAC": 13}
-CORE_GLOBAL = ["VBP", "SHD", "ENB", "PREB", "EN", "PRE", "SHS", "IDAC"]
-BUF_SLOTS = {"N": 0, "M": 1, "Q": 2}
+def trim_pins(rows, xs, x_lanes):
+    """Gate buses drop over their switches, pins left of their inverters and of the node lanes."""
+    n = len(DAC_GROUPS)
+    per = {"g_x": dict(zip([f"G{k}" for k in range(n)] + ["Gbase"], xs[2::3] + [xs[3 * n]])),
+           "t_x": [min(xs[3 * k] - 0.6, x_lanes - 0.5) for k in range(n)],
+           "pb_x": xs[0] - 1.4}
+    drops = sorted(list(per["g_x"].values()) + per["t_x"] + [per["pb_x"]])
+    assert min(b - a for a, b in zip(drops, drops[1:])) > DROP + 0.3, "trim drops too close"
+    rows[1].drops += [(gx, net) for net, gx in per["g_x"].items()]
+    rows[1].drops += [(tx, f"T@{k}") for k, tx in enumerate(per["t_x"])] + [(per["pb_x"], "PB")]
+    rows[0].drops.append((per["pb_x"], "PB"))
+    return per
 
 
 # DAC ARRAY
@@ -610,10 +695,8 @@ def dac_pair(d, g, grid, p, y0, bus_x):
 
 def draw_dac(d, x0, y0, bus_x):
     """The DAC array with its dummy ring and n-tap guard ring, lower left inner corner at (x0, y0).
-
-    bus_x maps each gate net (Gbase, G0..G4) to the x of its met3 bus, which comes up from below.
-    Returns the top of those buses, the points of the IDAC and VDD met1 buses where met3 may
-    land, and the box of the DAC's n-well."""
+    bus_x maps each gate net to the x of its met3 bus from below. Returns the buses' top, the points
+    of the IDAC and VDD met1 buses where met3 may land, and the box of the DAC's n-well."""
     g = DacGeometry(x0, y0)
     grid = dac_map()
     rx0, ry0, rx1, ry1 = tap_ring(d, "n", *g.ring)
@@ -631,122 +714,42 @@ def draw_dac(d, x0, y0, bus_x):
         d.rect(NSDM, g.ring[0] - TAP_H - IMPLANT_OVER, y - TAP_H / 2 - IMPLANT_OVER,
                g.ring[2] + TAP_H + IMPLANT_OVER, y + TAP_H / 2 + IMPLANT_OVER)
         d.rect(LI, rx0, y - CUT / 2 - 0.08, rx1, y + CUT / 2 + 0.08)
-        n = int((g.ring[2] - g.ring[0] - 0.6) / CUT_PITCH) + 1
-        start = snap((g.ring[0] + g.ring[2]) / 2 - (n - 1) * CUT_PITCH / 2)
-        for i in range(n):
-            d.box(LICON, start + i * CUT_PITCH, y, CUT / 2, CUT / 2)
+        cuts(d, LICON, g.ring[0], g.ring[2], g.ring[2] - g.ring[0] - 0.6, CUT_PITCH, y)
 
     # VDD bus on the ring's left side, tied to it; IDAC bus inside the ring on the right
     d.rect(MET1, g.vdd_bus - 0.25, ry0, g.vdd_bus + 0.25, ry1)
     for i in range(int((ry1 - ry0 - 0.4) / 0.36) + 1):
         d.mcon(g.vdd_bus, ry0 + 0.2 + i * 0.36)
     tracks = [dac_pair(d, g, grid, p, y0, bus_x) for p in range((DAC_ROWS + 2) // 2)]
-    y_idac_top = g.y_end - 0.3
-    d.rect(MET1, g.idac_bus - 0.25, y0 - 0.5, g.idac_bus + 0.25, y_idac_top + 0.15)
+    d.rect(MET1, g.idac_bus - 0.25, y0 - 0.5, g.idac_bus + 0.25, g.y_end - 0.15)
     return {"bus_top": max(tracks[-1].values()) + 0.2, "idac": (g.idac_bus, y0 - 0.3),
             "vdd": (g.vdd_bus, ry0 + 0.3), "box": box}
 
 
-# CORE ROW
+# TOP LEVEL
 def drop(d, x, y0, y1):
-    """A vertical met3 wire."""
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
 
 
-def place_periphery(row, x0):
-    """Trim logic, bias and decoupling from x0; returns their landing points and the end x."""
-    xs, x = pack(row, periphery_columns(), x0)
-    n = len(DAC_GROUPS)
-    out_x = [row.outer_x(3 * k + 2, +1) for k in range(n)] + [row.outer_x(3 * n, +1)]
-    # each gate bus to the DAC lands beside its switch output, each pin beside its inverter
-    per = {"g_x": {net: ox + 0.6 for net, ox in zip([f"G{k}" for k in range(n)] + ["Gbase"], out_x)},
-           "t_x": [xs[3 * k] + 0.6 for k in range(n)],
-           "pb_x": xs[3 * n + 2] - 0.9}
-    row.drops += [(gx, net) for net, gx in per["g_x"].items()]
-    row.drops += [(tx, f"T@{k}") for k, tx in enumerate(per["t_x"])]
-    row.drops.append((per["pb_x"], "PB"))
-    return per, x
+def join_rows(d, lower, upper, x, idac_x):
+    """Links between the rows' tracks and rails, clear of the DAC's IDAC drop; returns the rows' end."""
+    for net in ("VBP", "IDAC", "EN", "ENB", "PRE", "PREB", "VSS", "VDD"):
+        dx = 0.45 if net in RAILS else 0.0
+        if abs(x + dx - idac_x) < 0.7:
+            x = idac_x + 0.7 - dx
+        if net in RAILS:
+            ya, yb = (lower.y_vdd, upper.y_vdd) if net == "VDD" else (lower.y_vss, upper.y_vss)
+            d.stack13(x, ya)
+            d.stack13(x, yb)
+        else:
+            lower.drops.append((x, net))
+            upper.drops.append((x, net))
+            ya, yb = lower.slot_y(net), upper.slot_y(net)
+        drop(d, x + dx, ya - 0.2, yb + 0.2)
+        x += 1.0 if dx else 0.7
+    return max(x + 0.8, idac_x + 0.8)
 
 
-def place_stages(row, x):
-    """The nine identical stages from x; returns their spans, their node pins and the end x."""
-    stages = []
-    for k in range(STAGES):
-        first = len(row.columns)
-        _, x_end = pack(row, stage_columns(k), x, share=True)
-        # drops land on the header side of each input, where the contacts carry no stub
-        pins = {name: row.contact_x(first + i, f"h{name}@{k}") for name, i in (("A", 1), ("B", 2), ("C", 5))}
-        pins["Y"] = row.outer_x(first + 7, +1)
-        row.drops += [(px, f"{name}@{k}") for name, px in pins.items()]
-        end = CUT / 2 + DIFF_END
-        stages.append({"x0": row.outer_x(first, -1) - end, "x1": row.outer_x(first + 7, +1) + end, "pins": pins})
-        x = x_end
-    return stages, x
-
-
-def build_core(d, x0, y_vss, stage_x0):
-    """Periphery and the stages (from stage_x0 on) in one row, with the channel shields tied."""
-    row = Row(d, CORE_SLOTS, CORE_GLOBAL, y_vss)
-    per, x = place_periphery(row, x0 + 2.0)
-    stages, x = place_stages(row, max(x + 1.0, stage_x0))
-    row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
-    row.draw(x0, x + 2.5)
-    d.rect(MET1, x0 + 1.0 - STUB / 2, row.slot_y("SHD"), x0 + 1.0 + STUB / 2, row.y_vdd)
-    d.rect(MET1, x0 + 1.6 - STUB / 2, row.y_vss, x0 + 1.6 + STUB / 2, row.slot_y("SHS"))
-    return row, per, stages
-
-
-# NODE TRACKS AND BUFFERS
-def build_buffers(d, stages, x0, x1, y_vss):
-    """Two inverters per node, above their stage; returns the row and each one's N and Q points."""
-    row = Row(d, BUF_SLOTS, [], y_vss)
-    places = []
-    for k, st in enumerate(stages):
-        s = f"@{k}"
-        cols = [(Mos("p", BUF1_P, f"VDD N{s} M{s}"), Mos("n", BUF1_N, f"VSS N{s} M{s}")),
-                (Mos("p", BUF2_P, f"VDD M{s} Q{s}"), Mos("n", BUF2_N, f"VSS M{s} Q{s}"))]
-        # the input contact lies midway between the stage's A and B drops
-        start = (st["pins"]["A"] + st["pins"]["B"]) / 2 - CUT / 2 - DIFF_END
-        first = len(row.columns)
-        xs, _ = pack(row, cols, start)
-        place = {"n": xs[0] - row.columns[first][1], "q": xs[1] + row.columns[first + 1][1] + 0.6}
-        row.drops += [(place["n"], f"N{s}"), (place["q"], f"Q{s}")]
-        places.append(place)
-    row.draw(x0, x1)
-    return row, places
-
-
-def draw_nodes(d, core, stages, y_top_min):
-    """Node tracks, the buffer row above them, and the drops; returns the buffer row and y of the top."""
-    y_node0 = core.y_top + 1.0 + NODE_PITCH
-    track_y = [y_node0 + i * NODE_PITCH for i in range(STAGES)]
-    node_y = [track_y[NODE_ORDER.index(n)] for n in range(STAGES)]
-    sx0, sx1 = stages[0]["x0"] - 0.5, stages[-1]["x1"] + 0.5
-    # A VDD shield under the bottom track gives it the load of a neighbour. The top track has none,
-    # because in Magic's extraction it already comes out 4% above the others.
-    shield = track_y[0] - NODE_PITCH
-    for y in [shield] + track_y:
-        d.rect(MET2, sx0, y - NODE_W / 2, sx1, y + NODE_W / 2)
-    d.via1(sx0 + 0.3, shield)
-    d.rect(MET1, sx0 + 0.3 - STUB / 2, core.y_vdd, sx0 + 0.3 + STUB / 2, shield)
-    bufs, places = build_buffers(d, stages, sx0, core.x1, track_y[-1] + NODE_PITCH + (shield - core.y_vdd))
-    # every stage drop runs from its pin track to the top node track
-    for k, st in enumerate(stages):
-        for name, shift in (("Y", 0), ("A", STAGE_INPUTS[0]), ("B", STAGE_INPUTS[1]), ("C", STAGE_INPUTS[2])):
-            x = st["pins"][name]
-            drop(d, x, core.slot_y(f"{name}@{k}") - 0.2, track_y[-1] + 0.18)
-            d.via2(x, node_y[(k - shift) % STAGES])
-    # every buffer drop runs from the bottom node track to the buffer input track
-    y_top = max(bufs.y_top, y_top_min) + 1.5
-    for k, pl in enumerate(places):
-        drop(d, pl["n"], track_y[0] - 0.18, bufs.slot_y("N") + 0.2)
-        d.via2(pl["n"], node_y[k])
-        drop(d, pl["q"], bufs.slot_y("Q") - 0.2, y_top)
-        d.label(MET3, f"Q{k}", pl["q"], y_top - 0.3)
-    return bufs, y_top
-
-
-# TOP LEVEL
 def join_dac(d, dac, core, per):
     """Gate and IDAC buses from the channel up into the DAC, and the DAC's VDD down to the core rail."""
     for net, gx in per["g_x"].items():
@@ -761,86 +764,80 @@ def join_dac(d, dac, core, per):
     drop(d, vx + 0.45, core.y_vdd - 0.2, vy + 0.2)
 
 
-def join_rails(d, core, bufs):
-    """The buffer rails to the stage rails, at the right end."""
-    for i, (ya, yb) in enumerate(((core.y_vss, bufs.y_vss), (core.y_vdd, bufs.y_vdd))):
-        sx = core.x1 - 1.9 + i * 0.9
-        d.stack13(sx, ya)
-        d.stack13(sx, yb)
-        drop(d, sx + 0.45, ya - 0.2, yb + 0.2)
-
-
-def guard_ring(d, x0, core, bufs, y_top):
-    """A p-tap ring around the row, the DAC and the buffers, tied to VSS; returns its outer box."""
-    gx0, gx1, gy0, gy1 = x0 - 1.0, core.x1 + 1.0, core.y_vss - 1.0, y_top - 1.0
-    rx0, _, rx1, _ = tap_ring(d, "p", gx0, gy0, gx1, gy1)
-    for y in (core.y_vss, bufs.y_vss):
-        d.rect(MET1, core.x1, y - RAIL / 2, rx1 + 0.2, y + RAIL / 2)
-        d.mcon(rx1, y)
-    d.rect(MET1, rx0 - 0.2, core.y_vss - RAIL / 2, x0, core.y_vss + RAIL / 2)
-    d.mcon(rx0, core.y_vss)
-    return gx0 - TAP_H, gy0 - TAP_H, gx1 + TAP_H, gy1 + TAP_H
-
-
-def pins(d, core, per, x0, right, bottom):
-    """Controls at the right edge, trim code and PB at the bottom, supplies on the core rails."""
-    for net in ("EN", "ENB", "PRE", "PREB"):
-        y = core.slot_y(net)
-        d.rect(MET2, core.x1, y - TRACK / 2, right, y + TRACK / 2)
-        d.label(MET2, net, right - 0.3, y)
-    for name, x, slot in [(f"T{k}", tx, "T@0") for k, tx in enumerate(per["t_x"])] + [("PB", per["pb_x"], "PB")]:
-        drop(d, x, bottom, core.slot_y(slot) + 0.2)
+def pins(d, rows, cells, per, q_y, x0, right, bottom):
+    """Controls and upper Q at the right edge, trim code, PB and lower Q at the bottom."""
+    lower, upper = rows
+    upper_q = list(zip(range(LOWER, STAGES), q_y))
+    for q, y in upper_q:
+        drop(d, cells[q]["q"], upper.slot_y("Q") - 0.2, y + 0.2)
+        d.via2(cells[q]["q"], y)
+    edge = [(net, lower.x1, lower.slot_y(net)) for net in ("EN", "ENB", "PRE", "PREB")]
+    for name, x, y in edge + [(f"Q{LOOP[q]}", cells[q]["q"] - 0.2, y) for q, y in upper_q]:
+        d.rect(MET2, x, y - TRACK / 2, right, y + TRACK / 2)
+        d.label(MET2, name, right - 0.3, y)
+    ins = [(f"T{k}", x, upper.slot_y("T")) for k, x in enumerate(per["t_x"])]
+    ins += [("PB", per["pb_x"], upper.slot_y("PB"))]
+    ins += [(f"Q{LOOP[q]}", cell["q"], lower.slot_y("Q")) for q, cell in enumerate(cells) if cell["row"] == 0]
+    for name, x, y in ins:
+        drop(d, x, bottom, y + 0.2)
         d.label(MET3, name, x, bottom + 0.3)
-    d.label(MET1, "VDD", x0 + 0.5, core.y_vdd)
-    d.label(MET1, "VSS", x0 + 0.5, core.y_vss)
+    d.label(MET1, "VDD", x0 + 0.5, lower.y_vdd)
+    d.label(MET1, "VSS", x0 + 0.5, lower.y_vss)
 
 
 def build_top(d):
-    """The whole block: the DAC above the trim logic, left of the node tracks and buffers.
-
-    Returns the block's bounding box."""
+    """The whole block; returns its bounding box."""
     x0 = 0.0
+    rows = lower, upper = Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0), Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0)
+    bias, trim = periphery_columns()
+    _, bias_end = pack(lower, bias, x0 + 2.0)
+    trim_x, trim_end = pack(upper, trim, x0 + 2.0)
+    pitch = cell_pitch()
+    cells = place_ring(rows, max(bias_end, trim_end - pitch - UPPER_SHIFT) + 1.0, pitch)
+    lower.geometry()
+    ch = lower.y_vdd + RAIL / 2 + LANE_GAP
+    upper.y_vss = snap(ch + 8 * LANE_PITCH + LANE_GAP + RAIL / 2)
+    upper.geometry()
+
+    # node lanes, and the shield between the two rows' lanes, tied to the upper VSS rail
+    lo, hi = draw_ring(d, *ring_wires(cells, rows, ch))
+    y = ch + 4 * LANE_PITCH
+    d.rect(MET2, lo - 0.3, y - LANE_W / 2, hi + 0.6, y + LANE_W / 2)
+    d.via1(hi + 0.45, y)
+    d.rect(MET1, hi + 0.45 - STUB / 2, y, hi + 0.45 + STUB / 2, upper.y_vss)
+    per = trim_pins(rows, trim_x, lo)
+
+    x1 = join_rows(d, lower, upper, hi + 1.5, DacGeometry(x0 + 1.5, 0.0).idac_bus + 0.45)
+    for row in rows:
+        row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
+        row.draw(x0, x1)
+        d.rect(MET1, x0 + 1.0 - STUB / 2, row.slot_y("SHD"), x0 + 1.0 + STUB / 2, row.y_vdd)
+        d.rect(MET1, x0 + 1.6 - STUB / 2, row.y_vss, x0 + 1.6 + STUB / 2, row.slot_y("SHS"))
+
+    # the upper row's buffer outputs run right in a channel under the DAC, place 5 lowest
+    q_y = [upper.y_top + 0.7 + i * 0.6 for i in range(STAGES - LOWER)]
     dac_box = draw_dac(Drawing("probe"), x0 + 1.5, 0.0, {net: x0 for net in DAC_SLOTS})["box"]
-    core, per, stages = build_core(d, x0, 0.0, x0 + dac_box[2] - dac_box[0] + 2.5)
-    dac = draw_dac(d, x0 + 1.5, core.y_top + 1.5 - dac_box[1], per["g_x"])
-    bufs, y_top = draw_nodes(d, core, stages, dac["box"][3])
-    join_dac(d, dac, core, per)
-    join_rails(d, core, bufs)
-    ring = guard_ring(d, x0, core, bufs, y_top)
-    right, bottom = ring[2] + 0.6, ring[1] - 0.6
-    pins(d, core, per, x0, right, bottom)
-    return (min(ring[0], dac["box"][0]) - 0.6, bottom, right, y_top)
+    dac = draw_dac(d, x0 + 1.5, q_y[-1] + 1.0 - dac_box[1], per["g_x"])
+    join_dac(d, dac, upper, per)
 
-
-# TEST PARTS (each with a hand-written schematic under build/, for bring-up)
-def build_devices(d):
-    row = Row(d, {"VBP": 0, "pu": 1, "A": 2, "pd": 3, "IDAC": 4}, ["VBP", "IDAC"], 0.0)
-    pack(row, [(Mos("p", HEAD, "VDD VBP h"), Mos("n", FOOT, "VSS IDAC f")),
-               (Mos("p", IN_P, "h A pu", lvt=True), Mos("n", IN_N, "f A pd", lvt=True))], 1.0)
-    row.draw(0.0, 6.0)
-    for net in ("VBP", "IDAC", "A", "pu", "pd"):
-        x0, x1 = row.spans[net]
-        d.label(MET2, net, (x0 + x1) / 2, row.slot_y(net))
-    d.label(MET1, "VDD", 0.5, row.y_vdd)
-    d.label(MET1, "VSS", 0.5, row.y_vss)
+    # p-tap guard ring around everything, tied to both VSS rails
+    y_top = dac["box"][3] + 1.5
+    gx0, gy0, gx1, gy1 = x0 - 1.0, lower.y_vss - 1.0, x1 + 1.0, y_top - 1.0
+    rx0, _, rx1, _ = tap_ring(d, "p", gx0, gy0, gx1, gy1)
+    for row in rows:
+        d.rect(MET1, rx0 - 0.2, row.y_vss - RAIL / 2, rx1 + 0.2, row.y_vss + RAIL / 2)
+        d.mcon(rx0, row.y_vss)
+        d.mcon(rx1, row.y_vss)
+    right, bottom = gx1 + TAP_H + 0.6, gy0 - TAP_H - 0.6
+    pins(d, rows, cells, per, q_y, x0, right, bottom)
+    return min(gx0 - TAP_H, dac["box"][0]) - 0.6, bottom, right, y_top
 
 
 def main(argv):
-    out = "build/gds/ms_tdc_core.gds"
-    part = "core"
-    args = list(argv)
-    if "--part" in args:
-        i = args.index("--part")
-        part = args[i + 1]
-        del args[i:i + 2]
-    if args:
-        out = args[0]
-    d = Drawing("ms_tdc_core" if part == "core" else f"test_{part}")
-    if part == "core":
-        box = build_top(d)
-        print(f"ms_tdc_core: {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um")
-    else:
-        {"devices": build_devices}[part](d)
+    out = argv[0] if argv else "build/gds/ms_tdc_core.gds"
+    d = Drawing("ms_tdc_core")
+    box = build_top(d)
+    print(f"ms_tdc_core: {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um")
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(d.cell)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
