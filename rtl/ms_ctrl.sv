@@ -1,4 +1,4 @@
-// Conversion control: START/STOP enable, capture, re-arm and sleep gating.
+// Conversion control: START/STOP enable, capture, re-arm, test voiding and sleep gating.
 module ms_ctrl (
     input  logic        stop,
     input  logic        stop_late,      // STOP through the on-chip delay
@@ -43,6 +43,10 @@ module ms_ctrl (
   logic capture_toggle;
   logic start_toggle;
   logic rearm;
+  logic test_set;
+  logic test_clear;
+  logic test_seen;
+  logic converted;
   logic q0_held;
 
   // CLOCK GATING
@@ -122,6 +126,21 @@ module ms_ctrl (
 
   assign rearm = capture_toggle ^ start_toggle;
 
+  // TEST VOIDS THE WINDOW
+  // TEST high at any time between the opening of a window and its capture voids that window,
+  // because the free-running ring, and the preset after it, spoil any conversion in it. TEST
+  // rising sets the flag, and the next window opening with TEST low clears it, so a TEST pulse
+  // that ends between a capture and the next opening voids nothing. Two toggles again.
+  always_ff @(posedge free_run or negedge awake)
+    if (!awake) test_set <= 1'b0;
+    else        test_set <= ~test_clear;
+
+  always_ff @(negedge closed or negedge awake)
+    if (!awake)         test_clear <= 1'b0;
+    else if (!free_run) test_clear <= test_set;
+
+  assign test_seen = test_set ^ test_clear;
+
   // RING CONTROL
   // The ring stays enabled while it is preset, so its branch nodes sit at their running bias
   // and every conversion starts from the same condition. The preset devices overpower the
@@ -137,15 +156,19 @@ module ms_ctrl (
   // Loaded on STOP_CAP rising, from the ring state frozen since STOP_LATE rose. Re-arm
   // rises on the same edge, but its counter clear and ring preset reach the
   // decoder inputs only after a clock-to-Q, an XOR and a reset or preset delay.
+  // With a STOP high phase shorter than the capture tap the window opens on the same edge,
+  // and the TEST flag is cleared a clock-to-Q and two gates after it has been read.
+  assign converted = ~rearm & ~test_seen;
+
   always_ff @(posedge cap_gated or negedge awake)
     if (!awake) begin
       code <= '0;
       hit  <= 1'b0;
       ovf  <= 1'b0;
     end else begin
-      code <= rearm ? '0 : code_next;
-      hit  <= ~rearm;
-      ovf  <= ~rearm & overflow_next;
+      code <= converted ? code_next : '0;
+      hit  <= converted;
+      ovf  <= converted & overflow_next;
     end
 
 endmodule

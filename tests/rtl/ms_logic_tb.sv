@@ -137,6 +137,26 @@ module ms_logic_tb #(
     end
   end
 
+  // One TEST pulse at a time, applied by its own process, so that it may run past the STOP
+  // fall that capture() waits for.
+  real  test_rise;
+  real  test_fall;
+  event test_added;
+
+  task automatic test_pulse_at(input real at, input real width);
+    test_rise = at;
+    test_fall = at + width;
+    -> test_added;
+  endtask
+
+  initial begin : test_source
+    forever begin
+      @(test_added);
+      #(test_rise - $realtime) TEST = 1'b1;
+      #(test_fall - $realtime) TEST = 1'b0;
+    end
+  end
+
   // Wait for the window to be captured and closed, then settle. With a short STOP high phase
   // STOP_LATE falls before STOP_CAP rises.
   task automatic capture();
@@ -452,6 +472,54 @@ module ms_logic_tb #(
     TEST = 1'b0;
     capture();
     convert("after test", 40_000.0, 0.0);
+
+    // TEST raised in a live window voids it, HIT low and CODE 0, even when TEST falls before
+    // the capture and the ring converts a START after it. Each is followed by a normal window.
+    next_window();
+    test_pulse_at(window_open - HIGH + OPEN + 5000.0, 5000.0);
+    pulse_at(stop_rise() - 60_060.0, 2000.0);
+    capture();
+    expect_result("test before START", 1'b0, 0, 1'b0);
+    convert("after test before START", 60_060.0, 0.0);
+
+    next_window();
+    pulse_at(stop_rise() - 60_060.0, 2000.0);
+    test_pulse_at(stop_rise() - 30_000.0, 5000.0);
+    capture();
+    expect_result("test during a conversion", 1'b0, 0, 1'b0);
+    convert("after test during a conversion", 60_060.0, 0.0);
+
+    next_window();
+    pulse_at(stop_rise() - 40_060.0, 2000.0);
+    test_pulse_at(stop_rise() + 0.5 * LATE, 0.25 * LATE);
+    capture();
+    expect_result("test between STOP rising and the freeze", 1'b0, 0, 1'b0);
+    convert("after test before the freeze", 40_060.0, 0.0);
+
+    next_window();
+    pulse_at(stop_rise() - 40_060.0, 2000.0);
+    test_pulse_at(stop_rise() + LATE + 0.25 * CAP, 0.5 * CAP);
+    capture();
+    expect_result("test between the freeze and the capture", 1'b0, 0, 1'b0);
+    convert("after test before the capture", 40_060.0, 0.0);
+
+    // TEST high across the opening of a window voids it too.
+    next_window();
+    test_pulse_at(window_open - HIGH + OPEN - 1000.0, 3000.0);
+    pulse_at(stop_rise() - 60_060.0, 2000.0);
+    capture();
+    expect_result("test across the window opening", 1'b0, 0, 1'b0);
+    convert("after test across the opening", 60_060.0, 0.0);
+
+    // A TEST pulse between a capture and the next opening voids neither window.
+    if (HIGH > CAP + 2000.0) begin
+      next_window();
+      pulse_at(stop_rise() - 30_060.0, 2000.0);
+      test_pulse_at(stop_rise() + LATE + CAP + 0.25 * (HIGH - CAP), 0.5 * (HIGH - CAP));
+      capture();
+      expect_interval("conversion before test after its capture", 30_060.0);
+      convert("after test between capture and opening", 45_060.0, 0.0);
+    end
 
     $display("%0d checks run", checks);
     $display("failures = %0d", failures);
