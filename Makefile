@@ -2,11 +2,22 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel ring-sweep crossed test check signoff sizing clean layout layout-png
+.PHONY: all setup channel ring-sweep crossed test check signoff sizing clean layout layout-png
 
-all: logic-cosim logic-gates layout
+all: setup logic-cosim logic-gates layout
 
 include logic/logic.mk
+
+# PYTHON PACKAGES
+# Installed from the pinned list once, and again whenever the list changes
+SETUP_STAMP := build/setup.stamp
+
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D)
+	touch $@
 
 # MAIN JOB
 channel: all
@@ -17,7 +28,7 @@ channel: all
 RING_CORNER ?= tt
 RING_CODE ?= 10
 
-ring-sweep:
+ring-sweep: | $(SETUP_STAMP)
 	@mkdir -p build/ring_sweep
 	$(PYTHON) benches/ring_sweep.py --corner $(RING_CORNER) --code $(RING_CODE)
 
@@ -58,7 +69,7 @@ signoff: all
 	done
 	@echo "pending rows:"; cat signoff/pending
 
-sizing:
+sizing: | $(SETUP_STAMP)
 	$(PYTHON) sizing/frontend.py
 	$(PYTHON) sizing/ring.py
 
@@ -67,7 +78,7 @@ sizing:
 spice/ms_tdc_core.sp: layout/core_netlist.py spice/ms_dac.sp spice/ms_mgro.sp spice/ms_mgro_stage.sp
 	$(PYTHON) layout/core_netlist.py $@
 
-layout: spice/ms_tdc_core.sp
+layout: spice/ms_tdc_core.sp | $(SETUP_STAMP)
 	$(PYTHON) layout/ms_tdc_core.py build/gds/ms_tdc_core.gds
 
 # A small picture of the layout for the docs, drawn by KLayout in batch
