@@ -61,13 +61,34 @@ CMSB msb 0 5f
 
 .control
 set num_threads=1
-save i(vdd) i(vddl) v(hit)
-tran 2n 0.44u
+save i(vdd) i(vddl) v(hit) v(ovf)
+tran 2n 0.46u
 
 * Two whole STOP periods, from the first STOP fall after wake-up settles
 meas tran ianalog avg i(vdd) from=110n to=430n
 meas tran ilogic avg i(vddl) from=110n to=430n
-meas tran hits avg v(hit) from=110n to=430n
+
+* BOTH WINDOWS CONVERTED
+* The ring runs while preset, so a channel that never converts still draws nearly the active
+* power. The figure is withheld and the run fails unless each window reads HIT and no OVF.
+* The first window is read before the second one's capture, the second 38 ns after its STOP.
+meas tran vhit1 find v(hit) at=418n
+meas tran vovf1 find v(ovf) at=418n
+meas tran vhit2 find v(hit) at=458n
+meas tran vovf2 find v(ovf) at=458n
+let hit1 = vhit1 gt vsupply/2
+let ovf1 = vovf1 gt vsupply/2
+let hit2 = vhit2 gt vsupply/2
+let ovf2 = vovf2 gt vsupply/2
+echo "hit1 = $&hit1"
+echo "ovf1 = $&ovf1"
+echo "hit2 = $&hit2"
+echo "ovf2 = $&ovf2"
+if (hit1 * hit2 * (1 - ovf1) * (1 - ovf2)) eq 0
+  echo "error: a window did not convert, so no active power is given"
+  quit 1
+end
+
 let active_mw = -(ianalog + ilogic) * vsupply * 1000
 let logic_mw = -ilogic * vsupply * 1000
 echo "logic_mw = $&logic_mw"
