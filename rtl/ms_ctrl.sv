@@ -157,7 +157,8 @@ module ms_ctrl (
   // rises on the same edge, but its counter clear and ring preset reach the
   // decoder inputs only after a clock-to-Q, an XOR and a reset or preset delay.
   // With a STOP high phase shorter than the capture tap the window opens on the same edge,
-  // and the TEST flag is cleared a clock-to-Q and two gates after it has been read.
+  // but the TEST flag clears only through the pending flop, the closed gates and its own
+  // flop, well after this register has read it.
   assign converted = ~rearm & ~test_seen;
 
   always_ff @(posedge cap_gated or negedge awake)
