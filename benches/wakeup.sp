@@ -8,7 +8,6 @@ merit-stamp conversion 100 ns after power-up enable
 .param vcm=1.1 vth_offset=30m
 * Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
 .param code=8
-.csparam vmid={vdd/2}
 
 * SUPPLY AND PINS
 VDD vdd 0 {vdd}
@@ -64,78 +63,30 @@ CMSB msb 0 5f
 
 .control
 set num_threads=1
-save v(ft) v(stop) v(start) v(pre) v(hit) v(ovf) v(xdut.inp) v(vcm) v(xdut.pb_dac) v(xdut.xring.vbp)
+save v(vdd) v(ft) v(vth) v(vcm) v(xdut.inp) v(xdut.pb_dac) v(stop) v(start) v(en) v(pre) v(hit) v(ovf)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 tran 5n 2.16u
 
-* FALSE EDGES WHILE WAKING
-* The intended START is the FT pulse at 1560 ns. Any START rise, or PRE falling (a
-* conversion started), between PU rising and 1559 ns is a false event. EN itself rises at
-* wake-up, because the ring stays enabled while it is preset.
-meas tran tstart when v(start)=vmid rise=1 from=1461n
-meas tran tpre when v(pre)=vmid fall=1 from=1461n
-let false_edges = (tstart lt 1559n) + (tpre lt 1559n)
-
-* INPUT AND DAC BIAS AT PU + 100 NS
-meas tran vinp_wake find v(xdut.inp) at=1560n
-meas tran vcm_wake find v(vcm) at=1560n
-meas tran pb_wake find v(xdut.pb_dac) at=1560n
-meas tran pb_settled find v(xdut.pb_dac) at=2030n
-let inp_kick_mv = (vinp_wake - vcm_wake) * 1000
-let pbdac_error_mv = (pb_wake - pb_settled) * 1000
-meas tran vbp_wake find v(xdut.xring.vbp) at=1560n
-meas tran vbp_settled find v(xdut.xring.vbp) at=2030n
-let vbp_error_mv = (vbp_wake - vbp_settled) * 1000
-
-* START delay of the two conversions, against their FT pulses
-meas tran tstart_settled when v(start)=vmid rise=1 from=2039n
-let start_shift_ps = ((tstart - 1560n) - (tstart_settled - 2040n)) * 1e12
-
-* BOTH CONVERSIONS
-let kread = 0
-let codes = vector(2)
-let hits = vector(2)
-let ovfs = vector(2)
-while kread lt 2
-  let tread = 1640n + kread * 480n
-  meas tran b0 find v(code0) at=$&tread
-  meas tran b1 find v(code1) at=$&tread
-  meas tran b2 find v(code2) at=$&tread
-  meas tran b3 find v(code3) at=$&tread
-  meas tran b4 find v(code4) at=$&tread
-  meas tran b5 find v(code5) at=$&tread
-  meas tran b6 find v(code6) at=$&tread
-  meas tran b7 find v(code7) at=$&tread
-  meas tran b8 find v(code8) at=$&tread
-  meas tran b9 find v(code9) at=$&tread
-  meas tran b10 find v(code10) at=$&tread
-  meas tran bhit find v(hit) at=$&tread
-  meas tran bovf find v(ovf) at=$&tread
-  let code = (b0 gt vmid) + 2*(b1 gt vmid) + 4*(b2 gt vmid) + 8*(b3 gt vmid) + 16*(b4 gt vmid)
-  let code = code + 32*(b5 gt vmid) + 64*(b6 gt vmid) + 128*(b7 gt vmid) + 256*(b8 gt vmid)
-  let code = code + 512*(b9 gt vmid) + 1024*(b10 gt vmid)
-  let codes[kread] = code
-  let hits[kread] = bhit gt vmid
-  let ovfs[kread] = bovf gt vmid
-  let kread = kread + 1
-end
-let code_wake = codes[0]
-let code_settled = codes[1]
-echo "code_wake = $&code_wake"
-echo "code_settled = $&code_settled"
-echo "false_edges = $&false_edges"
-echo "inp_kick_mv = $&inp_kick_mv"
-echo "pbdac_error_mv = $&pbdac_error_mv"
-echo "vbp_error_mv = $&vbp_error_mv"
-echo "start_shift_ps = $&start_shift_ps"
-
-* A missed or overflowed conversion, or any false edge, counts as full scale.
-let valid = hits[0] * hits[1] * (1 - ovfs[0]) * (1 - ovfs[1]) * (false_edges eq 0)
-if valid gt 0
-  let error_lsb = abs(code_wake - code_settled)
-else
-  let error_lsb = 1152
-end
-echo "error_lsb = $&error_lsb"
+* CONVERSION WINDOWS
+* benches/wakeup.py reads both windows and prints the figures. The wake-up one starts as PU
+* reaches the rail, so that it also holds the search for false edges, and each ends 45 ns after
+* its STOP rise, past the capture at every corner.
+set tranplot = $curplot
+set wr_singlescale
+set wr_vecnames
+let cut-tstart = 1461n
+let cut-tstop = 1645n
+cutout
+wrdata wakeup_wake.txt v(vdd) v(ft) v(vth) v(vcm) v(xdut.inp) v(xdut.pb_dac) v(stop) v(start) v(en) v(pre)
++ v(hit) v(ovf) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
+setplot $tranplot
+let cut-tstart = 2025n
+let cut-tstop = 2125n
+cutout
+wrdata wakeup_settled.txt v(vdd) v(ft) v(vth) v(vcm) v(xdut.inp) v(xdut.pb_dac) v(stop) v(start) v(en) v(pre)
++ v(hit) v(ovf) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(code0) v(code1) v(code2) v(code3)
++ v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 .endc
 .end
