@@ -2,6 +2,7 @@
 .include spice/ms_bias.sp
 .include spice/ms_dac.sp
 .include spice/ms_mgro_stage.sp
+.include spice/ms_starve.sp
 .include spice/ms_mgro.sp
 .include benches/tb.inc
 .param code=8
@@ -27,7 +28,7 @@ XT4 T4 0 tb_level level={b4*vdd}
 
 * CORE
 XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac
-XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
+XRING VDD 0 IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
 
 * RING CONTROL
 * Preset to 1.0 ns, run from 1.5 ns, freeze from 40 ns to 50 ns, resume to 72 ns
