@@ -75,7 +75,8 @@ sizing: | $(SETUP_STAMP)
 
 # LAYOUT
 # The core's LVS netlist is generated from the schematics the channel simulates.
-spice/ms_tdc_core.sp: layout/core_netlist.py spice/ms_dac.sp spice/ms_mgro.sp spice/ms_mgro_stage.sp
+spice/ms_tdc_core.sp: layout/core_netlist.py spice/ms_dac.sp spice/ms_mgro.sp spice/ms_mgro_stage.sp \
+		spice/ms_mgro_read.sp spice/ms_starve.sp
 	$(PYTHON) layout/core_netlist.py $@
 
 layout: spice/ms_tdc_core.sp | $(SETUP_STAMP)

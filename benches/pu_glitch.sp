@@ -55,7 +55,7 @@ XAMP vdd 0 inp vth nb_pre op on ms_preamp
 XCMP vdd 0 op on nb_cmp pud start ms_comp
 XBIAS vdd 0 iref pu nb_pre nb_cmp pb_dac pud ms_bias
 XDAC vdd 0 pb_dac t0 t1 t2 t3 t4 idac ms_dac
-XRING vdd 0 idac en enb pre preb q0 q1 q2 q3 q4 q5 q6 q7 q8 ms_mgro
+XRING vdd 0 idac pu en enb pre preb q0 q1 q2 q3 q4 q5 q6 q7 q8 ms_mgro
 CINP inp 0 8f
 COP op 0 4f
 CON on 0 4f

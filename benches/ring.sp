@@ -1,13 +1,18 @@
-* merit-stamp ring bench: DAC and multipath ring from preset, run, freeze and resume
+* merit-stamp ring bench: DAC and multipath ring from preset, run, freeze and resume at codes 0, 16 and 31
 .include spice/ms_bias.sp
 .include spice/ms_dac.sp
 .include spice/ms_mgro_stage.sp
+.include spice/ms_mgro_read.sp
 .include spice/ms_starve.sp
 .include spice/ms_mgro.sp
 .include benches/tb.inc
-.param code=8
-.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-+ b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+
+* A row that names one code sets it with at = {code = N}. The default runs codes 0, 16 and 31.
+.param code=-1
+.csparam code_arg={code}
+.param c=16
+.param b0={floor(c/1)-2*floor(c/2)} b1={floor(c/2)-2*floor(c/4)} b2={floor(c/4)-2*floor(c/8)}
++ b3={floor(c/8)-2*floor(c/16)} b4={floor(c/16)-2*floor(c/32)}
 
 * SUPPLIES
 VDD VDD 0 {vdd}
@@ -30,12 +35,18 @@ XT4 T4 0 tb_level level={b4*vdd}
 XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac
 XRING VDD 0 IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
 
+* READ LEVEL
+* A spare node buffer, its input ramped up and down slowly, gives the node level that the logic
+* reads as high: the mean of the input at the two output crossings cancels the buffer's delay.
+XSPARE VDDB 0 NSPARE QSPARE ms_mgro_read
+VSPARE NSPARE 0 PWL(0 0 21n {vdd} 42n 0)
+
 * RING CONTROL
-* Preset to 1.0 ns, run from 1.5 ns, freeze from 40 ns to 50 ns, resume to 72 ns
+* Preset to 1.0 ns, run from 1.5 ns, freeze from 24 ns to 29 ns, resume to 42 ns
 VPRE PRE_S 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
 VPREB PREB_S 0 PWL(0 0 1n 0 1.05n {vdd})
-VEN EN_S 0 PWL(0 0 1.5n 0 1.55n {vdd} 40.013n {vdd} 40.063n 0 50.013n 0 50.063n {vdd})
-VENB ENB_S 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0 40.013n 0 40.063n {vdd} 50.013n {vdd} 50.063n 0)
+VEN EN_S 0 PWL(0 0 1.5n 0 1.55n {vdd} 24.013n {vdd} 24.063n 0 29.013n 0 29.063n {vdd})
+VENB ENB_S 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0 24.013n 0 24.063n {vdd} 29.013n {vdd} 29.063n 0)
 RPRE PRE_S PRE 100
 RPREB PREB_S PREB 100
 REN EN_S EN 100
@@ -55,80 +66,24 @@ CQ8 Q8 0 7f
 
 .control
 set num_threads=1
-save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) i(VDD) v(idac)
-tran 20p 72n
-meas tran vdd_level find v(vdd) at=1n
-let half = vdd_level / 2
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 
-* PERIOD
-meas tran t_first when v(q0)=$&half rise=3
-meas tran t_last when v(q0)=$&half rise=15
-let period_ns = (t_last - t_first) / 12 * 1e9
-meas tran idd_avg avg i(VDD) from=$&t_first to=$&t_last
-let idd_ua = -idd_avg * 1e6
-meas tran idac_v avg v(idac) from=$&t_first to=$&t_last
-
-* PHASE WIDTHS
-* After Q0 rises, Q1..Q8 switch in turn, then Q0 falls, then Q1..Q8 again, then Q0 rises.
-* Taking each node's first fall and first rise after t0 gives the 18 state edges in order.
-meas tran t0 when v(q0)=$&half rise=14
-meas tran e1 when v(q1)=$&half fall=1 td=$&t0
-meas tran e10 when v(q1)=$&half rise=1 td=$&t0
-meas tran e2 when v(q2)=$&half rise=1 td=$&t0
-meas tran e11 when v(q2)=$&half fall=1 td=$&t0
-meas tran e3 when v(q3)=$&half fall=1 td=$&t0
-meas tran e12 when v(q3)=$&half rise=1 td=$&t0
-meas tran e4 when v(q4)=$&half rise=1 td=$&t0
-meas tran e13 when v(q4)=$&half fall=1 td=$&t0
-meas tran e5 when v(q5)=$&half fall=1 td=$&t0
-meas tran e14 when v(q5)=$&half rise=1 td=$&t0
-meas tran e6 when v(q6)=$&half rise=1 td=$&t0
-meas tran e15 when v(q6)=$&half fall=1 td=$&t0
-meas tran e7 when v(q7)=$&half fall=1 td=$&t0
-meas tran e16 when v(q7)=$&half rise=1 td=$&t0
-meas tran e8 when v(q8)=$&half rise=1 td=$&t0
-meas tran e17 when v(q8)=$&half fall=1 td=$&t0
-meas tran e9 when v(q0)=$&half fall=1 td=$&t0
-meas tran e18 when v(q0)=$&half rise=1 td=$&e9
-let width = vector(18)
-let width[0] = e1 - t0
-let width[1] = e2 - e1
-let width[2] = e3 - e2
-let width[3] = e4 - e3
-let width[4] = e5 - e4
-let width[5] = e6 - e5
-let width[6] = e7 - e6
-let width[7] = e8 - e7
-let width[8] = e9 - e8
-let width[9] = e10 - e9
-let width[10] = e11 - e10
-let width[11] = e12 - e11
-let width[12] = e13 - e12
-let width[13] = e14 - e13
-let width[14] = e15 - e14
-let width[15] = e16 - e15
-let width[16] = e17 - e16
-let width[17] = e18 - e17
-let ideal = (e18 - t0) / 18
-let phase_err_max_pct = 100 * vecmax(abs(width / ideal - 1))
-let state_widest_pct = 100 * (vecmax(width) / ideal - 1)
-let state_narrowest_pct = 100 * (vecmin(width) / ideal - 1)
-
-* AFTER THE FREEZE
-meas tran r_first when v(q0)=$&half rise=2 td=50n
-meas tran r_last when v(q0)=$&half rise=8 td=50n
-let resume_period_ns = (r_last - r_first) / 6 * 1e9
-meas tran frozen_q1 find v(q1) at=45n
-meas tran frozen_q2 find v(q2) at=45n
-
-echo period_ns = $&period_ns
-echo phase_err_max_pct = $&phase_err_max_pct
-echo state_widest_pct = $&state_widest_pct
-echo state_narrowest_pct = $&state_narrowest_pct
-let width_ps = width * 1e12
-echo widths_ps $&width_ps
-echo resume_period_ns = $&resume_period_ns
-echo idd_ua = $&idd_ua
-echo idac_v = $&idac_v
+* CODES
+let single = code_arg
+if single ge 0
+  set codes = ( $&single )
+else
+  set codes = ( 0 16 31 )
+end
+foreach code $codes
+  alterparam c = $code
+  reset
+  save v(en) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4) v(xring.n5) v(xring.n6) v(xring.n7) v(xring.n8) i(VDD) v(nspare) v(qspare)
+  tran 10p 42n
+  wrdata ring_code$code v(en) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4) v(xring.n5) v(xring.n6) v(xring.n7) v(xring.n8) i(VDD) v(nspare) v(qspare)
+  destroy all
+end
 .endc
 .end

@@ -127,7 +127,7 @@ def deck(corner, code, cycles, raw):
     bits = [(code >> b) & 1 for b in range(5)]
     lines = [kit.header(corner, title="merit-stamp ring sweep across one period").rstrip()]
     lines += [f".include {os.path.join(ROOT, 'spice', name)}.sp"
-              for name in ("ms_bias", "ms_dac", "ms_mgro_stage", "ms_mgro")]
+              for name in ("ms_bias", "ms_dac", "ms_mgro_stage", "ms_mgro_read", "ms_starve", "ms_mgro")]
     lines += [f".include {os.path.join(ROOT, 'benches', 'tb.inc')}", f".include {CELLS}", "",
               "VDD VDD 0 {vdd}", "",
               "* BIAS AND DAC",
@@ -138,7 +138,7 @@ def deck(corner, code, cycles, raw):
     lines += ["XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac",
               "CNBP NB_PRE 0 15f", "CNBC NB_CMP 0 15f", "CPBD PB 0 30f", "CPUD PUD 0 10f", "CIDAC IDAC 0 10f", "",
               "* RING",
-              "XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro", "",
+              "XRING VDD 0 IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro", "",
               "* CONTROL DRIVERS",
               "* The logic's output buffers, fed with 50 ps edges. The ring stays enabled while preset.",
               f"VEN EN_S 0 {pwl(en_events, True, vdd)}",

@@ -14,7 +14,7 @@ XBIAS VDD VSS IREF PU NB_PRE NB_CMP PB_DAC PUD ms_bias
 
 * TDC CORE
 XDAC VDD VSS PB_DAC T0 T1 T2 T3 T4 IDAC ms_dac
-XRING VDD VSS IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
+XRING VDD VSS IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro
 
 * WIRE LOADS
 * Estimated from a floorplan with the front end 150 um from the core: the bias lines cross it.

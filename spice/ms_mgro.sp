@@ -17,43 +17,15 @@ XS7 VDD VSS N6 N4 N2 EN ENB VSS PREB IDAC VBP N7 ms_mgro_stage
 XS8 VDD VSS N7 N5 N3 EN ENB PRE VDD IDAC VBP N8 ms_mgro_stage
 
 * NODE BUFFERS
-* The logic reads the frozen nodes through these, so their trip points set the state edges.
-XMB0N M0 N0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB0P M0 N0 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO0N Q0 M0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO0P Q0 M0 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1N M1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB1P M1 N1 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1N Q1 M1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO1P Q1 M1 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2N M2 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB2P M2 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO2N Q2 M2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO2P Q2 M2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB3N M3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB3P M3 N3 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO3N Q3 M3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO3P Q3 M3 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4N M4 N4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB4P M4 N4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO4N Q4 M4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO4P Q4 M4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB5N M5 N5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB5P M5 N5 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO5N Q5 M5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO5P Q5 M5 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB6N M6 N6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB6P M6 N6 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO6N Q6 M6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO6P Q6 M6 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB7N M7 N7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB7P M7 N7 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO7N Q7 M7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO7P Q7 M7 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB8N M8 N8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMB8P M8 N8 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO8N Q8 M8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMO8P Q8 M8 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR0 VDD VSS N0 Q0 ms_mgro_read
+XR1 VDD VSS N1 Q1 ms_mgro_read
+XR2 VDD VSS N2 Q2 ms_mgro_read
+XR3 VDD VSS N3 Q3 ms_mgro_read
+XR4 VDD VSS N4 Q4 ms_mgro_read
+XR5 VDD VSS N5 Q5 ms_mgro_read
+XR6 VDD VSS N6 Q6 ms_mgro_read
+XR7 VDD VSS N7 Q7 ms_mgro_read
+XR8 VDD VSS N8 Q8 ms_mgro_read
 
 * ESTIMATED WIRE
 * From the first drawing of the folded loop placement (layout/node_wire.py on the extracted
@@ -104,15 +76,6 @@ CC58 N5 N8 0.34f
 CC67 N6 N7 0.15f
 CC68 N6 N8 3.65f
 CC78 N7 N8 0.25f
-CWM0 M0 VSS 0.5f
-CWM1 M1 VSS 0.5f
-CWM2 M2 VSS 0.5f
-CWM3 M3 VSS 0.5f
-CWM4 M4 VSS 0.5f
-CWM5 M5 VSS 0.5f
-CWM6 M6 VSS 0.5f
-CWM7 M7 VSS 0.5f
-CWM8 M8 VSS 0.5f
 CWBN IDAC VSS 10f
 CWBP VBP VSS 10f
 .ends

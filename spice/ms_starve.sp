@@ -13,9 +13,9 @@ XMSW RB PU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * REPLICA BRANCH
 * One branch of ms_mgro_stage with both switches on. Its footer is 7/6 of a ring footer, so the
 * loop gives the ring headers 7/6 of the footer current, which the stage needs for equal states.
-XRH RH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRH RH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XRP RPU VSS RH VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPE X VSS RPU VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPE X VSS RPU VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRNE X VDD RPD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRN RPD VDD RF VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRF RF IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=3.73 L=0.5 ad=1.082 as=1.082 pd=8.04 ps=8.04

@@ -60,7 +60,7 @@ def deck(header, netlist, vdd, counter=None):
              f".include {header}", f".include {netlist}"]
     # The drawn core where the netlist holds it, else the DAC and ring schematics
     core = "ms_tdc_core" in cells
-    for cell in ("ms_bias",) + (() if core else ("ms_dac", "ms_mgro")):
+    for cell in ("ms_bias",) + (() if core else ("ms_dac", "ms_mgro_stage", "ms_mgro_read", "ms_starve", "ms_mgro")):
         if cell not in cells:
             lines.append(f".include {os.path.join(ROOT, 'spice', cell + '.sp')}")
     lines += [f".include {os.path.join(ROOT, 'benches', 'tb.inc')}", f".include {kit_cells()}"]
@@ -83,7 +83,7 @@ def deck(header, netlist, vdd, counter=None):
     lines += ["", "* CORE",
               *(["XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core"] if core else
                 ["XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac",
-                 "XRING VDD 0 IDAC EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro"]),
+                 "XRING VDD 0 IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro"]),
               "",
               "* RING CONTROL",
               "* Preset released, then the ring enabled, through the logic's buf_2 output drivers.",
