@@ -10,15 +10,23 @@ XR1 VDD VREF VSS sky130_fd_pr__res_high_po w=0.35 l=108
 XR2 VREF RB VSS sky130_fd_pr__res_high_po w=0.35 l=108
 XMSW RB PU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* REPLICA BRANCH
-* One branch of ms_mgro_stage with both switches on. Its footer is 7/6 of a ring footer, so the
-* loop gives the ring headers 7/6 of the footer current, which the stage needs for equal states.
-XRH RH VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XRP RPU VSS RH VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* REPLICA STAGE
+* One ms_mgro_stage with all three branches switched on. Its footers are 7/6 of a ring footer, so
+* the loop gives the ring headers 7/6 of the footer current, which the stage needs for equal states.
+XRHA RHA VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XRPA RPU VSS RHA VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRHB RHB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XRPB RPU VSS RHB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRHC RHC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XRPC RPU VSS RHC VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPE X VSS RPU VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRNE X VDD RPD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRN RPD VDD RF VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRF RF IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=3.73 L=0.5 ad=1.082 as=1.082 pd=8.04 ps=8.04
+XRNA RPD VDD RFA VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRFA RFA IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=3.73 L=0.5 ad=1.082 as=1.082 pd=8.04 ps=8.04
+XRNB RPD VDD RFB VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRFB RFB IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=3.73 L=0.5 ad=1.082 as=1.082 pd=8.04 ps=8.04
+XRNC RPD VDD RFC VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRFC RFC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=3.73 L=0.5 ad=1.082 as=1.082 pd=8.04 ps=8.04
 
 * AMPLIFIER
 * X above VREF means the headers are too strong, so VBP rises.

@@ -161,3 +161,33 @@ The review (doc/design_review.rst, P1 to P7) found the proposal short in four ro
 the trim range at ss_cold, the regeneration of the pair latches before the capture, active
 power (about 4.7 to 5.0 mW against 3.6 mW) and the CI time of the ring benches. It is not built.
 Whatever cures the alternating states must first bring the drawn node load down.
+
+## Replica-biased stage on the drawn wire
+The stage was resized for the node load of the folded loop placement and its pull-up is now set
+by a replica loop rather than a fixed diode.
+- **Node wire.** A first drawing of the loop placement (stages 0, 7, 5, 3, 1 in the lower row and
+  8, 6, 4, 2 in the upper, every node run over four links) gave 24.3 to 25.1 fF a node, with
+  2.9 to 3.7 fF of it to each of the two nodes beside it in the loop. spice/ms_mgro.sp carries
+  these figures as each node's capacitance to VSS plus its coupling to every other ring node.
+- **Stage.** The headers are lvt (W 14, L 0.5), because a standard PMOS of L 0.5 has a threshold
+  near 1.0 V at ss, 1.62 V, 0 C and left no headroom for a current source with two switches in
+  series. The PMOS inputs are standard-threshold W 2, L 0.15, a third of the old lvt input's gate
+  area. The footers carry 0.8 of IDAC. The PMOS enable is W 6 and the NMOS enable W 3, a ratio
+  of two, so that both drop nearly the same charge on a node when EN falls (below).
+- **Replica loop (ms_starve).** A replica stage with all three branches switched on and footers
+  7/6 of a ring footer feeds a node X. A five-transistor amplifier compares X with VDD/2 from two
+  matched res_high_po resistors and drives VBP, so the ring headers carry 7/6 of the footer
+  current at every corner, supply, temperature and code. The ratio of 7/6 centres the state
+  spread over codes and corners, because the pull-up of a starved stage is slower than its DC
+  current says. The amplifier's tail, the reference and the replica draw nothing in sleep, where
+  a PMOS holds VBP at VDD. The block's loop has its own stability and start-up benches.
+- **Read level.** The node buffers are a cell of their own (ms_mgro_read), and the logic reads
+  the frozen nodes through them, so a state edge is where a node crosses the buffer's trip level,
+  not where the buffered Q crosses mid-rail. The ring bench reads the nodes at that level, which
+  a spare buffer with its input ramped gives in the same run, at codes 0, 16 and 31.
+- **Freeze balance.** A node frozen mid-swing moves by the charge the two enables leave on it when
+  EN falls. With enables of W 8 and 3 every node rose by about 130 mV and the decoded states
+  alternated by 0.75 LSB (`make ring-sweep`, tt, code 16). With W 6 and 3 the nodes moved about
+  55 mV and the sweep read within its 0.25 LSB step.
+- **Mismatch rows.** ring_state_mismatch is judged at the end of the trim range that each corner
+  stresses: code 16 at tt, code 31 at ss_cold and code 0 at ff_hot, with 10 seeds each.
