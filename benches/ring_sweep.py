@@ -17,6 +17,7 @@ LSB = 120e-12
 PERIOD = 18 * LSB
 STEPS = 72                    # one period in quarter-LSB steps
 STEP_LSB = 0.25
+FULL_SCALE = 1151
 RUN_PERIODS = 3
 FIRST_PRESET = 10e-9
 PRESET = 4e-9
@@ -44,6 +45,32 @@ def nearest_state(pattern):
     distances = [sum(a != b for a, b in zip(pattern, state)) for state in STATES]
     best = min(distances)
     return distances.index(best), best
+
+
+def conversion_code(pattern, count, carry, toggle):
+    """CODE, OVF and the pattern's distance from its fine state, by the rules of rtl/ms_decode.sv.
+
+    pattern is Q0..Q8 and count is COUNT0..COUNT5, each bit 0 or 1, as the logic reads them
+    after the freeze.
+    """
+    fine, distance = nearest_state(pattern)
+    count = tuple(count)
+    if len(count) != 6 or any(bit not in (0, 1) for bit in count + (carry, toggle)):
+        raise SweepError(f"not a counter reading: count {count!r}, carry {carry!r}, toggle {toggle!r}")
+
+    # Coarse correction near a Q0 rise, where the counter copy of Q0 may disagree with the phase copy
+    raw = sum(bit << k for k, bit in enumerate(count)) + (carry << 6)
+    early, late = fine <= 4, fine >= 14
+    parity_error = count[0] ^ toggle ^ late
+    if early and parity_error:
+        coarse = raw + 1
+    elif late and parity_error and raw != 0:
+        coarse = raw - 1
+    else:
+        coarse = raw
+
+    overflow = coarse >= 64
+    return (FULL_SCALE if overflow else 18 * coarse + fine), overflow, distance
 
 
 def code_widths(codes, step=STEP_LSB):

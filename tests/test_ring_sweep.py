@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -188,3 +190,93 @@ def test_nan_in_raw_file_fails(tmp_path):
     raw_file(path, ["time", "v(en)"], [[0, 1.8], [1e-9, float("nan")], [2e-9, 0]])
     with pytest.raises(ring_sweep.SweepError):
         ring_sweep.read_raw(path)
+
+
+# CONVERSION CODE
+def count_bits(value):
+    return tuple((value >> k) & 1 for k in range(6))
+
+
+def test_mid_period_state_reads_the_count_as_it_stands():
+    pattern = q_pattern(RTL_PATTERNS[8])
+    assert ring_sweep.conversion_code(pattern, count_bits(37), 0, 0) == (18 * 37 + 8, False, 0)
+    assert ring_sweep.conversion_code(pattern, count_bits(37), 0, 1) == (18 * 37 + 8, False, 0)
+
+
+def test_count_bits_are_read_lowest_first():
+    pattern = q_pattern(RTL_PATTERNS[6])
+    assert ring_sweep.conversion_code(pattern, (1, 0, 0, 0, 0, 0), 0, 1)[0] == 18 + 6
+    assert ring_sweep.conversion_code(pattern, (0, 0, 0, 0, 0, 1), 0, 0)[0] == 18 * 32 + 6
+
+
+def test_missed_q0_rise_is_added_near_the_rise():
+    pattern = q_pattern(RTL_PATTERNS[2])
+    assert ring_sweep.conversion_code(pattern, count_bits(10), 0, 0)[0] == 18 * 10 + 2
+    assert ring_sweep.conversion_code(pattern, count_bits(10), 0, 1)[0] == 18 * 11 + 2
+
+
+def test_early_q0_rise_is_taken_back_late_in_the_period():
+    pattern = q_pattern(RTL_PATTERNS[15])
+    assert ring_sweep.conversion_code(pattern, count_bits(11), 0, 0)[0] == 18 * 11 + 15
+    assert ring_sweep.conversion_code(pattern, count_bits(11), 0, 1)[0] == 18 * 10 + 15
+    assert ring_sweep.conversion_code(pattern, count_bits(0), 0, 1)[0] == 15
+
+
+def test_overflow_reads_full_scale():
+    early = q_pattern(RTL_PATTERNS[1])
+    assert ring_sweep.conversion_code(early, count_bits(63), 0, 1) == (18 * 63 + 1, False, 0)
+    assert ring_sweep.conversion_code(early, count_bits(63), 0, 0) == (1151, True, 0)
+    assert ring_sweep.conversion_code(q_pattern(RTL_PATTERNS[9]), count_bits(0), 1, 0) == (1151, True, 0)
+
+
+def test_off_table_pattern_reports_its_distance():
+    assert ring_sweep.conversion_code(q_pattern("010101111"), count_bits(3), 0, 1)[2] == 1
+    assert ring_sweep.conversion_code(q_pattern("000000000"), count_bits(3), 0, 1)[2] > 1
+
+
+@pytest.mark.parametrize("count, carry, toggle", [
+    ((1, 0, 0, 0, 0), 0, 0),
+    ((1, 0, 0, 0, 0, 0, 0), 0, 0),
+    ((1, 0, 2, 0, 0, 0), 0, 0),
+    ((1, 0, 0, 0, 0, 0), None, 0),
+    ((1, 0, 0, 0, 0, 0), 0, 0.5),
+])
+def test_garbled_counter_reading_is_rejected(count, carry, toggle):
+    with pytest.raises(ring_sweep.SweepError):
+        ring_sweep.conversion_code(q_pattern(RTL_PATTERNS[0]), count, carry, toggle)
+
+
+def test_conversion_code_matches_the_rtl(tmp_path):
+    """Every ring pattern against ms_decode in Icarus, at counts around both ends and a carry."""
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    cases = [(pattern, count, carry, toggle) for pattern in range(512) for count in (0, 1, 30, 62, 63)
+             for carry in (0, 1) for toggle in (0, 1)]
+    vectors = tmp_path / "vectors.txt"
+    vectors.write_text("".join(f"{p:03x} {c:02x} {carry} {toggle}\n" for p, c, carry, toggle in cases))
+    bench = tmp_path / "decode_tb.sv"
+    bench.write_text(f"""
+module decode_tb;
+  logic [8:0] ring; logic [5:0] count; logic carry, toggle;
+  logic [4:0] fine; logic [10:0] code; logic overflow;
+  int file, status;
+  ms_decode dut (.ring(ring), .count(count), .carry(carry), .toggle(toggle),
+                 .fine(fine), .code(code), .overflow(overflow));
+  initial begin
+    file = $fopen("{vectors}", "r");
+    while (!$feof(file)) begin
+      status = $fscanf(file, "%h %h %b %b\\n", ring, count, carry, toggle);
+      if (status == 4) begin #1 $display("%0d %0d", code, overflow); end
+    end
+    $finish;
+  end
+endmodule
+""")
+    image = tmp_path / "decode_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "decode_tb", "-o", str(image), str(bench),
+                    os.path.join(root, "rtl", "ms_decode.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout.split("\n")
+    results = [tuple(int(v) for v in line.split()) for line in lines if re.fullmatch(r"\d+ [01]", line.strip())]
+    assert len(results) == len(cases)
+    for (pattern, count, carry, toggle), (code, overflow) in zip(cases, results):
+        bits = tuple((pattern >> k) & 1 for k in range(9))
+        assert ring_sweep.conversion_code(bits, count_bits(count), carry, toggle)[:2] == (code, bool(overflow))
