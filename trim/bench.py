@@ -6,11 +6,13 @@ import subprocess
 import sys
 import time
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import ring_sweep  # noqa: E402
 import search  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_TEMP = 27
 
 # "msb" times MSB from the counter's kit cells at transistor level. "q0" times the same 32
@@ -24,6 +26,17 @@ START_UP = 8e-9
 MARGIN = 1.5                  # stop time past the expected edge, which autostop makes free
 STEP = 50e-12
 COUNTER = "ms_count_test_gates.sp"
+
+# CONVERSIONS
+# The LSB row is the transfer slope, so the found code converts a short and a long run of the
+# ring from preset. Each run is frozen by EN falling and read READ_AFTER later, about where the
+# capture tap reads it at tt. The long run is cut to RANGE_PERIODS of the found code where it
+# would not fit (an LSB under 116.5 ps), so that the count stays clear of overflow.
+SHORT_RUN = 20e-9
+LONG_RUN = 130e-9
+RANGE_PERIODS = 62
+READ_AFTER = 5e-9
+NEVER = 1.0                   # freeze time of the timing runs, past any stop time
 
 
 class BenchError(RuntimeError):
@@ -69,7 +82,7 @@ def deck(header, netlist, vdd, counter=None):
     lines += ["* The search runs at reltol 1e-3 to fit its CPU budget. Against 1e-4 the 32-period time",
               "* moved by 0.14% at tt, code 10.",
               ".option reltol=1e-3",
-              ".param b0=0 b1=0 b2=0 b3=0 b4=0 supply_step=0",
+              f".param b0=0 b1=0 b2=0 b3=0 b4=0 supply_step=0 freeze_at={NEVER}",
               "VDD VDD 0 {vdd+supply_step}",
               "",
               "* BIAS",
@@ -90,8 +103,11 @@ def deck(header, netlist, vdd, counter=None):
               "* 50 ps edges through 100 ohm at the driver inputs.",
               f"VPRE PRE_S 0 PWL(0 {{vdd}} {PRESET_END} {{vdd}} {PRESET_END + 50e-12} 0)",
               f"VPREB PREB_S 0 PWL(0 0 {PRESET_END} 0 {PRESET_END + 50e-12} {{vdd}})",
-              f"VEN EN_S 0 PWL(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {{vdd}})",
-              f"VENB ENB_S 0 PWL(0 {{vdd}} {ENABLE_AT} {{vdd}} {ENABLE_AT + 50e-12} 0)"]
+              "* EN falls at freeze_at, which only the conversions bring inside the run.",
+              f"VEN EN_S 0 PWL(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {{vdd}} {{freeze_at}} {{vdd}} "
+              "{freeze_at+50e-12} 0)",
+              f"VENB ENB_S 0 PWL(0 {{vdd}} {ENABLE_AT} {{vdd}} {ENABLE_AT + 50e-12} 0 {{freeze_at}} 0 "
+              "{freeze_at+50e-12} {vdd})"]
     for pin in ("PRE", "PREB", "EN", "ENB"):
         lines += [f"R{pin} {pin}_S {pin}_A 100", buf(f"out_{pin.lower()}", f"{pin}_A", pin, "buf_2")]
     lines += ["", "* LOGIC INPUT BUFFERS",
@@ -122,14 +138,20 @@ def deck(header, netlist, vdd, counter=None):
     return "\n".join(lines) + "\n"
 
 
+def run_times(period):
+    """The short and the long run of the conversions, for a ring period."""
+    return SHORT_RUN, min(LONG_RUN, RANGE_PERIODS * period)
+
+
 # SESSION
 class Session:
     def __init__(self, path, work, name="ngspice"):
+        self.work = work
         self.log = open(os.path.join(work, name + ".log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", path], cwd=work, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
-        self.run(["set num_threads=1"])
+        self.run(["set num_threads=1", "set filetype=binary"])
 
     def run(self, commands):
         self.count += 1
@@ -199,6 +221,44 @@ class Core:
               f"(LSB {search.lsb_of(value) * 1e12:.2f} ps)", flush=True)
         return value
 
+    def bits(self, code):
+        return [f"alterparam b{b}={(code >> b) & 1}" for b in range(5)]
+
+    def converted(self, code, run):
+        """CODE of a run of the ring from preset, frozen by EN falling run seconds after it rose."""
+        freeze = ENABLE_AT + run
+        read = freeze + READ_AFTER
+        name = f"frozen_{run * 1e9:.0f}ns.raw"
+        path = os.path.join(self.session.work, name)
+        if os.path.exists(path):
+            os.remove(path)
+        # The deck's MSB measure fails in these runs, since MSB cannot fall inside 64 periods,
+        # and the state is read from the vectors rather than by measures. A tran start time is
+        # not used, because autostop then ends the run at once.
+        self.session.run(self.bits(code) + [
+            f"alterparam freeze_at={freeze:.6e}", "reset", f"option temp={self.temp}",
+            "save " + " ".join(measure.FROZEN),
+            f"tran {STEP} {read:.6e}",
+            f"write {name} " + " ".join(measure.FROZEN),
+            "destroy all", f"alterparam freeze_at={NEVER}"])
+        try:
+            state = measure.frozen_state(ring_sweep.read_raw(path), self.vdd, read)
+            value, overflow, distance = ring_sweep.conversion_code(**state)
+        except ring_sweep.SweepError as error:
+            raise BenchError(f"the run of {run * 1e9:.3f} ns: {error}") from error
+        pattern = "".join(str(b) for b in reversed(state["pattern"]))
+        count = sum(bit << k for k, bit in enumerate(state["count"]))
+        print(f"run {run * 1e9:.3f} ns at code {code}: Q8..Q0 {pattern}, count {count}, carry {state['carry']}, "
+              f"toggle {state['toggle']}, CODE {value}", flush=True)
+        # A pattern two or more bits from every state is no ring state, and an overflow is no
+        # conversion, so neither gives a code.
+        if distance > 1:
+            raise BenchError(f"the run of {run * 1e9:.3f} ns froze Q8..Q0 at {pattern}, {distance} bits "
+                             "from every ring state")
+        if overflow:
+            raise BenchError(f"the run of {run * 1e9:.3f} ns overflowed the counter")
+        return value
+
     def timed(self, code):
         half = self.vdd / 2
         if TIMING == "msb":
@@ -211,7 +271,7 @@ class Core:
             measures = [f"meas tran q0_first when v(q0)={half} rise=32",
                         f"meas tran q0_last when v(q0)={half} rise=64"]
             parse = measure.q0_span
-        bits = [f"alterparam b{b}={(code >> b) & 1}" for b in range(5)]
+        bits = self.bits(code)
         stop = START_UP + 64 * self.expected_period(code) * MARGIN
         for attempt in range(2):
             # The temperature is set after reset, because reset restores the deck's own .temp.
@@ -249,8 +309,20 @@ def main():
         if result.short:
             print(f"range_short = 1 (code {result.code} is {(result.lsb / search.TARGET_LSB - 1) * 100:+.1f}% off)")
         if sys.argv[1] == "trim":
-            print(f"lsb_ps = {result.lsb * 1e12:.3f}")
             print(f"code = {result.code}")
+            print(f"lsb_free_ps = {result.lsb * 1e12:.3f}")
+
+            # TRIM RANGE
+            high_times = dict(result.timed)
+            for code in (0, search.CODES - 1):
+                if code not in high_times:
+                    high_times[code] = core.high_time(code)
+            slowest, fastest = (high_times[code] / search.PERIODS for code in (0, search.CODES - 1))
+            if not slowest > fastest:
+                raise BenchError(f"the period at code 0 ({slowest * 1e9:.4f} ns) is not longer than at "
+                                 f"code {search.CODES - 1} ({fastest * 1e9:.4f} ns)")
+            print(f"period_code0_ns = {slowest * 1e9:.4f}")
+            print(f"period_code31_ns = {fastest * 1e9:.4f}")
 
             # SUPPLY SENSITIVITY
             # The found code timed again 10 mV up, the supply's share of the LSB's error budget.
@@ -258,6 +330,16 @@ def main():
             raised = core.timed(result.code)
             session.run(["alterparam supply_step=0"])
             print(f"lsb_supply_pct_per_10mv = {(raised / result.high_time - 1) * 100:.3f}")
+
+            # TRANSFER SLOPE
+            # TRIM_TIMING=q0 leaves the counter out, so it has no conversion and prints no lsb_ps.
+            if TIMING == "msb":
+                runs = run_times(result.high_time / search.PERIODS)
+                codes = [core.converted(result.code, run) for run in runs]
+                slope = measure.transfer_slope(*zip(runs, codes))
+                print(f"conversion_short_code = {codes[0]}")
+                print(f"conversion_long_code = {codes[1]}")
+                print(f"lsb_ps = {slope * 1e12:.3f}")
         else:
             core.set_temp(temp)
             drifted = core.high_time(result.code)

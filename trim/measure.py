@@ -60,3 +60,41 @@ def rerun_stop(text, first, margin):
     if not value > 0:
         raise MeasureError(f"{first} = {value} is not a positive time")
     return 2 * value * margin
+
+
+# FROZEN RING
+FROZEN = [f"v(q{k})" for k in range(9)] + [f"v(count{k})" for k in range(5)] + ["v(msb)", "v(carry)", "v(toggle)"]
+
+
+def frozen_state(signals, vdd, read_at, tolerance=1e-12):
+    """Q0..Q8, COUNT0..COUNT5 (MSB), CARRY and TOGGLE at read_at, each read against VDD/2.
+
+    signals holds the vectors of a transient by lower-case name, and read_at must be its last
+    time, where the transient stopped.
+    """
+    missing = [name for name in ["time"] + FROZEN if name not in signals]
+    if missing:
+        raise MeasureError("the simulator output lacks " + ", ".join(missing))
+    end = float(signals["time"][-1])
+    if abs(end - read_at) > tolerance:
+        raise MeasureError(f"the run ends at {end:.6g} s, not at the read time {read_at:.6g} s")
+
+    def bit(name):
+        value = float(signals[name][-1])
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {value} at the read time")
+        return int(value > vdd / 2)
+
+    return dict(pattern=tuple(bit(name) for name in FROZEN[:9]), count=tuple(bit(name) for name in FROZEN[9:15]),
+                carry=bit("v(carry)"), toggle=bit("v(toggle)"))
+
+
+def transfer_slope(first, second):
+    """Run time per code between two conversions, each given as (run time, code)."""
+    (run_a, code_a), (run_b, code_b) = sorted([first, second])
+    if not run_b > run_a:
+        raise MeasureError(f"the two runs are both {run_a:.6g} s long")
+    if not code_b > code_a:
+        raise MeasureError(f"the code does not rise with the run time ({run_a:.6g} s: {code_a}, "
+                           f"{run_b:.6g} s: {code_b})")
+    return (run_b - run_a) / (code_b - code_a)
