@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel ring-sweep crossed test check signoff sizing clean layout layout-png
+.PHONY: all channel ring-sweep crossed freeze-offset test check signoff sizing clean layout layout-png
 
 all: logic-cosim logic-gates layout
 
@@ -43,6 +43,13 @@ crossed-%:
 	  cat $$run.time >> $$run.log; rm -f $$run.time; \
 	  grep -E "^($* |row |cpu: )" $$run.log; \
 	done
+
+# FREEZE OFFSET
+# One interval converted on the whole channel at each locked corner, with VDD 10 mV down and up
+# and at 0, 27 and 70 C, at the corner's trimmed code. A design run outside CI, two runs side by
+# side. Runs and logs are in build/freeze, and the table and coefficients are printed at the end.
+freeze-offset: all
+	$(PYTHON) benches/freeze_offset.py run
 
 # OWN TESTS, THEN SIGN-OFF
 test: all
