@@ -43,6 +43,15 @@ XP1 ft 0 tb_ft_pulse_cosim t0={tp1} amp={amp}
 .csparam tp0={tp0}
 .csparam tp1={tp1}
 
+* CAPTURE STEP HINT
+* At ss_cold, 1.61 V the Icarus shim reported a time reversal 18.5 ns after STOP rose in window 0,
+* where STOP_CAP captures and presets the frozen ring, and the run was void. The hint holds steps
+* under one tick from 16.5 ns to 20 ns after each STOP rise. That covers the capture at ss_cold
+* from 0 C to 70 C and 1.61 V to 1.63 V, which STOP_LATE at 11.1 to 12.0 ns puts at about 17.3
+* to 18.7 ns. The capture comes earlier at tt and ff_hot, where no report was met.
+XH0 0 tb_step_hint t0=226.55n span=3.5n
+XH1 0 tb_step_hint t0=336.55n span=3.5n
+
 * CHANNEL AND LOGIC
 XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 ms_channel
