@@ -94,7 +94,7 @@ def deck(header, netlist, vdd, counter=None):
               "* TRIM PINS"]
     lines += [f"XT{b} T{b} 0 tb_level level={{b{b}*vdd}}" for b in range(5)]
     lines += ["", "* CORE",
-              *(["XCORE VDD 0 PB T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core"] if core else
+              *(["XCORE VDD 0 PB PU T0 T1 T2 T3 T4 EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_tdc_core"] if core else
                 ["XDAC VDD 0 PB T0 T1 T2 T3 T4 IDAC ms_dac",
                  "XRING VDD 0 IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro"]),
               "",
