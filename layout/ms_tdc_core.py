@@ -14,28 +14,35 @@ DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units arou
 STAGES = 9
 STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5 on its inputs A, B, C
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
-HEAD = (5.0, 0.5)                  # XMHx, starved header
-FOOT = (2.5, 0.5)                  # XMFx, starved footer
-IN_P = (1.5, 0.35)                 # XMPx
-IN_N = (0.84, 0.15)                # XMNx
-IN_P_LVT, IN_N_LVT = True, True    # inputs drawn as lvt devices
-EN_P = (4.0, 0.15)                 # XMPE
-EN_N = (2.0, 0.15)                 # XMNE
+HEAD = (14.0, 0.5)                 # XMHx, starved header, lvt
+FOOT = (3.2, 0.5)                  # XMFx, starved footer
+IN_P = (2.0, 0.15)                 # XMPx
+IN_N = (0.84, 0.15)                # XMNx, lvt
+EN_P = (6.0, 0.15)                 # XMPE
+EN_N = (3.0, 0.15)                 # XMNE
 PRE_P = (3.0, 0.15)                # XMPP
 PRE_N = (1.5, 0.15)                # XMNP
-BUF1_N, BUF1_P = (0.42, 0.15), (0.84, 0.15)   # XMBkN, XMBkP
-BUF2_N, BUF2_P = (0.84, 0.15), (1.68, 0.15)   # XMOkN, XMOkP
+READ_N, READ_P = (0.84, 0.15), (2.0, 0.15)            # both inverters of ms_mgro_read
 TRIM_INV_N, TRIM_INV_P = (0.42, 0.15), (0.42, 0.15)   # XMINk, XMIPk
 TRIM_DRV_N, TRIM_DRV_P = (0.42, 0.15), (0.84, 0.15)   # XMDNk, XMDPk
 SWITCH_N, SWITCH_P = (0.42, 0.15), (0.42, 0.15)       # XMSk, XMUk
-BIAS_DN = (4.0, 0.5)                # XMDN
-BIAS_CN = (2.5, 0.5)                # XMCN
-BIAS_DP = (4.0, 0.5)                # XMDP
 DECAP_PB = (4.0, 4.0)              # XMCPB
+
+# STARVE BIAS (ms_starve; the replica's header, input and enables are the stage's own sizes)
+BIAS_DN = (4.0, 0.5)               # XMDN, IDAC diode
+REPLICA_FOOT = (3.73, 0.5)         # XRF
+SLEEP_P, SWITCH_REF = (1.0, 0.15), (1.0, 0.15)        # XMSL, XMSW
+AMP_IN = (2.0, 0.5)                # XM1, XM2, lvt
+AMP_LOAD = (2.0, 0.5)              # XM3, XM4
+AMP_TAIL = (1.0, 0.5)              # XM5
+REF_R = (0.35, 108.0)              # XR1, XR2, res_high_po w and l
+REF_SEGMENTS = 2                   # stripes per resistor, even, interleaved ABBA between two dummies
+CAP_VBP = (10.0, 5.0)              # XMC, lvt
 
 # FOLDING (widest finger drawn, so that every diffusion stays within 15 um of a tap for LU.2 and LU.3)
 FINGER_P = 10.0       # P devices of both rows
-FINGER_N = 2.5        # N devices of both rows, so that the bias diode folds to the height of a footer
+FINGER_N = 3.2        # N devices of both rows, so that XMNE is one finger and the footers fold with the headers
+FINGER_CAP = 5.0      # XMC, beside the resistors
 FINGER_DAC = 3.0      # DAC units, always an even count so that neighbouring units share VDD
 
 # RING PLACEMENT
@@ -53,6 +60,7 @@ NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+RPM, POLY_RES = (86, 20), (66, 13)
 PIN_TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # RULES USED (um)
@@ -136,10 +144,12 @@ def fingers(devices, widest, even=False):
 
 
 class Mos:
-    """One transistor: type 'n' or 'p', W, L, lvt, and the nets of its left, gate and right terminals."""
+    """One transistor: type 'n' or 'p', W, L, lvt, and the nets of its left, gate and right terminals.
+    gate_dx moves the gate contact off the gate centre, and pitch sets the least gate to contact pitch."""
 
-    def __init__(self, kind, size, nets, lvt=False):
+    def __init__(self, kind, size, nets, lvt=False, gate_dx=0.0, pitch=SD_MIN):
         self.kind, (self.total, self.l), self.lvt = kind, size, lvt
+        self.gate_dx, self.pitch = gate_dx, pitch
         left, self.gate, right = nets.split()
         self.ends = (left, right)
         self.fold(1)
@@ -156,7 +166,7 @@ class Mos:
         self.left, self.right = self.contacts[0], self.contacts[-1]
 
     def sd(self):
-        return max(self.l / 2 + 0.055 + CUT / 2, SD_MIN)
+        return max(self.l / 2 + 0.055 + CUT / 2, self.pitch)
 
 
 def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=None):
@@ -322,8 +332,8 @@ class Row:
                 local = [net for net in set(m.contacts) if m.contacts.count(net) > 1
                          and net not in RAILS and net.split("@")[0] not in self.slots]
                 assert len(local) <= 1, f"{m.contacts} needs two straps"
-                pins[key] = draw_mos(d, m, x, edge, face, sd, skip=skip, lvt_sides=lvt_sides,
-                                     strap=local[0] if local else None)
+                pins[key] = draw_mos(d, m, x, edge, face, sd, gate_dx=m.gate_dx, skip=skip,
+                                     lvt_sides=lvt_sides, strap=local[0] if local else None)
             nf = (pdev or ndev).nf
             for t in list(range(1 if before else 0, nf + 1)) + ["g"]:
                 pnet = (pdev.gate if t == "g" else pdev.contacts[t]) if pdev else None
@@ -355,7 +365,7 @@ class Row:
                 if t != "g":
                     self.d.mcon(x, yc)
                 vias.append((x, y, pnet))
-                hi = y - 0.16
+                hi, x_hi = y - 0.16, x
         if nnet is not None and nnet != pnet:
             (x, yc), (_, yf) = pins["n"][t]
             if nnet == "VSS":
@@ -368,7 +378,7 @@ class Row:
                     self.d.mcon(x, yc)
                 vias.append((x, y, nnet))
                 lo = y + 0.16
-        if hi is not None and lo is not None:
+        if hi is not None and lo is not None and abs(x - x_hi) < STUB + 0.14 - 1e-6:
             assert hi - lo >= 0.14, f"stubs of {pnet} and {nnet} collide at x={x:.2f}"
 
     def tracks(self, vias):
@@ -422,9 +432,10 @@ def pack(row, items, x, share=False):
 # SHD (VDD) and SHS (VSS) shield the bias lines VBP and IDAC from the enable and preset lines.
 # The pins sit below the middle of the row, so the upper row's drops come out shorter than the
 # lower row's. Every fold is then lengthened rather than shortened, and the fold turns keep apart.
-CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "pd": 5, "T": 5, "M": 5,
-              "A": 6, "TB": 6, "Q": 6, "B": 7, "TD": 7, "C": 8, "G0": 8, "G1": 8, "G2": 8, "G3": 8,
-              "G4": 8, "Gbase": 8, "Y": 9, "EN": 10, "PRE": 11, "SHS": 12, "IDAC": 13}
+CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "pd": 5, "T": 5, "M": 5, "PU": 5,
+              "TAIL": 5, "A": 6, "TB": 6, "Q": 6, "RB": 6, "B": 7, "TD": 7, "D1": 7, "C": 8, "G0": 8, "G1": 8,
+              "G2": 8, "G3": 8, "G4": 8, "Gbase": 8, "X": 8, "Y": 9, "VREF": 9, "EN": 10, "PRE": 11,
+              "SHS": 12, "IDAC": 13}
 CORE_GLOBAL = ["VBP", "SHD", "ENB", "PREB", "EN", "PRE", "SHS", "IDAC"]
 
 
@@ -434,23 +445,22 @@ def mirror(m):
 
 
 def cell_columns(k):
-    """Stage k and its node buffer: three starved branches, enable, preset and two inverters. Branch B
-    is mirrored, so that every column but the last continues the diffusion of the one before it."""
+    """Stage k and its node buffer: three starved branches, enable, preset and the two inverters of
+    ms_mgro_read. Branch B is mirrored, so that the columns run in three diffusions."""
     s = f"@{k}"
     high = k in PRESET_HIGH
     cols = []
     for inp in "ABC":
-        head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}"), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
-        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}", lvt=IN_P_LVT),
-                  Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=IN_N_LVT))
+        head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}", lvt=True), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
+        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}"), Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
         if inp == "B":
             head, branch = [tuple(mirror(m) for m in col) for col in (branch, head)]
         cols += [head, branch]
     cols.append((Mos("p", EN_P, f"pu{s} ENB Y{s}"), Mos("n", EN_N, f"pd{s} EN Y{s}")))
     cols.append((Mos("p", PRE_P, f"Y{s} {'PREB' if high else 'VDD'} VDD"),
                  Mos("n", PRE_N, f"Y{s} {'VSS' if high else 'PRE'} VSS")))
-    cols.append((Mos("p", BUF1_P, f"VDD Y{s} M{s}"), Mos("n", BUF1_N, f"VSS Y{s} M{s}")))
-    cols.append((Mos("p", BUF2_P, f"Q{s} M{s} VDD"), Mos("n", BUF2_N, f"Q{s} M{s} VSS")))
+    cols.append((Mos("p", READ_P, f"VDD Y{s} M{s}"), Mos("n", READ_N, f"VSS Y{s} M{s}")))
+    cols.append((Mos("p", READ_P, f"Q{s} M{s} VDD"), Mos("n", READ_N, f"Q{s} M{s} VSS")))
     return cols
 
 
@@ -563,9 +573,20 @@ def draw_ring(d, wires, landings):
     return min(xs), max(xs)
 
 
-# TRIM LOGIC, BIAS AND DECOUPLING
+# TRIM LOGIC, STARVE BIAS AND DECOUPLING
 def periphery_columns():
-    """Bias and decoupling for the lower row, trim logic for the upper row."""
+    """Starve bias and PB decoupling for the lower row, trim logic for the upper row. The replica's
+    switches are tied on through the shields, SHS over the P gates and SHD under the N gates, with
+    their gate contacts set apart so that the two stubs pass each other."""
+    off = {"gate_dx": 0.2, "pitch": 0.6}
+    bias = [(Mos("p", DECAP_PB, "VDD PB VDD"), Mos("n", SWITCH_REF, "VSS PU RB")),
+            (Mos("p", SLEEP_P, "VBP PU VDD"), Mos("n", BIAS_DN, "IDAC IDAC VSS")),
+            (Mos("p", AMP_LOAD, "D1 D1 VDD"), Mos("n", AMP_IN, "D1 X TAIL", lvt=True)),
+            (Mos("p", AMP_LOAD, "VDD D1 VBP"), Mos("n", AMP_IN, "TAIL VREF VBP", lvt=True)),
+            (None, Mos("n", AMP_TAIL, "TAIL IDAC VSS")),
+            (Mos("p", HEAD, "VDD VBP RH", lvt=True), Mos("n", REPLICA_FOOT, "VSS IDAC RF")),
+            (Mos("p", IN_P, "RH SHS RPU", gate_dx=-0.2, pitch=0.6), Mos("n", IN_N, "RF SHD RPD", lvt=True, **off)),
+            (Mos("p", EN_P, "RPU SHS X", gate_dx=-0.2, pitch=0.6), Mos("n", EN_N, "RPD SHD X", **off))]
     trim = []
     for k in range(len(DAC_GROUPS)):
         s = f"@{k}"
@@ -573,8 +594,6 @@ def periphery_columns():
         trim.append((Mos("p", TRIM_DRV_P, f"VDD TB{s} TD{s}"), Mos("n", TRIM_DRV_N, f"VSS TB{s} TD{s}")))
         trim.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
     trim.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
-    bias = [(Mos("p", BIAS_DP, "VDD VBP VBP"), Mos("n", BIAS_CN, "VSS IDAC VBP")),
-            (Mos("p", DECAP_PB, "VDD PB VDD"), None), (None, Mos("n", BIAS_DN, "VSS IDAC IDAC"))]
     return bias, trim
 
 
@@ -726,6 +745,99 @@ def draw_dac(d, x0, y0, bus_x):
             "vdd": (g.vdd_bus, ry0 + 0.3), "box": box}
 
 
+# REFERENCE BAND
+# XMC and the two resistors lie under the lower row. The resistors are interleaved ABBA, each in
+# straight stripes joined at alternate ends, with a dummy stripe tied to VSS on either side.
+REF_HEAD = 2.08       # poly from the body to the stripe's end, over a 2 um licon slot
+REF_GAP = 0.48        # stripe to stripe
+
+
+def draw_reference(d, x, top, links=None):
+    """The band from x, top edge at top. Returns the guard ring's inner edge under it and, for each
+    net that rises to the lower row, the x range that its stack may take and the stack's y. With
+    links (x of each net's drop), draws the stacks and the met1 from the resistors' heads to them."""
+    cap = Mos("p", CAP_VBP, "VDD VBP VDD", lvt=True)
+    cap.fold(fingers([cap], lambda m: FINGER_CAP))
+    sd, end = cap.sd(), CUT / 2 + DIFF_END
+    edge, x1 = top - 0.6, x + 2 * (cap.nf * sd + end)
+    far = edge - cap.w
+    y_tap = far - FAR_GAP - TAP_H / 2
+    pins = draw_mos(d, cap, (x + x1) / 2, edge, +1, sd, strap="VDD")
+    tap_strip(d, "n", x, x1, y_tap)
+    d.rect(LI, x + end, y_tap, x1 - end, far - STRAP_GAP)
+    d.rect(PSDM, x - IMPLANT_OVER, far - IMPLANT_OVER, x1 + IMPLANT_OVER, edge + IMPLANT_OVER)
+    d.rect(NWELL, x - WELL_OVER, y_tap - TAP_H / 2 - WELL_OVER, x1 + WELL_OVER, edge + WELL_OVER)
+    (_, y_gate), _ = pins["g"]
+    d.rect(MET1, x, y_gate - 0.15, x1, y_gate + 0.15)
+
+    w, l = REF_R
+    order = "D" + "ABBA" * (REF_SEGMENTS // 2) + "D"
+    xr = x1 + 1.2
+    xb = xr + REF_HEAD + l / REF_SEGMENTS
+    ys = [top - 0.46 - w / 2 - (len(order) - 1 - i) * (w + REF_GAP) for i in range(len(order))]
+    for y in ys:
+        d.rect(POLY, xr, y - w / 2, xb + REF_HEAD, y + w / 2)
+        d.rect(POLY_RES, xr + REF_HEAD, y - w / 2, xb, y + w / 2)
+        d.rect(NPC, xr - 0.095, y - w / 2 - 0.095, xb + REF_HEAD + 0.095, y + w / 2 + 0.095)
+        for a in (xr + 0.08, xb):
+            d.rect(LICON, a, y - 0.095, a + 2.0, y + 0.095)
+            d.rect(LI, a - 0.08, y - w / 2, a + 2.08, y + w / 2)
+    d.rect(PSDM, xr - 0.11, ys[0] - w / 2 - 0.11, xb + REF_HEAD + 0.11, ys[-1] + w / 2 + 0.11)
+    d.rect(RPM, xr - 0.2, ys[0] - w / 2 - 0.46, xb + REF_HEAD + 0.2, top)
+    heads = {"l": xr + 0.08, "r": xb}
+
+    def metal(i, side):
+        a = heads[side]
+        cuts(d, MCON, a, a + 2.0, 1.8, 0.36, ys[i])
+        d.rect(MET1, a - 0.05, ys[i] - 0.125, a + 2.05, ys[i] + 0.125)
+
+    # series joins at alternate ends, li between neighbours and met1 over the other resistor's heads
+    chains = [[i for i, c in enumerate(order) if c == name] for name in "AB"]
+    for chain in chains:
+        for j, (a, b) in enumerate(zip(chain, chain[1:])):
+            side = "lr"[j % 2 == 0]
+            if b == a + 1:
+                d.rect(LI, heads[side], ys[a], heads[side] + 2.0, ys[b])
+            else:
+                metal(a, side)
+                metal(b, side)
+                d.rect(MET1, heads[side] + 0.87, ys[a], heads[side] + 1.13, ys[b])
+    (a_first, a_last), (b_first, b_last) = [(c[0], c[-1]) for c in chains]
+    assert b_last + 1 == a_last, "the VREF ends must be neighbours"
+    d.rect(LI, heads["l"], ys[b_last], heads["l"] + 2.0, ys[a_last])
+    for i in (a_first, b_first, a_last):
+        metal(i, "l")
+    d.rect(MET1, heads["l"] + 1.2, y_tap, heads["l"] + 1.46, ys[a_first])
+    d.rect(MET1, x1 - 0.3, y_tap - RAIL / 2, heads["l"] + 1.46, y_tap + RAIL / 2)
+
+    # dummies to the guard ring below and to the lower row's VSS strip above
+    bottom = y_tap - TAP_H / 2 - WELL_OVER - 0.6
+    for a in heads.values():
+        d.rect(LI, a + 0.5, bottom - TAP_H / 2, a + 0.85, ys[0])
+        d.rect(LI, a + 0.5, ys[-1], a + 0.85, top + 0.7)
+
+    ranges = {"VREF": (x + 0.7, xr, ys[a_last]), "RB": (x + 0.7, xr, ys[b_first]),
+              "VBP": (x + 0.7, x1 - 0.2, y_gate), "SHD": (x + 0.7, x1 - 0.2, y_tap)}
+    for net, lx in (links or {}).items():
+        d.stack13(lx - 0.45, ranges[net][2])
+        if net in ("VREF", "RB"):
+            d.rect(MET1, lx - 0.6, ranges[net][2] - 0.125, xr + 0.5, ranges[net][2] + 0.125)
+    return bottom, ranges
+
+
+def place_drops(taken, wanted, gap=0.7):
+    """An x in each (lo, hi) of wanted, at least gap from those taken and from each other."""
+    found = []
+    for lo, hi in wanted:
+        x = snap(lo)
+        while any(abs(x - t) < gap for t in taken):
+            x = snap(x + 0.05)
+        assert x <= hi, f"no room for a drop between {lo:.2f} and {hi:.2f}"
+        taken.append(x)
+        found.append(x)
+    return found
+
+
 # TOP LEVEL
 def drop(d, x, y0, y1):
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
@@ -765,7 +877,7 @@ def join_dac(d, dac, core, per):
 
 
 def pins(d, rows, cells, per, q_y, x0, right, bottom):
-    """Controls and upper Q at the right edge, trim code, PB and lower Q at the bottom."""
+    """Controls and upper Q at the right edge, trim code, PB, PU and lower Q at the bottom."""
     lower, upper = rows
     upper_q = list(zip(range(LOWER, STAGES), q_y))
     for q, y in upper_q:
@@ -776,7 +888,7 @@ def pins(d, rows, cells, per, q_y, x0, right, bottom):
         d.rect(MET2, x, y - TRACK / 2, right, y + TRACK / 2)
         d.label(MET2, name, right - 0.3, y)
     ins = [(f"T{k}", x, upper.slot_y("T")) for k, x in enumerate(per["t_x"])]
-    ins += [("PB", per["pb_x"], upper.slot_y("PB"))]
+    ins += [("PB", per["pb_x"], upper.slot_y("PB")), ("PU", per["pu_x"], lower.slot_y("PU"))]
     ins += [(f"Q{LOOP[q]}", cell["q"], lower.slot_y("Q")) for q, cell in enumerate(cells) if cell["row"] == 0]
     for name, x, y in ins:
         drop(d, x, bottom, y + 0.2)
@@ -790,10 +902,12 @@ def build_top(d):
     x0 = 0.0
     rows = lower, upper = Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0), Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0)
     bias, trim = periphery_columns()
-    _, bias_end = pack(lower, bias, x0 + 2.0)
+    bias_x, bias_end = pack(lower, bias, x0 + 2.0, share=True)
     trim_x, trim_end = pack(upper, trim, x0 + 2.0)
     pitch = cell_pitch()
-    cells = place_ring(rows, max(bias_end, trim_end - pitch - UPPER_SHIFT) + 1.0, pitch)
+    # the trim inputs drop through the lanes' row left of the lanes
+    last_inverter = trim_x[3 * len(DAC_GROUPS) - 3]
+    cells = place_ring(rows, max(bias_end, trim_end - pitch - UPPER_SHIFT, last_inverter) + 1.0, pitch)
     lower.geometry()
     ch = lower.y_vdd + RAIL / 2 + LANE_GAP
     upper.y_vss = snap(ch + 8 * LANE_PITCH + LANE_GAP + RAIL / 2)
@@ -807,7 +921,21 @@ def build_top(d):
     d.rect(MET1, hi + 0.45 - STUB / 2, y, hi + 0.45 + STUB / 2, upper.y_vss)
     per = trim_pins(rows, trim_x, lo)
 
-    x1 = join_rows(d, lower, upper, hi + 1.5, DacGeometry(x0 + 1.5, 0.0).idac_bus + 0.45)
+    # reference band under the lower row, its nets rising to the lower row between the trim drops
+    top = lower.y_vss - TAP_H / 2 - 0.6
+    _, ranges = draw_reference(Drawing("probe"), x0 + 0.5, top)
+    taken = per["t_x"] + [per["pb_x"]]
+    links = dict(zip(ranges, place_drops(taken, [r[:2] for r in ranges.values()])))
+    band_bottom, _ = draw_reference(d, x0 + 0.5, top, links)
+    for net, x in links.items():
+        lower.drops.append((x, net))
+        drop(d, x, ranges[net][2] - 0.2, lower.slot_y(net) + 0.2)
+    per["pu_x"], = place_drops(taken, [(bias_x[0], bias_x[2] - 0.5)])
+    lower.drops.append((per["pu_x"], "PU"))
+
+    # the DAC's IDAC comes down right of the lanes, and the rows' joins follow it
+    x_idac = hi + 1.5
+    x1 = join_rows(d, lower, upper, x_idac + 0.7, x_idac)
     for row in rows:
         row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
         row.draw(x0, x1)
@@ -818,11 +946,14 @@ def build_top(d):
     q_y = [upper.y_top + 0.7 + i * 0.6 for i in range(STAGES - LOWER)]
     dac_box = draw_dac(Drawing("probe"), x0 + 1.5, 0.0, {net: x0 for net in DAC_SLOTS})["box"]
     dac = draw_dac(d, x0 + 1.5, q_y[-1] + 1.0 - dac_box[1], per["g_x"])
+    ix, iy = dac["idac"]
+    d.rect(MET1, ix - 0.25, iy - 0.15, x_idac - 0.32, iy + 0.15)
+    dac["idac"] = (x_idac - 0.45, iy)
     join_dac(d, dac, upper, per)
 
     # p-tap guard ring around everything, tied to both VSS rails
     y_top = dac["box"][3] + 1.5
-    gx0, gy0, gx1, gy1 = x0 - 1.0, lower.y_vss - 1.0, x1 + 1.0, y_top - 1.0
+    gx0, gy0, gx1, gy1 = x0 - 1.0, band_bottom, x1 + 1.0, y_top - 1.0
     rx0, _, rx1, _ = tap_ring(d, "p", gx0, gy0, gx1, gy1)
     for row in rows:
         d.rect(MET1, rx0 - 0.2, row.y_vss - RAIL / 2, rx1 + 0.2, row.y_vss + RAIL / 2)
