@@ -42,7 +42,7 @@ CAP_VBP = (10.0, 5.0)              # XMC, lvt
 # FOLDING (widest finger drawn, so that every diffusion stays within 15 um of a tap for LU.2 and LU.3)
 FINGER_P = 10.0       # P devices of both rows
 FINGER_N = 3.2        # N devices of both rows, so that XMNE is one finger and the footers fold with the headers
-FINGER_CAP = 5.0      # XMC, beside the resistors
+FINGER_CAP = 2.5      # XMC, no taller than the resistors beside it
 FINGER_DAC = 3.0      # DAC units, always an even count so that neighbouring units share VDD
 
 # RING PLACEMENT
@@ -590,7 +590,7 @@ def periphery_columns():
     trim = []
     for k in range(len(DAC_GROUPS)):
         s = f"@{k}"
-        trim.append((Mos("p", TRIM_INV_P, f"VDD T{s} TB{s}"), Mos("n", TRIM_INV_N, f"VSS T{s} TB{s}")))
+        trim.append((Mos("p", TRIM_INV_P, f"TB{s} T{s} VDD"), Mos("n", TRIM_INV_N, f"TB{s} T{s} VSS")))
         trim.append((Mos("p", TRIM_DRV_P, f"VDD TB{s} TD{s}"), Mos("n", TRIM_DRV_N, f"VSS TB{s} TD{s}")))
         trim.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
     trim.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
@@ -811,7 +811,7 @@ def draw_reference(d, x, top, links=None):
     d.rect(MET1, x1 - 0.3, y_tap - RAIL / 2, heads["l"] + 1.46, y_tap + RAIL / 2)
 
     # dummies to the guard ring below and to the lower row's VSS strip above
-    bottom = y_tap - TAP_H / 2 - WELL_OVER - 0.6
+    bottom = min(y_tap - TAP_H / 2 - WELL_OVER, ys[0] - w / 2 - 0.46) - 0.6
     for a in heads.values():
         d.rect(LI, a + 0.5, bottom - TAP_H / 2, a + 0.85, ys[0])
         d.rect(LI, a + 0.5, ys[-1], a + 0.85, top + 0.7)
@@ -825,15 +825,16 @@ def draw_reference(d, x, top, links=None):
     return bottom, ranges
 
 
-def place_drops(taken, wanted, gap=0.7):
-    """An x in each (lo, hi) of wanted, at least gap from those taken and from each other."""
+def place_drops(taken, wanted):
+    """An x in each (lo, hi, y0, y1) of wanted for a met3 drop from y0 to y1, clear of the drops taken
+    (x, y0, y1) and of each other."""
     found = []
-    for lo, hi in wanted:
+    for lo, hi, y0, y1 in wanted:
         x = snap(lo)
-        while any(abs(x - t) < gap for t in taken):
+        while any(abs(x - t) < 0.7 and y0 < t1 + 0.5 and t0 < y1 + 0.5 for t, t0, t1 in taken):
             x = snap(x + 0.05)
         assert x <= hi, f"no room for a drop between {lo:.2f} and {hi:.2f}"
-        taken.append(x)
+        taken.append((x, y0, y1))
         found.append(x)
     return found
 
@@ -843,23 +844,27 @@ def drop(d, x, y0, y1):
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
 
 
-def join_rows(d, lower, upper, x, idac_x):
-    """Links between the rows' tracks and rails, clear of the DAC's IDAC drop; returns the rows' end."""
-    for net in ("VBP", "IDAC", "EN", "ENB", "PRE", "PREB", "VSS", "VDD"):
-        dx = 0.45 if net in RAILS else 0.0
-        if abs(x + dx - idac_x) < 0.7:
-            x = idac_x + 0.7 - dx
+JOINS = ("VBP", "IDAC", "EN", "ENB", "PRE", "PREB", "VSS", "VDD")
+
+
+def join_ends(lower, upper, net):
+    """The y where a link between the rows lands in each."""
+    if net in RAILS:
+        return (lower.y_vdd, upper.y_vdd) if net == "VDD" else (lower.y_vss, upper.y_vss)
+    return lower.slot_y(net), upper.slot_y(net)
+
+
+def join_rows(d, lower, upper, xs):
+    """Links between the rows' tracks and rails, left of the node lanes."""
+    for net, x in zip(JOINS, xs):
+        ya, yb = join_ends(lower, upper, net)
         if net in RAILS:
-            ya, yb = (lower.y_vdd, upper.y_vdd) if net == "VDD" else (lower.y_vss, upper.y_vss)
-            d.stack13(x, ya)
-            d.stack13(x, yb)
+            d.stack13(x - 0.45, ya)
+            d.stack13(x - 0.45, yb)
         else:
             lower.drops.append((x, net))
             upper.drops.append((x, net))
-            ya, yb = lower.slot_y(net), upper.slot_y(net)
-        drop(d, x + dx, ya - 0.2, yb + 0.2)
-        x += 1.0 if dx else 0.7
-    return max(x + 0.8, idac_x + 0.8)
+        drop(d, x, ya - 0.2, yb + 0.2)
 
 
 def join_dac(d, dac, core, per):
@@ -903,7 +908,7 @@ def build_top(d):
     rows = lower, upper = Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0), Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0)
     bias, trim = periphery_columns()
     bias_x, bias_end = pack(lower, bias, x0 + 2.0, share=True)
-    trim_x, trim_end = pack(upper, trim, x0 + 2.0)
+    trim_x, trim_end = pack(upper, trim, x0 + 2.0, share=True)
     pitch = cell_pitch()
     # the trim inputs drop through the lanes' row left of the lanes
     last_inverter = trim_x[3 * len(DAC_GROUPS) - 3]
@@ -921,21 +926,26 @@ def build_top(d):
     d.rect(MET1, hi + 0.45 - STUB / 2, y, hi + 0.45 + STUB / 2, upper.y_vss)
     per = trim_pins(rows, trim_x, lo)
 
-    # reference band under the lower row, its nets rising to the lower row between the trim drops
+    # the reference band's nets, PU and the links between the rows drop clear of the trim drops
     top = lower.y_vss - TAP_H / 2 - 0.6
     _, ranges = draw_reference(Drawing("probe"), x0 + 0.5, top)
-    taken = per["t_x"] + [per["pb_x"]]
-    links = dict(zip(ranges, place_drops(taken, [r[:2] for r in ranges.values()])))
+    far, dac_vdd = 1e3, DacGeometry(x0 + 1.5, 0.0).vdd_bus + 0.45
+    taken = [(x, -far, upper.slot_y("T")) for x in per["t_x"] + [per["pb_x"]]]
+    taken += [(x, upper.slot_y("G0"), far) for x in list(per["g_x"].values()) + [dac_vdd]]
+    links = dict(zip(ranges, place_drops(taken, [(lo, hi, y, lower.slot_y(net))
+                                                 for net, (lo, hi, y) in ranges.items()])))
+    per["pu_x"], = place_drops(taken, [(bias_x[0], bias_x[2] - 0.5, -far, lower.slot_y("PU"))])
+    joins = place_drops(taken, [(x0 + 0.3, lo - 0.5, *join_ends(lower, upper, net)) for net in JOINS])
     band_bottom, _ = draw_reference(d, x0 + 0.5, top, links)
     for net, x in links.items():
         lower.drops.append((x, net))
         drop(d, x, ranges[net][2] - 0.2, lower.slot_y(net) + 0.2)
-    per["pu_x"], = place_drops(taken, [(bias_x[0], bias_x[2] - 0.5)])
     lower.drops.append((per["pu_x"], "PU"))
+    join_rows(d, lower, upper, joins)
 
-    # the DAC's IDAC comes down right of the lanes, and the rows' joins follow it
-    x_idac = hi + 1.5
-    x1 = join_rows(d, lower, upper, x_idac + 0.7, x_idac)
+    # the DAC's IDAC comes down right of the last upper cell
+    x_idac = cells[LOWER]["q"] + 0.7
+    x1 = max(hi + 1.0, x_idac + 0.8)
     for row in rows:
         row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
         row.draw(x0, x1)
