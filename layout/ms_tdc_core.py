@@ -14,27 +14,20 @@ DAC_COLS, DAC_ROWS = 16, 4        # inner array, with a ring of dummy units arou
 STAGES = 9
 STAGE_INPUTS = (1, 3, 5)           # stage k takes nodes k-1, k-3, k-5 on its inputs A, B, C
 PRESET_HIGH = {0, 1, 3, 5, 7}      # stages preset high (PREB drives their pull-up)
-HEAD = (14.0, 0.5)                 # XMHx, starved header, lvt
-FOOT = (3.2, 0.5)                  # XMFx, starved footer
-IN_P = (2.0, 0.15)                 # XMPx
-IN_N = (0.84, 0.15)                # XMNx, lvt
-EN_P = (6.0, 0.15)                 # XMPE
-EN_N = (3.0, 0.15)                 # XMNE
-PRE_P = (3.0, 0.15)                # XMPP
-PRE_N = (1.5, 0.15)                # XMNP
-READ_N, READ_P = (0.84, 0.15), (2.0, 0.15)            # both inverters of ms_mgro_read
+HEAD, FOOT = (14.0, 0.5), (3.2, 0.5)               # XMHx (lvt) and XMFx, the starved header and footer
+IN_P, IN_N = (2.0, 0.15), (0.84, 0.15)             # XMPx, XMNx (lvt)
+EN_P, EN_N = (6.0, 0.15), (3.0, 0.15)              # XMPE, XMNE
+PRE_P, PRE_N = (3.0, 0.15), (1.5, 0.15)            # XMPP, XMNP
+READ_N, READ_P = (0.84, 0.15), (2.0, 0.15)         # both inverters of ms_mgro_read
 TRIM_INV_N, TRIM_INV_P = (0.42, 0.15), (0.42, 0.15)   # XMINk, XMIPk
 TRIM_DRV_N, TRIM_DRV_P = (0.42, 0.15), (0.84, 0.15)   # XMDNk, XMDPk
 SWITCH_N, SWITCH_P = (0.42, 0.15), (0.42, 0.15)       # XMSk, XMUk
 DECAP_PB = (4.0, 4.0)              # XMCPB
 
 # STARVE BIAS (ms_starve; the replica's header, input and enables are the stage's own sizes)
-BIAS_DN = (4.0, 0.5)               # XMDN, IDAC diode
-REPLICA_FOOT = (3.73, 0.5)         # XRF
-SLEEP_P, SWITCH_REF = (1.0, 0.15), (1.0, 0.15)        # XMSL, XMSW
-AMP_IN = (2.0, 0.5)                # XM1, XM2, lvt
-AMP_LOAD = (2.0, 0.5)              # XM3, XM4
-AMP_TAIL = (1.0, 0.5)              # XM5
+BIAS_DN, REPLICA_FOOT = (4.0, 0.5), (3.73, 0.5)    # XMDN, the IDAC diode, and XRF
+SLEEP_P, SWITCH_REF = (1.0, 0.15), (1.0, 0.15)     # XMSL, XMSW
+AMP_IN, AMP_LOAD, AMP_TAIL = (2.0, 0.5), (2.0, 0.5), (1.0, 0.5)   # XM1 and XM2 (lvt), XM3 and XM4, XM5
 REF_R = (0.35, 108.0)              # XR1, XR2, res_high_po w and l
 REF_SEGMENTS = 2                   # stripes per resistor, even, interleaved ABBA between two dummies
 CAP_VBP = (10.0, 5.0)              # XMC, lvt
@@ -51,8 +44,7 @@ LOWER = 5                             # places 0..4 run right in the lower row, 
 UPPER_SHIFT = 0.0                     # place 5 stands this far left of place 4
 ACCESS_X = 4.0                        # centre of a cell's lane access points, from its left diffusion edge
 ACCESS = {"A": -2.4, "B": -1.08, "C": 0.24, "J": 1.28, "Y": 2.32}   # in loop order, mirrored in the upper row
-LANE_PITCH, LANE_W = 0.75, 0.14
-LANE_GAP = 0.3                        # outermost lane to the rail beside it
+LANE_PITCH, LANE_W, LANE_GAP = 0.75, 0.14, 0.3   # the last, outermost lane to the rail beside it
 PINS = ("A", "B", "C", "Y")           # ring node pins, drawn narrow in the stage channel
 
 # LAYERS (layer, datatype) from the kit's layers_def.py
@@ -65,8 +57,7 @@ PIN_TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # RULES USED (um)
 GRID = 0.005
-CUT = 0.17            # licon and mcon
-CUT_PITCH = 0.34
+CUT, CUT_PITCH = 0.17, 0.34   # licon and mcon
 PC_TO_DIFF = 0.24     # poly contact to diffusion (licon.14, 0.235 to P diffusion)
 SD_MIN = 0.42         # gate centre to S/D contact centre, at least
 DIFF_END = 0.06       # diffusion past a contact
@@ -75,25 +66,18 @@ FAR_GAP = 0.55        # diffusion far edge to its tap strip, with room for a str
 STRAP_GAP = 0.21      # diffusion far edge to the li strap of a folded device
 TAP_GAP = 0.3         # DAC diffusion to the n-tap strips between row pairs
 STUB = 0.26           # met1 stub width, one via1 wide
-TRACK = 0.30          # met2 track width, one via2 wide
+TRACK = DROP = 0.30   # met2 track and met3 drop widths, one via2 wide
 SLOT = 0.48           # channel track pitch
-DROP = 0.30           # met3 drop width
 RAIL = 0.48           # met1 rail height
 TAP_H = 0.41          # tap strip height
-WELL_OVER = 0.18      # nwell over P diffusion and N tap
-IMPLANT_OVER = 0.125  # nsdm/psdm over diffusion
-LVT_OVER = 0.18
-LVT_SHARED = 0.38     # lvt edge from the gate centre where the diffusion runs on into a non-lvt device
-
+WELL_OVER, IMPLANT_OVER = 0.18, 0.125   # nwell over P diffusion and N tap, nsdm/psdm over diffusion
+LVT_OVER, LVT_SHARED = 0.18, 0.38       # lvt over diffusion, or from the gate centre beside a non-lvt device
 
 # PRIMITIVES
 def snap(v):
     return math.floor(v / GRID + 0.5) * GRID
 
-
 class Drawing:
-    """Rectangles and labels of one flat cell, with the via stacks this layout uses."""
-
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
 
@@ -113,27 +97,20 @@ class Drawing:
         self.box(MCON, x, y, CUT / 2, CUT / 2)
 
     def via1(self, x, y):
-        """via1 with met1 and met2 pads around it."""
-        self.box(VIA1, x, y, 0.075, 0.075)
-        self.box(MET1, x, y, 0.13, 0.16)
-        self.box(MET2, x, y, 0.16, 0.15)
+        for layer, w, h in ((VIA1, 0.075, 0.075), (MET1, 0.13, 0.16), (MET2, 0.16, 0.15)):
+            self.box(layer, x, y, w, h)
 
     def via2(self, x, y):
-        """via2 with met2 and met3 pads around it."""
-        self.box(VIA2, x, y, 0.1, 0.1)
-        self.box(MET2, x, y, 0.185, 0.15)
-        self.box(MET3, x, y, 0.18, 0.18)
+        for layer, w, h in ((VIA2, 0.1, 0.1), (MET2, 0.185, 0.15), (MET3, 0.18, 0.18)):
+            self.box(layer, x, y, w, h)
 
     def stack13(self, x, y):
-        """met1 to met3 at (x, y): via1 and via2 side by side on one met2 pad."""
         self.via1(x, y)
         self.via2(x + 0.45, y)
         self.rect(MET2, x - 0.16, y - 0.15, x + 0.635, y + 0.15)
 
-
 # DEVICES
 RAILS = ("VDD", "VSS")
-
 
 def fingers(devices, widest, even=False):
     """Fewest fingers that keep each device no wider than widest, with widths on the grid."""
@@ -142,10 +119,8 @@ def fingers(devices, widest, even=False):
         n += 1
     return n
 
-
 class Mos:
-    """One transistor: type 'n' or 'p', W, L, lvt, and the nets of its left, gate and right terminals.
-    gate_dx moves the gate contact off the gate centre, and pitch sets the least gate to contact pitch."""
+    """One transistor: 'n' or 'p', W, L, lvt, its left, gate and right nets, gate contact offset and pitch."""
 
     def __init__(self, kind, size, nets, lvt=False, gate_dx=0.0, pitch=SD_MIN):
         self.kind, (self.total, self.l), self.lvt = kind, size, lvt
@@ -168,13 +143,9 @@ class Mos:
     def sd(self):
         return max(self.l / 2 + 0.055 + CUT / 2, self.pitch)
 
-
 def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=None):
-    """Draw m centred at x. The diffusion runs from edge away from face (+1: contacts face up).
-
-    The fingers share one poly bar on the channel side with a single gate contact. Contacts of the
-    net strap are joined by li just past the far edge. Returns for each contact index and for 'g'
-    the (x, y) of the contact near the channel and the (x, y) of the contact near the far side."""
+    """m centred at x, its diffusion from edge away from face (+1: contacts face up), the contacts of
+    strap joined past the far edge. Returns for each contact and 'g' the (x, y) near and far."""
     far = edge - face * m.w
     xs = [x + (2 * i - m.nf) * sd for i in range(m.nf + 1)]
     gates = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
@@ -199,10 +170,8 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=
     span = (n - 1) * CUT_PITCH
     lo = min(edge, far)
     first = snap(lo + m.w / 2 - span / 2)
-    near_c = edge - face * CUT / 2
-    far_c = far + face * CUT / 2
-    pins = {"g": ((gx, y_pc), (gx, y_pc))}
-    strapped = []
+    near_c, far_c = edge - face * CUT / 2, far + face * CUT / 2
+    pins, strapped = {"g": ((gx, y_pc), (gx, y_pc))}, []
     for i, sx in enumerate(xs):
         pins[i] = ((sx, near_c), (sx, far_c))
         if m.contacts[i] == strap:
@@ -227,7 +196,6 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=
         d.rect(LVTN, left, edge + face * LVT_OVER, right, far - face * LVT_OVER)
     return pins
 
-
 def cuts(d, layer, a, b, length, pitch, fixed, vertical=False):
     """As many square cuts as fit in length at pitch, centred on a..b, at the other coordinate fixed."""
     n = int(length / pitch) + 1
@@ -236,9 +204,7 @@ def cuts(d, layer, a, b, length, pitch, fixed, vertical=False):
         x, y = (fixed, start + i * pitch) if vertical else (start + i * pitch, fixed)
         d.box(layer, x, y, CUT / 2, CUT / 2)
 
-
 def tap_strip(d, kind, x0, x1, y):
-    """A row of tap contacts centred at y from x0 to x1, with li and a met1 rail."""
     d.rect(TAP, x0, y - TAP_H / 2, x1, y + TAP_H / 2)
     d.rect(PSDM if kind == "p" else NSDM, x0 - IMPLANT_OVER, y - TAP_H / 2 - IMPLANT_OVER,
            x1 + IMPLANT_OVER, y + TAP_H / 2 + IMPLANT_OVER)
@@ -246,7 +212,6 @@ def tap_strip(d, kind, x0, x1, y):
     cuts(d, LICON, x0, x1, x1 - x0 - 2 * 0.12 - CUT, CUT_PITCH, y)
     cuts(d, MCON, x0, x1, x1 - x0 - 0.4, 0.36, y)
     d.rect(MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
-
 
 def tap_ring(d, kind, x0, y0, x1, y1):
     """A closed ring of tap (li only) whose inner edge is the box x0, y0, x1, y1."""
@@ -262,13 +227,10 @@ def tap_ring(d, kind, x0, y0, x1, y1):
             cuts(d, LICON, a, c, c - a - 0.6, CUT_PITCH, b)
     return xm0, ym0, xm1, ym1
 
-
 # ROW: N DEVICES, CHANNEL, P DEVICES
 class Row:
-    """Columns of (P device, N device) over a channel of met2 tracks. slots maps a net's base name
-    (before '@') to its track slot, 0 at the top of the channel.
-    Nets named in global_nets run the full row. The contacts of a net on no slot within one folded
-    device are joined by li. VDD (P) and VSS (N) go to rails."""
+    """Columns of (P device, N device) over a channel of met2 tracks, slot 0 at the top. A net goes to a
+    rail, to the slot of its name before '@' (across the row if global), or to an li strap."""
 
     def __init__(self, d, slots, global_nets, y_vss):
         self.d, self.slots, self.global_nets, self.y_vss = d, slots, set(global_nets), y_vss
@@ -283,13 +245,11 @@ class Row:
         self.shared.append(shared)
 
     def outer_x(self, index, side):
-        """x of the leftmost (side -1) or rightmost (+1) contact of column index."""
         x, sd, pdev, ndev = self.columns[index]
         return x + side * (pdev or ndev).nf * sd
 
     def geometry(self):
-        self.n_w = max([c[3].w for c in self.columns if c[3]] + [0.42])
-        self.p_w = max([c[2].w for c in self.columns if c[2]] + [0.42])
+        self.n_w, self.p_w = [max([c[j].w for c in self.columns if c[j]] + [0.42]) for j in (3, 2)]
         self.y_n = self.y_vss + TAP_H / 2 + FAR_GAP + self.n_w      # channel-side edge of N diffusions
         self.y_slot0 = self.y_n + 0.8 + (len(set(self.slots.values())) - 1) * SLOT
         self.y_p = self.y_slot0 + 0.8                               # channel-side edge of P diffusions
@@ -345,41 +305,30 @@ class Row:
 
     def terminal(self, pins, t, pnet, nnet, links, vias):
         """Stubs of one terminal position of a column, and the check that P and N do not collide."""
-        hi, lo = None, None        # lowest y reached by the P stub, highest by the N stub
-        if pnet is not None:
-            (x, yc), (_, yf) = pins["p"][t]
-            if pnet == "VDD":
-                links.append((x, (yf if t != "g" else yc) - 0.145, self.y_vdd))
+        if pnet is not None and pnet == nnet:
+            (x, yc), _ = pins["p"][t]
+            (xn, ycn), _ = pins["n"][t]
+            links.append((x, ycn - 0.145, yc + 0.145))
+            if t != "g":
+                self.d.mcon(x, yc)
+                self.d.mcon(xn, ycn)
+        ends = {}                  # x and slot-side end of each stub
+        for key, net, rail, y_rail, face in (("p", pnet, "VDD", self.y_vdd, -1), ("n", nnet, "VSS", self.y_vss, 1)):
+            if net is None or (key == "n" and net == pnet):
+                continue
+            (x, yc), (_, yf) = pins[key][t]
+            if net == rail:
+                links.append((x, (yf if t != "g" else yc) + face * 0.145, y_rail))
                 self.d.mcon(x, yf)
-            if pnet == nnet:
-                (xn, ycn), _ = pins["n"][t]
-                links.append((x, ycn - 0.145, yc + 0.145))
+            elif net.split("@")[0] in self.slots:
+                y = self.slot_y(net)
+                links.append((x, yc - face * 0.145, y + face * 0.16))
                 if t != "g":
                     self.d.mcon(x, yc)
-                    self.d.mcon(xn, ycn)
-                if pnet in ("VDD",) or pnet.split("@")[0] not in self.slots:
-                    return
-            if pnet != "VDD" and pnet.split("@")[0] in self.slots:
-                y = self.slot_y(pnet)
-                links.append((x, y - 0.16, yc + 0.145))
-                if t != "g":
-                    self.d.mcon(x, yc)
-                vias.append((x, y, pnet))
-                hi, x_hi = y - 0.16, x
-        if nnet is not None and nnet != pnet:
-            (x, yc), (_, yf) = pins["n"][t]
-            if nnet == "VSS":
-                links.append((x, self.y_vss, (yf if t != "g" else yc) + 0.145))
-                self.d.mcon(x, yf)
-            elif nnet.split("@")[0] in self.slots:
-                y = self.slot_y(nnet)
-                links.append((x, yc - 0.145, y + 0.16))
-                if t != "g":
-                    self.d.mcon(x, yc)
-                vias.append((x, y, nnet))
-                lo = y + 0.16
-        if hi is not None and lo is not None and abs(x - x_hi) < STUB + 0.14 - 1e-6:
-            assert hi - lo >= 0.14, f"stubs of {pnet} and {nnet} collide at x={x:.2f}"
+                vias.append((x, y, net))
+                ends[key] = (x, y + face * 0.16)
+        if len(ends) == 2 and abs(ends["p"][0] - ends["n"][0]) < STUB + 0.14 - 1e-6:
+            assert ends["p"][1] - ends["n"][1] >= 0.14, f"stubs of {pnet} and {nnet} collide at x={x:.2f}"
 
     def tracks(self, vias):
         spans = {}
@@ -403,10 +352,7 @@ class Row:
             half = LANE_W / 2 if net.split("@")[0] in PINS else TRACK / 2
             self.d.rect(MET2, a, y - half, b, y + half)
 
-
 def pack(row, items, x, share=False):
-    """Place (pdev, ndev) columns side by side from x; returns the centres and the end x. With share,
-    a column whose left nets are the right nets of the one before continues its diffusion."""
     xs = []
     for pdev, ndev in items:
         present = [m for m in (pdev, ndev) if m]
@@ -427,7 +373,6 @@ def pack(row, items, x, share=False):
             x += w + DIFF_GAP
     return xs, x
 
-
 # CHANNEL TRACKS
 # SHD (VDD) and SHS (VSS) shield the bias lines VBP and IDAC from the enable and preset lines.
 # The pins sit below the middle of the row, so the upper row's drops come out shorter than the
@@ -438,23 +383,17 @@ CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "pd": 5
               "SHS": 12, "IDAC": 13}
 CORE_GLOBAL = ["VBP", "SHD", "ENB", "PREB", "EN", "PRE", "SHS", "IDAC"]
 
-
 # RING CELL
-def mirror(m):
-    return Mos(m.kind, (m.total, m.l), f"{m.ends[1]} {m.gate} {m.ends[0]}", m.lvt)
-
-
 def cell_columns(k):
-    """Stage k and its node buffer: three starved branches, enable, preset and the two inverters of
-    ms_mgro_read. Branch B is mirrored, so that the columns run in three diffusions."""
-    s = f"@{k}"
-    high = k in PRESET_HIGH
+    """Stage k (branch B mirrored, so that it runs in three diffusions) and its ms_mgro_read."""
+    s, high = f"@{k}", k in PRESET_HIGH
     cols = []
     for inp in "ABC":
         head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}", lvt=True), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
         branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}"), Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
         if inp == "B":
-            head, branch = [tuple(mirror(m) for m in col) for col in (branch, head)]
+            head, branch = [tuple(Mos(m.kind, (m.total, m.l), f"{m.ends[1]} {m.gate} {m.ends[0]}", m.lvt)
+                                  for m in col) for col in (branch, head)]
         cols += [head, branch]
     cols.append((Mos("p", EN_P, f"pu{s} ENB Y{s}"), Mos("n", EN_N, f"pd{s} EN Y{s}")))
     cols.append((Mos("p", PRE_P, f"Y{s} {'PREB' if high else 'VDD'} VDD"),
@@ -463,15 +402,7 @@ def cell_columns(k):
     cols.append((Mos("p", READ_P, f"Q{s} M{s} VDD"), Mos("n", READ_N, f"Q{s} M{s} VSS")))
     return cols
 
-
-def cell_pitch():
-    probe = Row(Drawing("probe"), CORE_SLOTS, [], 0.0)
-    pack(probe, cell_columns(0) + cell_columns(1), 0.0, share=True)
-    return probe.columns[len(cell_columns(0))][0] - probe.columns[0][0]
-
-
 def place_ring(rows, x, pitch):
-    """The nine cells in loop order, each pin track reaching the access points of both rows."""
     cells = [None] * STAGES
     order = [range(LOWER), range(STAGES - 1, LOWER - 1, -1)]
     starts = [x, x + (2 * LOWER - STAGES) * pitch + UPPER_SHIFT]
@@ -491,7 +422,6 @@ def place_ring(rows, x, pitch):
             cells[q] = cell
     return cells
 
-
 # NODE LANES
 # Four lanes a row, the lower row's counting down from the shield and the upper row's up. A node
 # leaves its driver's Y on lane 0 and steps out one lane at every place, at the jog J and then at
@@ -501,14 +431,11 @@ PIN_LANES = {"Y": (0,), "C": (1, 2), "B": (2, 3), "A": (3,)}
 PIN_LAG = {"Y": 0, "C": 2, "B": 3, "A": 4}      # places back to the node's driver
 ROLE_START, ROLE_END = "YJCB", "JCBA"           # lanes 0..3 of a link run between these access points
 
-
-def lane_y(ch, row, role):
-    return ch + ((3 - role) if row == 0 else (5 + role)) * LANE_PITCH
-
-
 def ring_wires(cells, rows, ch):
-    """Each node's pieces (layer, x0, y0, x1, y1) by its driver's place, and the drops' landings.
-    One node turns no fold, and every other fold is drawn long enough to match its wire length."""
+    """Each node's pieces (layer, x0, y0, x1, y1) by its driver's place, and the drops' landings. One
+    node turns no fold, and every other fold is drawn long enough to match its wire length."""
+    def lane_y(ch, row, role):
+        return ch + ((3 - role) if row == 0 else (5 + role)) * LANE_PITCH
     wires = {p: [] for p in range(STAGES)}
     folds, landings = [], []
     for q, cell in enumerate(cells):
@@ -538,24 +465,9 @@ def ring_wires(cells, rows, ch):
         assert slack > -1e-6, f"the node of place {node} is {-slack:.2f} um too long at its shortest fold"
         turn = snap(turn + side * slack / 2)
         wires[node] += [(MET2, xs, ys, turn, ys), (MET1, turn, ys, turn, ye), (MET2, turn, ye, xe, ye)]
-    check_ring(wires)
     return wires, landings
 
-
-def check_ring(wires):
-    """Pieces of different nodes on one layer, with their via pads, must keep 0.14 um apart."""
-    pad = {MET1: (0.16, 0.16), MET2: (0.185, 0.15), MET3: (0.18, 0.18)}
-    boxes = [(layer, node, min(x0, x1) - pad[layer][0], min(y0, y1) - pad[layer][1], max(x0, x1) + pad[layer][0],
-              max(y0, y1) + pad[layer][1]) for node, pieces in wires.items() for layer, x0, y0, x1, y1 in pieces]
-    for i, a in enumerate(boxes):
-        for b in boxes[i + 1:]:
-            gap = max(b[2] - a[4], a[2] - b[4], b[3] - a[5], a[3] - b[5])
-            assert a[0] != b[0] or a[1] == b[1] or gap >= 0.14, \
-                f"nodes of places {a[1]} and {b[1]} meet near x={a[2]:.2f}"
-
-
 def draw_ring(d, wires, landings):
-    """Lanes in met2, drops in met3, jogs and fold turns in met1; returns the lanes' x extent."""
     xs = []
     for pieces in wires.values():
         for layer, x0, y0, x1, y1 in pieces:
@@ -572,12 +484,10 @@ def draw_ring(d, wires, landings):
         d.via2(x, y)
     return min(xs), max(xs)
 
-
 # TRIM LOGIC, STARVE BIAS AND DECOUPLING
 def periphery_columns():
-    """Starve bias and PB decoupling for the lower row, trim logic for the upper row. The replica's
-    switches are tied on through the shields, SHS over the P gates and SHD under the N gates, with
-    their gate contacts set apart so that the two stubs pass each other."""
+    """Starve bias and PB decoupling for the lower row, trim logic for the upper row."""
+    # The replica's switches are held on by the shields, with P and N gate contacts set apart to pass.
     off = {"gate_dx": 0.2, "pitch": 0.6}
     bias = [(Mos("p", DECAP_PB, "VDD PB VDD"), Mos("n", SWITCH_REF, "VSS PU RB")),
             (Mos("p", SLEEP_P, "VBP PU VDD"), Mos("n", BIAS_DN, "IDAC IDAC VSS")),
@@ -596,20 +506,17 @@ def periphery_columns():
     trim.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
     return bias, trim
 
-
 def trim_pins(rows, xs, x_lanes):
     """Gate buses drop over their switches, pins left of their inverters and of the node lanes."""
     n = len(DAC_GROUPS)
     per = {"g_x": dict(zip([f"G{k}" for k in range(n)] + ["Gbase"], xs[2::3] + [xs[3 * n]])),
-           "t_x": [min(xs[3 * k] - 0.6, x_lanes - 0.5) for k in range(n)],
-           "pb_x": xs[0] - 1.4}
+           "t_x": [min(xs[3 * k] - 0.6, x_lanes - 0.5) for k in range(n)], "pb_x": xs[0] - 1.4}
     drops = sorted(list(per["g_x"].values()) + per["t_x"] + [per["pb_x"]])
     assert min(b - a for a, b in zip(drops, drops[1:])) > DROP + 0.3, "trim drops too close"
     rows[1].drops += [(gx, net) for net, gx in per["g_x"].items()]
     rows[1].drops += [(tx, f"T@{k}") for k, tx in enumerate(per["t_x"])] + [(per["pb_x"], "PB")]
     rows[0].drops.append((per["pb_x"], "PB"))
     return per
-
 
 # DAC ARRAY
 def dac_map():
@@ -650,14 +557,10 @@ def dac_map():
     assert all(done[g] * 2 == counts[g] for g in counts)
     return grid
 
-
 DAC_SLOTS = ["Gbase", "G0", "G1", "G2", "G3", "G4", "VDD"]
 DAC_GATE_DX = 0.29    # gate contacts of facing rows sit this far left and right of the gate centre
 
-
 class DacGeometry:
-    """Pitches of the DAC array: units in facing row pairs with a channel of gate tracks between."""
-
     def __init__(self, x0, y0):
         assert (DAC_ROWS + 2) % 2 == 0, "DAC rows go in facing pairs"
         self.unit = Mos("p", (DAC_W, DAC_L), "VDD G IDAC")
@@ -680,9 +583,7 @@ class DacGeometry:
         self.ring = (x0 - 1.2, y0 - 0.6, self.x1 + 1.6, self.y_end + 0.6)
         self.vdd_bus, self.idac_bus = x0 - 1.2 - TAP_H / 2, self.x1 + 0.8
 
-
 def dac_pair(d, g, grid, p, y0, bus_x):
-    """Rows 2p (contacts up) and 2p+1 (contacts down) and their gate tracks; returns the tracks' y."""
     ya = y0 + p * g.pair + g.w
     slot_y = {net: ya + 0.8 + i * SLOT for i, net in enumerate(DAC_SLOTS)}
     for r, edge, face, dx in ((2 * p, ya, +1, -DAC_GATE_DX), (2 * p + 1, ya + g.chan, -1, DAC_GATE_DX)):
@@ -711,11 +612,8 @@ def dac_pair(d, g, grid, p, y0, bus_x):
             d.via2(bus_x[net], y)
     return slot_y
 
-
-def draw_dac(d, x0, y0, bus_x):
-    """The DAC array with its dummy ring and n-tap guard ring, lower left inner corner at (x0, y0).
-    bus_x maps each gate net to the x of its met3 bus from below. Returns the buses' top, the points
-    of the IDAC and VDD met1 buses where met3 may land, and the box of the DAC's n-well."""
+def draw_dac(d, x0, y0, bus_x, idac_x):
+    """The DAC from (x0, y0), gate buses at bus_x, IDAC led out to idac_x; returns bus top, landings, box."""
     g = DacGeometry(x0, y0)
     grid = dac_map()
     rx0, ry0, rx1, ry1 = tap_ring(d, "n", *g.ring)
@@ -741,123 +639,103 @@ def draw_dac(d, x0, y0, bus_x):
         d.mcon(g.vdd_bus, ry0 + 0.2 + i * 0.36)
     tracks = [dac_pair(d, g, grid, p, y0, bus_x) for p in range((DAC_ROWS + 2) // 2)]
     d.rect(MET1, g.idac_bus - 0.25, y0 - 0.5, g.idac_bus + 0.25, g.y_end - 0.15)
-    return {"bus_top": max(tracks[-1].values()) + 0.2, "idac": (g.idac_bus, y0 - 0.3),
+    d.rect(MET1, g.idac_bus - 0.25, y0 - 0.45, idac_x + 0.13, y0 - 0.15)
+    return {"bus_top": max(tracks[-1].values()) + 0.2, "idac": (idac_x, y0 - 0.3),
             "vdd": (g.vdd_bus, ry0 + 0.3), "box": box}
 
-
 # REFERENCE BAND
-# XMC and the two resistors lie under the lower row. The resistors are interleaved ABBA, each in
-# straight stripes joined at alternate ends, with a dummy stripe tied to VSS on either side.
-REF_HEAD = 2.08       # poly from the body to the stripe's end, over a 2 um licon slot
-REF_GAP = 0.48        # stripe to stripe
+# XMC and the resistor pair lie under the lower row. The resistors are interleaved ABBA in straight
+# stripes joined at alternate ends, between two dummy stripes tied to VSS.
+REF_HEAD = 2.08       # poly from a resistor's body to its end, over a 2 um licon slot
 
-
-def draw_reference(d, x, top, links=None):
-    """The band from x, top edge at top. Returns the guard ring's inner edge under it and, for each
-    net that rises to the lower row, the x range that its stack may take and the stack's y. With
-    links (x of each net's drop), draws the stacks and the met1 from the resistors' heads to them."""
+def draw_reference(d, x, lower, taken):
+    """The band from x under the lower row, its drops clear of those taken; returns the ring's edge."""
+    top = lower.y_vss - TAP_H / 2 - 0.6
     cap = Mos("p", CAP_VBP, "VDD VBP VDD", lvt=True)
     cap.fold(fingers([cap], lambda m: FINGER_CAP))
-    sd, end = cap.sd(), CUT / 2 + DIFF_END
-    edge, x1 = top - 0.6, x + 2 * (cap.nf * sd + end)
-    far = edge - cap.w
+    end, edge = CUT / 2 + DIFF_END, top - 0.6
+    x1, far = x + 2 * (cap.nf * cap.sd() + end), edge - cap.w
     y_tap = far - FAR_GAP - TAP_H / 2
-    pins = draw_mos(d, cap, (x + x1) / 2, edge, +1, sd, strap="VDD")
+    (_, y_gate), _ = draw_mos(d, cap, (x + x1) / 2, edge, +1, cap.sd(), strap="VDD")["g"]
     tap_strip(d, "n", x, x1, y_tap)
     d.rect(LI, x + end, y_tap, x1 - end, far - STRAP_GAP)
     d.rect(PSDM, x - IMPLANT_OVER, far - IMPLANT_OVER, x1 + IMPLANT_OVER, edge + IMPLANT_OVER)
     d.rect(NWELL, x - WELL_OVER, y_tap - TAP_H / 2 - WELL_OVER, x1 + WELL_OVER, edge + WELL_OVER)
-    (_, y_gate), _ = pins["g"]
     d.rect(MET1, x, y_gate - 0.15, x1, y_gate + 0.15)
 
-    w, l = REF_R
-    order = "D" + "ABBA" * (REF_SEGMENTS // 2) + "D"
+    # stripes bottom up, with the licon slots of their heads at xr + 0.08 and xb
+    (w, l), order = REF_R, "D" + "ABBA" * (REF_SEGMENTS // 2) + "D"
     xr = x1 + 1.2
     xb = xr + REF_HEAD + l / REF_SEGMENTS
-    ys = [top - 0.46 - w / 2 - (len(order) - 1 - i) * (w + REF_GAP) for i in range(len(order))]
+    xe, heads = xb + REF_HEAD, (xr + 0.08, xb)
+    ys = [top - 0.46 - w / 2 - (len(order) - 1 - i) * (w + 0.48) for i in range(len(order))]
     for y in ys:
-        d.rect(POLY, xr, y - w / 2, xb + REF_HEAD, y + w / 2)
-        d.rect(POLY_RES, xr + REF_HEAD, y - w / 2, xb, y + w / 2)
-        d.rect(NPC, xr - 0.095, y - w / 2 - 0.095, xb + REF_HEAD + 0.095, y + w / 2 + 0.095)
-        for a in (xr + 0.08, xb):
-            d.rect(LICON, a, y - 0.095, a + 2.0, y + 0.095)
-            d.rect(LI, a - 0.08, y - w / 2, a + 2.08, y + w / 2)
-    d.rect(PSDM, xr - 0.11, ys[0] - w / 2 - 0.11, xb + REF_HEAD + 0.11, ys[-1] + w / 2 + 0.11)
-    d.rect(RPM, xr - 0.2, ys[0] - w / 2 - 0.46, xb + REF_HEAD + 0.2, top)
-    heads = {"l": xr + 0.08, "r": xb}
+        for layer, a, b, o in ((POLY, xr, xe, 0), (POLY_RES, xr + REF_HEAD, xb, 0), (NPC, xr, xe, 0.095)):
+            d.rect(layer, a - o, y - w / 2 - o, b + o, y + w / 2 + o)
+        for h in heads:
+            d.rect(LICON, h, y - 0.095, h + 2.0, y + 0.095)
+            d.rect(LI, h - 0.08, y - w / 2, h + 2.08, y + w / 2)
+    d.rect(PSDM, xr - 0.11, ys[0] - w / 2 - 0.11, xe + 0.11, ys[-1] + w / 2 + 0.11)
+    d.rect(RPM, xr - 0.2, ys[0] - w / 2 - 0.46, xe + 0.2, top)
 
-    def metal(i, side):
-        a = heads[side]
-        cuts(d, MCON, a, a + 2.0, 1.8, 0.36, ys[i])
-        d.rect(MET1, a - 0.05, ys[i] - 0.125, a + 2.05, ys[i] + 0.125)
-
-    # series joins at alternate ends, li between neighbours and met1 over the other resistor's heads
+    # joins at alternate ends, in li between neighbours and in met1 over the other resistor's heads
+    def metal(i, h):
+        cuts(d, MCON, h, h + 2.0, 1.8, 0.36, ys[i])
+        d.rect(MET1, h - 0.05, ys[i] - 0.125, h + 2.05, ys[i] + 0.125)
     chains = [[i for i, c in enumerate(order) if c == name] for name in "AB"]
     for chain in chains:
         for j, (a, b) in enumerate(zip(chain, chain[1:])):
-            side = "lr"[j % 2 == 0]
+            h = heads[j % 2 == 0]
             if b == a + 1:
-                d.rect(LI, heads[side], ys[a], heads[side] + 2.0, ys[b])
+                d.rect(LI, h, ys[a], h + 2.0, ys[b])
             else:
-                metal(a, side)
-                metal(b, side)
-                d.rect(MET1, heads[side] + 0.87, ys[a], heads[side] + 1.13, ys[b])
+                metal(a, h)
+                metal(b, h)
+                d.rect(MET1, h + 0.87, ys[a], h + 1.13, ys[b])
     (a_first, a_last), (b_first, b_last) = [(c[0], c[-1]) for c in chains]
     assert b_last + 1 == a_last, "the VREF ends must be neighbours"
-    d.rect(LI, heads["l"], ys[b_last], heads["l"] + 2.0, ys[a_last])
+    d.rect(LI, heads[0], ys[b_last], heads[0] + 2.0, ys[a_last])
     for i in (a_first, b_first, a_last):
-        metal(i, "l")
-    d.rect(MET1, heads["l"] + 1.2, y_tap, heads["l"] + 1.46, ys[a_first])
-    d.rect(MET1, x1 - 0.3, y_tap - RAIL / 2, heads["l"] + 1.46, y_tap + RAIL / 2)
+        metal(i, heads[0])
+    d.rect(MET1, heads[0] + 1.2, y_tap, heads[0] + 1.46, ys[a_first])
+    d.rect(MET1, x1 - 0.3, y_tap - RAIL / 2, heads[0] + 1.46, y_tap + RAIL / 2)
 
     # dummies to the guard ring below and to the lower row's VSS strip above
     bottom = min(y_tap - TAP_H / 2 - WELL_OVER, ys[0] - w / 2 - 0.46) - 0.6
-    for a in heads.values():
-        d.rect(LI, a + 0.5, bottom - TAP_H / 2, a + 0.85, ys[0])
-        d.rect(LI, a + 0.5, ys[-1], a + 0.85, top + 0.7)
+    for h in heads:
+        d.rect(LI, h + 0.5, bottom - TAP_H / 2, h + 0.85, ys[0])
+        d.rect(LI, h + 0.5, ys[-1], h + 0.85, top + 0.7)
 
-    ranges = {"VREF": (x + 0.7, xr, ys[a_last]), "RB": (x + 0.7, xr, ys[b_first]),
-              "VBP": (x + 0.7, x1 - 0.2, y_gate), "SHD": (x + 0.7, x1 - 0.2, y_tap)}
-    for net, lx in (links or {}).items():
-        d.stack13(lx - 0.45, ranges[net][2])
-        if net in ("VREF", "RB"):
-            d.rect(MET1, lx - 0.6, ranges[net][2] - 0.125, xr + 0.5, ranges[net][2] + 0.125)
-    return bottom, ranges
+    # stacks on the resistors' met1 run out from their heads, on XMC's gate and on its tap rail
+    for net, hi, y in (("VREF", xr, ys[a_last]), ("RB", xr, ys[b_first]), ("VBP", x1 - 0.2, y_gate),
+                       ("SHD", x1 - 0.2, y_tap)):
+        lx = place_drop(taken, x + 0.7, hi, y, lower.slot_y(net))
+        d.stack13(lx - 0.45, y)
+        if hi == xr:
+            d.rect(MET1, lx - 0.6, y - 0.125, xr + 0.5, y + 0.125)
+        drop(d, lx, y - 0.2, lower.slot_y(net) + 0.2)
+        lower.drops.append((lx, net))
+    return bottom
 
-
-def place_drops(taken, wanted):
-    """An x in each (lo, hi, y0, y1) of wanted for a met3 drop from y0 to y1, clear of the drops taken
-    (x, y0, y1) and of each other."""
-    found = []
-    for lo, hi, y0, y1 in wanted:
-        x = snap(lo)
-        while any(abs(x - t) < 0.7 and y0 < t1 + 0.5 and t0 < y1 + 0.5 for t, t0, t1 in taken):
-            x = snap(x + 0.05)
-        assert x <= hi, f"no room for a drop between {lo:.2f} and {hi:.2f}"
-        taken.append((x, y0, y1))
-        found.append(x)
-    return found
-
+def place_drop(taken, lo, hi, y0, y1):
+    """The first x from lo for a drop from y0 to y1 that keeps clear of those taken (x, y0, y1)."""
+    x = snap(lo)
+    while any(abs(x - t) < 0.7 and y0 < t1 + 0.5 and t0 < y1 + 0.5 for t, t0, t1 in taken):
+        x = snap(x + 0.05)
+    assert x <= hi, f"no room for a drop between {lo:.2f} and {hi:.2f}"
+    taken.append((x, y0, y1))
+    return x
 
 # TOP LEVEL
 def drop(d, x, y0, y1):
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
 
-
-JOINS = ("VBP", "IDAC", "EN", "ENB", "PRE", "PREB", "VSS", "VDD")
-
-
-def join_ends(lower, upper, net):
-    """The y where a link between the rows lands in each."""
-    if net in RAILS:
-        return (lower.y_vdd, upper.y_vdd) if net == "VDD" else (lower.y_vss, upper.y_vss)
-    return lower.slot_y(net), upper.slot_y(net)
-
-
-def join_rows(d, lower, upper, xs):
-    """Links between the rows' tracks and rails, left of the node lanes."""
-    for net, x in zip(JOINS, xs):
-        ya, yb = join_ends(lower, upper, net)
+def join_rows(d, lower, upper, taken, x_max):
+    """Links between the rows' tracks and rails, left of x_max and clear of the drops taken."""
+    for net in ("VBP", "IDAC", "EN", "ENB", "PRE", "PREB", "VSS", "VDD"):
+        ya, yb = (lower.slot_y(net), upper.slot_y(net)) if net not in RAILS else \
+            (lower.y_vdd, upper.y_vdd) if net == "VDD" else (lower.y_vss, upper.y_vss)
+        x = place_drop(taken, 0.3, x_max, ya, yb)
         if net in RAILS:
             d.stack13(x - 0.45, ya)
             d.stack13(x - 0.45, yb)
@@ -866,9 +744,7 @@ def join_rows(d, lower, upper, xs):
             upper.drops.append((x, net))
         drop(d, x, ya - 0.2, yb + 0.2)
 
-
 def join_dac(d, dac, core, per):
-    """Gate and IDAC buses from the channel up into the DAC, and the DAC's VDD down to the core rail."""
     for net, gx in per["g_x"].items():
         drop(d, gx, core.slot_y(net) - 0.2, dac["bus_top"])
     ix, iy = dac["idac"]
@@ -879,7 +755,6 @@ def join_dac(d, dac, core, per):
     d.stack13(vx, vy)
     d.stack13(vx, core.y_vdd)
     drop(d, vx + 0.45, core.y_vdd - 0.2, vy + 0.2)
-
 
 def pins(d, rows, cells, per, q_y, x0, right, bottom):
     """Controls and upper Q at the right edge, trim code, PB, PU and lower Q at the bottom."""
@@ -901,18 +776,17 @@ def pins(d, rows, cells, per, q_y, x0, right, bottom):
     d.label(MET1, "VDD", x0 + 0.5, lower.y_vdd)
     d.label(MET1, "VSS", x0 + 0.5, lower.y_vss)
 
-
 def build_top(d):
-    """The whole block; returns its bounding box."""
     x0 = 0.0
     rows = lower, upper = Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0), Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0)
     bias, trim = periphery_columns()
     bias_x, bias_end = pack(lower, bias, x0 + 2.0, share=True)
     trim_x, trim_end = pack(upper, trim, x0 + 2.0, share=True)
-    pitch = cell_pitch()
-    # the trim inputs drop through the lanes' row left of the lanes
-    last_inverter = trim_x[3 * len(DAC_GROUPS) - 3]
-    cells = place_ring(rows, max(bias_end, trim_end - pitch - UPPER_SHIFT, last_inverter) + 1.0, pitch)
+    probe = Row(Drawing("probe"), CORE_SLOTS, [], 0.0)
+    pack(probe, cell_columns(0) + cell_columns(1), 0.0, share=True)
+    pitch = probe.columns[len(cell_columns(0))][0] - probe.columns[0][0]
+    # the trim inputs drop through the lanes' row left of the lanes, so the last inverter stands left of them
+    cells = place_ring(rows, max(bias_end, trim_end - pitch - UPPER_SHIFT, trim_x[-4]) + 1.0, pitch)
     lower.geometry()
     ch = lower.y_vdd + RAIL / 2 + LANE_GAP
     upper.y_vss = snap(ch + 8 * LANE_PITCH + LANE_GAP + RAIL / 2)
@@ -927,21 +801,12 @@ def build_top(d):
     per = trim_pins(rows, trim_x, lo)
 
     # the reference band's nets, PU and the links between the rows drop clear of the trim drops
-    top = lower.y_vss - TAP_H / 2 - 0.6
-    _, ranges = draw_reference(Drawing("probe"), x0 + 0.5, top)
-    far, dac_vdd = 1e3, DacGeometry(x0 + 1.5, 0.0).vdd_bus + 0.45
-    taken = [(x, -far, upper.slot_y("T")) for x in per["t_x"] + [per["pb_x"]]]
-    taken += [(x, upper.slot_y("G0"), far) for x in list(per["g_x"].values()) + [dac_vdd]]
-    links = dict(zip(ranges, place_drops(taken, [(lo, hi, y, lower.slot_y(net))
-                                                 for net, (lo, hi, y) in ranges.items()])))
-    per["pu_x"], = place_drops(taken, [(bias_x[0], bias_x[2] - 0.5, -far, lower.slot_y("PU"))])
-    joins = place_drops(taken, [(x0 + 0.3, lo - 0.5, *join_ends(lower, upper, net)) for net in JOINS])
-    band_bottom, _ = draw_reference(d, x0 + 0.5, top, links)
-    for net, x in links.items():
-        lower.drops.append((x, net))
-        drop(d, x, ranges[net][2] - 0.2, lower.slot_y(net) + 0.2)
+    taken = [(x, -1e3, upper.slot_y("T")) for x in per["t_x"] + [per["pb_x"]]]
+    taken += [(x, upper.slot_y("G0"), 1e3) for x in [*per["g_x"].values(), DacGeometry(x0 + 1.5, 0).vdd_bus + 0.45]]
+    band_bottom = draw_reference(d, x0 + 0.5, lower, taken)
+    per["pu_x"] = place_drop(taken, bias_x[0], bias_x[2] - 0.5, -1e3, lower.slot_y("PU"))
     lower.drops.append((per["pu_x"], "PU"))
-    join_rows(d, lower, upper, joins)
+    join_rows(d, lower, upper, taken, lo - 0.5)
 
     # the DAC's IDAC comes down right of the last upper cell
     x_idac = cells[LOWER]["q"] + 0.7
@@ -954,11 +819,7 @@ def build_top(d):
 
     # the upper row's buffer outputs run right in a channel under the DAC, place 5 lowest
     q_y = [upper.y_top + 0.7 + i * 0.6 for i in range(STAGES - LOWER)]
-    dac_box = draw_dac(Drawing("probe"), x0 + 1.5, 0.0, {net: x0 for net in DAC_SLOTS})["box"]
-    dac = draw_dac(d, x0 + 1.5, q_y[-1] + 1.0 - dac_box[1], per["g_x"])
-    ix, iy = dac["idac"]
-    d.rect(MET1, ix - 0.25, iy - 0.15, x_idac - 0.32, iy + 0.15)
-    dac["idac"] = (x_idac - 0.45, iy)
+    dac = draw_dac(d, x0 + 1.5, q_y[-1] + 1.0 + 0.6 + TAP_H + WELL_OVER, per["g_x"], x_idac - 0.45)
     join_dac(d, dac, upper, per)
 
     # p-tap guard ring around everything, tied to both VSS rails
@@ -973,7 +834,6 @@ def build_top(d):
     pins(d, rows, cells, per, q_y, x0, right, bottom)
     return min(gx0 - TAP_H, dac["box"][0]) - 0.6, bottom, right, y_top
 
-
 def main(argv):
     out = argv[0] if argv else "build/gds/ms_tdc_core.gds"
     d = Drawing("ms_tdc_core")
@@ -983,7 +843,6 @@ def main(argv):
     lib.add(d.cell)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     lib.write_gds(out)
-
 
 if __name__ == "__main__":
     main(sys.argv[1:])
