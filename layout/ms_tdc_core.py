@@ -649,7 +649,7 @@ def draw_dac(d, x0, y0, bus_x, idac_x):
 REF_HEAD = 2.08       # poly from a resistor's body to its end, over a 2 um licon slot
 
 def draw_reference(d, x, lower, taken):
-    """The band from x under the lower row, its drops clear of those taken; returns the ring's edge."""
+    """The band from x under the lower row, its drops clear of those taken; returns its bottom and end."""
     top = lower.y_vss - TAP_H / 2 - 0.6
     cap = Mos("p", CAP_VBP, "VDD VBP VDD", lvt=True)
     cap.fold(fingers([cap], lambda m: FINGER_CAP))
@@ -715,7 +715,7 @@ def draw_reference(d, x, lower, taken):
             d.rect(MET1, lx - 0.6, y - 0.125, xr + 0.5, y + 0.125)
         drop(d, lx, y - 0.2, lower.slot_y(net) + 0.2)
         lower.drops.append((lx, net))
-    return bottom
+    return bottom, xe + 0.2
 
 def place_drop(taken, lo, hi, y0, y1):
     """The first x from lo for a drop from y0 to y1 that keeps clear of those taken (x, y0, y1)."""
@@ -803,14 +803,14 @@ def build_top(d):
     # the reference band's nets, PU and the links between the rows drop clear of the trim drops
     taken = [(x, -1e3, upper.slot_y("T")) for x in per["t_x"] + [per["pb_x"]]]
     taken += [(x, upper.slot_y("G0"), 1e3) for x in [*per["g_x"].values(), DacGeometry(x0 + 1.5, 0).vdd_bus + 0.45]]
-    band_bottom = draw_reference(d, x0 + 0.5, lower, taken)
+    band_bottom, band_end = draw_reference(d, x0 + 0.5, lower, taken)
     per["pu_x"] = place_drop(taken, bias_x[0], bias_x[2] - 0.5, -1e3, lower.slot_y("PU"))
     lower.drops.append((per["pu_x"], "PU"))
     join_rows(d, lower, upper, taken, lo - 0.5)
 
     # the DAC's IDAC comes down right of the last upper cell
     x_idac = cells[LOWER]["q"] + 0.7
-    x1 = max(hi + 1.0, x_idac + 0.8)
+    x1 = max(hi + 1.0, x_idac + 0.8, band_end + 0.8)
     for row in rows:
         row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
         row.draw(x0, x1)
