@@ -28,54 +28,54 @@ XR7 VDD VSS N7 Q7 ms_mgro_read
 XR8 VDD VSS N8 Q8 ms_mgro_read
 
 * ESTIMATED WIRE
-* From the first drawing of the folded loop placement (layout/node_wire.py on the extracted
-* core): each node's capacitance to the rails and to the stage's own lines goes to VSS, and
-* its coupling to every other ring node stays between the two nodes.
-CWN0 N0 VSS 15.39f
-CWN1 N1 VSS 15.91f
-CWN2 N2 VSS 15.64f
-CWN3 N3 VSS 15.44f
-CWN4 N4 VSS 15.44f
-CWN5 N5 VSS 15.64f
-CWN6 N6 VSS 15.37f
-CWN7 N7 VSS 15.68f
-CWN8 N8 VSS 16.41f
-CC01 N0 N1 0.15f
-CC02 N0 N2 3.24f
-CC03 N0 N3 0.34f
-CC04 N0 N4 0.74f
-CC05 N0 N5 0.74f
-CC06 N0 N6 0.34f
-CC07 N0 N7 3.24f
-CC08 N0 N8 0.16f
-CC12 N1 N2 0.25f
-CC13 N1 N3 3.45f
-CC14 N1 N4 0.34f
-CC15 N1 N5 0.79f
-CC16 N1 N6 0.55f
-CC17 N1 N7 0.30f
-CC18 N1 N8 2.92f
-CC23 N2 N3 0.15f
-CC24 N2 N4 3.57f
-CC25 N2 N5 0.34f
-CC26 N2 N6 0.81f
-CC27 N2 N7 0.74f
-CC28 N2 N8 0.23f
-CC34 N3 N4 0.25f
-CC35 N3 N5 3.11f
-CC36 N3 N6 0.34f
-CC37 N3 N7 0.84f
-CC38 N3 N8 0.55f
-CC45 N4 N5 0.15f
-CC46 N4 N6 3.43f
-CC47 N4 N7 0.34f
-CC48 N4 N8 0.57f
-CC56 N5 N6 0.26f
-CC57 N5 N7 3.05f
-CC58 N5 N8 0.34f
-CC67 N6 N7 0.15f
-CC68 N6 N8 3.65f
-CC78 N7 N8 0.25f
-CWBN IDAC VSS 10f
-CWBP VBP VSS 10f
+* From the drawn core in its folded loop placement (layout/node_wire.py on the extracted core):
+* each node's capacitance to the rails and to the stage's own lines goes to VSS, and its coupling
+* to every other ring node stays between the two nodes. IDAC and VBP run the width of the core.
+CWN0 N0 VSS 17.40f
+CWN1 N1 VSS 18.03f
+CWN2 N2 VSS 17.51f
+CWN3 N3 VSS 17.37f
+CWN4 N4 VSS 17.26f
+CWN5 N5 VSS 17.64f
+CWN6 N6 VSS 17.19f
+CWN7 N7 VSS 17.71f
+CWN8 N8 VSS 18.11f
+CC01 N0 N1 0.10f
+CC02 N0 N2 3.96f
+CC03 N0 N3 0.25f
+CC04 N0 N4 1.10f
+CC05 N0 N5 1.09f
+CC06 N0 N6 0.25f
+CC07 N0 N7 3.96f
+CC08 N0 N8 0.11f
+CC12 N1 N2 0.15f
+CC13 N1 N3 4.25f
+CC14 N1 N4 0.21f
+CC15 N1 N5 1.21f
+CC16 N1 N6 0.89f
+CC17 N1 N7 0.23f
+CC18 N1 N8 3.46f
+CC23 N2 N3 0.10f
+CC24 N2 N4 4.38f
+CC25 N2 N5 0.25f
+CC26 N2 N6 0.99f
+CC27 N2 N7 1.09f
+CC28 N2 N8 0.15f
+CC34 N3 N4 0.15f
+CC35 N3 N5 3.81f
+CC36 N3 N6 0.21f
+CC37 N3 N7 1.22f
+CC38 N3 N8 0.89f
+CC45 N4 N5 0.10f
+CC46 N4 N6 4.22f
+CC47 N4 N7 0.25f
+CC48 N4 N8 0.86f
+CC56 N5 N6 0.15f
+CC57 N5 N7 3.75f
+CC58 N5 N8 0.21f
+CC67 N6 N7 0.10f
+CC68 N6 N8 4.30f
+CC78 N7 N8 0.15f
+CWBN IDAC VSS 124f
+CWBP VBP VSS 92f
 .ends
