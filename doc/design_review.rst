@@ -454,3 +454,119 @@ within 4.1% to 7.5% of their mean, LSB 120.7 to 127.9 ps), start-up from the pre
 ordered antiphase states at every corner and at codes 0 and 31, and the bottom of the trim range
 at ff. Sleep current, wake-up, the extracted core, the channel with the logic, latch offset,
 decoder timing with a slow pair and the layout were not run.
+
+Review of the drawn core and the corners
+----------------------------------------
+
+The landing that closed the corners on the schematic and drew the first core was read again by
+a reviewer with no part in it: the extracted core's capacitors, the ring bench on the schematic
+at ss, 1.62 V, 27 C with the node wire set to 5, 10 and 15 fF and at ff, 1.98 V, 27 C, decks of
+ms_stop_delay alone, and the wakeup, power and trim benches' own code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Each drawn ring node carried 28.9 to 32.0 fF of wire on full-length tracks, against about
+       23 fF of devices.
+     - blocks core_lsb_trimmed
+     - The folded loop placement, every node over four links. The first drawing with the old
+       stage gave 24.3 to 25.1 fF; the drawing with the new stage, whose cells are wider, gives
+       28.2 to 28.6 fF, and spice/ms_mgro.sp carries those figures with the node-to-node coupling
+     - layout/node_wire.py on `signoff extract signoff/ms_tdc_core.toml` (tests/test_node_wire.py)
+   * - W2
+     - The old stage reached the 2.16 ns target at ss, 1.62 V, 27 C, code 31 only with less
+       than about 12 fF a node.
+     - blocks the trim range on the drawn core
+     - lvt headers and footers at 0.8 of IDAC, sized for the drawn wire
+     - trim bench rows trim_range_slow and trim_range_fast (periods at codes 31 and 0)
+   * - W3
+     - Away from tt the states came in pairs (22/176 ps at ss, code 31; 259/94 ps at ff, code 0),
+       and the ring bench judged code 8 only.
+     - blocks dnl
+     - Replica-biased starving from a replica stage (ms_starve), and the ring bench judged at
+       codes 0, 16 and 31 at every corner, with mismatch at each corner's end of the range
+     - rows ring_state_spread, ring_state_mismatch, ring_state_mismatch_slow and
+       ring_state_mismatch_fast; the mismatch rows are not met (signoff/pending)
+   * - W4
+     - lsb_trimmed is the transfer slope, but the trim bench printed the free-running
+       period / 18.
+     - hides a failure of a binding row
+     - The trim bench converts runs of 20 ns and 130 ns at the found code, decodes the frozen
+       state and count with the logic's rules, and prints the slope as lsb_ps beside
+       lsb_free_ps
+     - trim bench; tests/test_trim_slope.py
+   * - W5
+     - wakeup.error_lsb was the difference of two integer codes.
+     - can hide a wakeup_error failure
+     - The figure is the START shift against the FT threshold crossing plus the shift of the
+       ring's phase at the freeze, in fractions of an LSB (benches/wakeup.py)
+     - wakeup bench; tests/test_wakeup.py
+   * - W6
+     - The power bench never checked HIT, and a channel that never converts still reads about
+       1.8 mW.
+     - hides a bench failure
+     - The bench prints HIT and OVF of both windows and exits non-zero unless both converted
+     - power bench; a run with no FT pulse gives no active_mw
+   * - W7
+     - The freeze delay moves by 9.4 ps/mV at tt and 24.9 ps/mV at ss_cold, and by 5.5 LSB from
+       0 C to 70 C at ss, 1.62 V, and nothing stated it.
+     - costs margin, documentation
+     - `make freeze-offset` converts one interval on the whole channel at VDD +-10 mV and at 0,
+       27 and 70 C at each corner; its results are in doc/design_notes.md (Freeze offset)
+     - make freeze-offset, outside CI
+   * - W8
+     - On a fresh machine `make channel` stopped at `import gdstk` and `make check` needed pytest.
+     - breaks the README's set-up
+     - `make setup` installs the packages pinned in requirements.txt once; `all` depends on it
+       and .ci/run calls it
+     - the README's two commands in a clean clone (.ci/run)
+
+The same reviewer read the plan change that followed, by arithmetic only:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Folded in two rows, the node driven from the end of the long row spans it whole and the
+       middle ones about two pitches.
+     - costs margin
+     - Every node runs over exactly four links, fold links stretched to match; the nine nodes
+       came out within 1.3% of each other
+     - layout/node_wire.py on the extracted core
+   * - X2
+     - A third of the node wire is coupling to other ring nodes, so a limit on the sums cannot
+       decide the load.
+     - the check cannot decide
+     - Sums printed as figures only; the schematic keeps the node-to-node coupling, and the
+       extracted ring's own rows judge the drawing
+     - spice/ms_mgro.sp; the ring rows on the extracted core come with the next landing
+   * - X3
+     - A supply-starved ring loses its rail at every mode change.
+     - breaks function
+     - Not built: the headers are starved from a replica loop, and the DAC sees the same load
+       in every mode
+     - channel_corners STARTs after re-arm, wakeup bench
+   * - X4
+     - Timing a fixed Q0 rise with the START shift removed would leave the front end's wake-up
+       out of the row.
+     - contradicts the specification
+     - The figure keeps the START shift against the FT crossing (W5)
+     - wakeup bench
+   * - X5
+     - Judging mismatch at tt, code 16 only misses the ends of the range.
+     - can block dnl
+     - Mismatch rows at tt, code 16, ss_cold, code 31 and ff_hot, code 0
+     - rows ring_state_mismatch, ring_state_mismatch_slow, ring_state_mismatch_fast

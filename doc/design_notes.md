@@ -625,3 +625,60 @@ other runs, schematic.
 - The idle time was not shortened, because it holds less than a tenth of the time points at tt.
   The phase copies of the ring are already gated ahead of their bridges (V6), and the counter
   copy of Q0 must see every ring period.
+
+## Replica-biased stage
+The stage was rebuilt for the wire of the folded loop placement. The scratch decks named below
+held the bias, the DAC and a nine-stage ring written by a script outside the repository, with
+the node wire of the first drawing of the placement and, where it says so, an ideal amplifier
+setting VBP. Figures are from the schematic.
+
+- **The first drawing of the loop placement.** With the old stage in the folded loop placement,
+  `signoff extract signoff/ms_tdc_core.toml` and layout/node_wire.py gave 24.3 to 25.1 fF a node
+  (3.7 to 5.4 fF to VSS, 1.1 to 2.0 fF to VDD, 2.9 to 3.7 fF to each of the two nodes beside it
+  in the loop, 9.4 to 9.9 fF to the stage's own lines), against 28.9 to 32.0 fF on full-length
+  tracks. The core drawn with the new stage, whose cells are 12.8 um wide against 9.0 um, gives
+  28.2 to 28.6 fF, and spice/ms_mgro.sp now carries that drawing's figures.
+- **The standard PMOS header had no headroom at ss, 1.62 V.** A pfet_01v8 of L 0.5 has a
+  threshold of about 1.04 V at ss, 0 C (0.98 V at tt, 0.89 V at ff_hot, device operating points
+  at the full supply). Header, input and enable in series all sat in triode at ss_cold with VBP
+  near 0 V, so the pull-up behaved as a resistor while the footer was a current source, and no
+  fixed bias gave both the same shape at every corner. The headers are pfet_01v8_lvt (0.57 V at
+  ss_cold).
+- **A fixed bias cannot track.** With the stage resized (PMOS enable W 8, standard PMOS inputs
+  W 2) and the old diode bias, the states read 38% off at ss, 27 C, code 31 and 46% at ff, 27 C,
+  code 0 (scratch decks, 12 fF a node). An ideal amplifier that sets VBP so that one replica
+  branch carries the footer current with its output at VDD/2 brought those cases to 6.5% and
+  30%, and moving the reference by 10% of VDD moved the states by only about 6%, so the
+  reference needs no precision.
+- **DC balance leaves the pull-up slow.** With a 1:1 replica the nodes, read at the buffers' trip
+  level, alternated by -21% to -42% at every corner and code (scratch decks, 25 fF a node): the
+  starved pull-up rises more slowly than its DC current says. A replica footer of 7/6 of a ring
+  footer centres it.
+- **The buffered Q is not what the logic reads.** The ring bench read Q at VDD/2 while the ring
+  ran, which adds the node buffers' rise and fall delays. Those differed by up to 60 ps between
+  buffer sizings at ss_cold and ff_hot (scratch decks with ramps of 0.4 and 1 ns), which the old
+  bench counted as state width. The logic captures the frozen nodes through the buffers about
+  4 ns after the freeze, so only the buffers' trip level counts. The bench now reads the nodes at
+  that level, which a spare buffer gives in the same run.
+- **The freeze lifted every node.** With enables of W 8 and W 3 the decoded states alternated
+  1.75 and 0.25 LSB (`make ring-sweep RING_CORNER=tt RING_CODE=16`, schematic), because the PMOS
+  enable left more charge on each frozen node than the NMOS one (about 130 mV on every node).
+  With W 8 and W 5 the sweep read 1.25 and 0.75 LSB, and with W 6 and W 3 within its 0.25 LSB
+  step at tt (node movement about 55 mV). The enables are W 6 and W 3.
+- **Slow or skewed enable edges freeze the two directions at different times.** In scratch decks
+  with EN and ENB edges of 300 ps and 50 ps, or one inverter of skew between them, rising nodes
+  moved up to 500 ps of their ramp more than falling ones after the freeze. The channel drives
+  EN and ENB from two buf_2 cells that the logic switches together, and the freeze sweep uses the
+  same drivers.
+- **One replica branch set a different balance on every die.** With a single replica branch, 5
+  of 10 mismatch seeds at ss_cold, code 31 read 21% to 38%, each seed's states alternating as a
+  whole (`signoff sim signoff/merit_stamp.toml ring --corner ss_cold --at code=31 --samples 10`).
+  A replica of a whole stage, three branches sharing one pair of enables, cut that to one seed
+  (24.7%) with the nominal run at 3.8%.
+- **What is left.** The states still drift with corner and code: ff_hot reads even states longer
+  at every code (193 against 139 ps at code 0), ss_cold the other way at code 31. The standard
+  PMOS inputs' threshold moves by 0.45 V from ss_cold to ff_hot and the lvt NMOS inputs' by
+  0.21 V, so the pull-up switches on earlier in each input ramp at ff_hot, which a DC replica
+  cannot see. A ratio of replica to ring current that falls with the DAC current (a fixed
+  current subtracted in the replica) would take out the code part, and inputs of matched
+  threshold spread the corner part. Neither is built.
