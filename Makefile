@@ -72,6 +72,7 @@ signoff: all
 sizing: | $(SETUP_STAMP)
 	$(PYTHON) sizing/frontend.py
 	$(PYTHON) sizing/ring.py
+	$(PYTHON) sizing/starve.py
 
 # LAYOUT
 # The core's LVS netlist is generated from the schematics the channel simulates.
