@@ -18,6 +18,7 @@ CODES = (0, 31)
 NODES = ("xring.xstarve.x", "xring.vbp")
 X_WINDOW = 0.02               # X must sit this close to VREF, else the loop has not locked
 LOW_PHASE = 30                # degrees from zero allowed at the lowest frequency
+CODE_STEP = 0.05              # VBP must be this much lower at code 31 than at code 0, else the code never changed
 
 
 class BenchError(Exception):
@@ -117,6 +118,9 @@ def figures(folder):
         result[f"x_offset_mv_code{code}"] = x_mv - vref_mv
         result[f"vbp_v_code{code}"] = vbp_mv / 1000
         worst = min(worst, margin)
+    if points[CODES[0]][2] - points[CODES[1]][2] < 1000 * CODE_STEP:
+        raise BenchError(f"VBP is {points[CODES[0]][2]:.0f} mV at code {CODES[0]} and {points[CODES[1]][2]:.0f} mV "
+                         f"at code {CODES[1]}, so the trim code did not reach the DAC")
     result["phase_margin_deg"] = worst
     return result
 

@@ -23,6 +23,7 @@ QUIET = 200e-9                # a window must end with this long settled, else t
 GUARD = 10e-9                 # the ramp's window closes this long before PU starts to fall
 SLEEP_VBP = 0.01              # VBP may sit this far under VDD at the end of sleep
 PU_TOLERANCE = 5e-9
+CODE_STEP = 0.05              # VBP must settle this much lower at code 31 than at code 0
 
 
 class BenchError(Exception):
@@ -100,23 +101,28 @@ def figures_of(table):
         raise BenchError(f"PU falls at {falls * 1e6} us and rises at {rises * 1e6} us, "
                          f"not once at {SLEEP[0] * 1e6:.0f} and {SLEEP[1] * 1e6:.0f} us")
     ramp, _ = settle_time(table, RAMP_END, falls[0] - GUARD)
-    wake, _ = settle_time(table, rises[0], END)
+    wake, final = settle_time(table, rises[0], END)
     asleep = (time > rises[0] - 100e-9) & (time < rises[0] - 10e-9)
     sleep_mv = 1e3 * float(np.max(vdd[asleep] - table["xring.vbp"][asleep]))
     if sleep_mv > 1e3 * SLEEP_VBP:
         raise BenchError(f"VBP sits {sleep_mv:.1f} mV under VDD at the end of sleep")
-    return ramp, wake, sleep_mv
+    return ramp, wake, sleep_mv, final
 
 
 def figures(folder):
     result = {}
     worst = 0.0
+    finals = []
     for code in CODES:
-        ramp, wake, sleep_mv = figures_of(read_table(os.path.join(folder, f"startup_{code}.txt")))
+        ramp, wake, sleep_mv, final = figures_of(read_table(os.path.join(folder, f"startup_{code}.txt")))
+        finals.append(final)
         result[f"ramp_settle_ns_code{code}"] = ramp * 1e9
         result[f"wake_settle_ns_code{code}"] = wake * 1e9
         result[f"sleep_vbp_mv_code{code}"] = sleep_mv
         worst = max(worst, ramp, wake)
+    if finals[0] - finals[1] < CODE_STEP:
+        raise BenchError(f"VBP settles at {finals[0]:.3f} V at code {CODES[0]} and {finals[1]:.3f} V at code "
+                         f"{CODES[1]}, so the trim code did not reach the DAC")
     result["startup_ns"] = worst * 1e9
     return result
 

@@ -39,10 +39,11 @@ def write(path, column):
     np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
 
 
-def bench_folder(folder, cases, offsets=(6.0, 5.0)):
+def bench_folder(folder, cases, offsets=(6.0, 5.0), vbp=None):
     with open(folder / "run.log", "w") as f:
         for (code, _), offset in zip(cases, offsets):
-            f.write(f"loop op code {code}: x {900 + offset} vref 900 vbp 1081\n")
+            level = vbp if vbp is not None else (1081 if code == 0 else 927)
+            f.write(f"loop op code {code}: x {900 + offset} vref 900 vbp {level}\n")
     for code, z in cases:
         write(folder / f"loop_x_{code}.txt", z[:, :, 0])
         write(folder / f"loop_b_{code}.txt", z[:, :, 1])
@@ -116,6 +117,13 @@ def test_unlocked_loop_fails(tmp_path):
     z, _ = two_node()
     bench_folder(tmp_path, [(0, z), (31, z)], offsets=(6.0, -250.0))
     with pytest.raises(loop.BenchError, match="not locked"):
+        loop.figures(str(tmp_path))
+
+
+def test_same_vbp_at_both_codes_fails(tmp_path):
+    z, _ = two_node()
+    bench_folder(tmp_path, [(0, z), (31, z)], vbp=1081)
+    with pytest.raises(loop.BenchError, match="did not reach the DAC"):
         loop.figures(str(tmp_path))
 
 

@@ -14,7 +14,7 @@ FINAL = 0.42
 STEP = 0.5e-9
 
 
-def table(tau_ramp=5e-9, tau_wake=8e-9, wake_delay=30e-9, sleep_vbp=VDD, settles=True, pu_pulse=True):
+def table(tau_ramp=5e-9, tau_wake=8e-9, wake_delay=30e-9, sleep_vbp=VDD, settles=True, pu_pulse=True, final=FINAL):
     """A start-up run as startup.sp writes it: VBP and X settle exponentially after each event."""
     time = np.arange(0, startup.END + STEP / 2, STEP)
     vdd = VDD * np.clip((time - 10e-9) / 100e-9, 0, 1)
@@ -24,11 +24,11 @@ def table(tau_ramp=5e-9, tau_wake=8e-9, wake_delay=30e-9, sleep_vbp=VDD, settles
     vbp = np.full_like(time, sleep_vbp)
     x = np.full_like(time, VREF)
     awake = (time >= startup.RAMP_END) & (time < startup.SLEEP[0])
-    vbp[awake] = FINAL * (1 + 0.5 * np.exp(-(time[awake] - startup.RAMP_END) / tau_ramp))
+    vbp[awake] = final * (1 + 0.5 * np.exp(-(time[awake] - startup.RAMP_END) / tau_ramp))
     x[awake] = VREF - 0.3 * np.exp(-(time[awake] - startup.RAMP_END) / tau_ramp)
     wake = time >= startup.SLEEP[1]
     late = time - startup.SLEEP[1] - wake_delay
-    vbp[wake] = np.where(late[wake] < 0, sleep_vbp, FINAL * (1 + 2 * np.exp(-np.clip(late[wake], 0, None) / tau_wake)))
+    vbp[wake] = np.where(late[wake] < 0, sleep_vbp, final * (1 + 2 * np.exp(-np.clip(late[wake], 0, None) / tau_wake)))
     x[wake] = np.where(late[wake] < 0, 0.1, VREF - 0.5 * np.exp(-np.clip(late[wake], 0, None) / tau_wake))
     if not settles:
         x[time > startup.END - 150e-9] = VREF - 0.05
@@ -48,22 +48,24 @@ def expected(tau, delay, start):
 
 
 def test_known_settling():
-    ramp, wake, sleep_mv = startup.figures_of(table())
+    ramp, wake, sleep_mv, final = startup.figures_of(table())
     assert ramp == pytest.approx(expected(5e-9, 0, 0.5), abs=2 * STEP)
     assert wake == pytest.approx(expected(8e-9, 30e-9, 2.0), abs=2 * STEP)
     assert sleep_mv == pytest.approx(0, abs=1e-6)
+    assert final == pytest.approx(FINAL, rel=1e-6)
 
 
 def test_slower_loop_reads_longer():
-    _, base, _ = startup.figures_of(table())
-    _, slow, _ = startup.figures_of(table(tau_wake=16e-9))
+    _, base, _, _ = startup.figures_of(table())
+    _, slow, _, _ = startup.figures_of(table(tau_wake=16e-9))
     assert slow - base == pytest.approx(expected(8e-9, 0, 2.0), abs=2 * STEP)
 
 
 @pytest.mark.parametrize("slow_code", [0, 31])
 def test_worst_code_counts(tmp_path, slow_code):
     for code in startup.CODES:
-        write(tmp_path / f"startup_{code}.txt", table(tau_wake=12e-9 if code == slow_code else 6e-9))
+        write(tmp_path / f"startup_{code}.txt", table(tau_wake=12e-9 if code == slow_code else 6e-9,
+                                                      final=FINAL if code else FINAL + 0.3))
     result = startup.figures(str(tmp_path))
     other = 31 - slow_code
     assert result[f"wake_settle_ns_code{slow_code}"] > result[f"wake_settle_ns_code{other}"] + 10
@@ -83,6 +85,13 @@ def test_vbp_off_vdd_in_sleep_fails():
 def test_missing_pu_pulse_fails():
     with pytest.raises(startup.BenchError, match="PU falls"):
         startup.figures_of(table(pu_pulse=False))
+
+
+def test_same_vbp_at_both_codes_fails(tmp_path):
+    for code in startup.CODES:
+        write(tmp_path / f"startup_{code}.txt", table())
+    with pytest.raises(startup.BenchError, match="did not reach the DAC"):
+        startup.figures(str(tmp_path))
 
 
 def test_missing_table_fails(tmp_path):
