@@ -18,11 +18,11 @@ XR2 VREF RB VSS sky130_fd_pr__res_high_po w=0.35 l=394
 XMSW RB PF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 7 mV at ss_cold, as XMST
 
 * X TERMINATION
-* A second VDD/2 divider loads X with 30 kohm, which puts the pole at X well above the loop's
+* A second VDD/2 divider loads X with 10 kohm, which puts the pole at X well above the loop's
 * crossing. No current flows from it into X while X sits at VREF.
-XR3 VDD X VSS sky130_fd_pr__res_high_po w=0.35 l=60                                             $ 60 kohm, 15 uA at 1.8 V
-XR4 X RT VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XMST RT PF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 7 mV at ss_cold
+XR3 VDD X VSS sky130_fd_pr__res_high_po w=0.35 l=20                                             $ 20 kohm, 45 uA at 1.8 V
+XR4 X RT VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XMST RT PF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58           $ 7 mV at ss_cold
 
 * REPLICA STAGE
 * One ms_mgro_stage with all three branches switched on. Its footers are 7/6 of a ring footer, so
@@ -33,8 +33,8 @@ XRHB RHB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=2
 XRPB RPU VSS RHB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRHC RHC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XRPC RPU VSS RHC VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPE X VSS RPU VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRNE X VDD RPD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRPE X VSS RPU VDD sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XRNE X VDD RPD VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XRNA RPD VDD RFA VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRFA RFA IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=3.73 L=0.5 ad=1.082 as=1.082 pd=8.04 ps=8.04
 XRNB RPD VDD RFB VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
