@@ -26,7 +26,7 @@ channel: all
 # RING FREEZE SWEEP
 # One ring period in quarter-LSB steps of run time, at one corner and trim code
 RING_CORNER ?= tt
-RING_CODE ?= 10
+RING_CODE ?= 14
 
 ring-sweep: | $(SETUP_STAMP)
 	@mkdir -p build/ring_sweep

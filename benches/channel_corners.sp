@@ -9,8 +9,8 @@ merit-stamp whole channel at every corner, nominal trim code
 
 .param amp=0.2
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
-.param code=8
+* Nominal trim code, the trim bench's code at tt (120.11 ps free-running at code 14, schematic)
+.param code=14
 .csparam ftmid={amp/2}
 .csparam vmid={vdd/2}
 

@@ -7,8 +7,8 @@ merit-stamp active power, back-to-back conversions near full range, logic as gat
 .param amp=0.2
 .param vcm=1.1 vth_offset=30m
 .csparam vsupply={vdd}
-* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
-.param code=8
+* Nominal trim code, the trim bench's code at tt (120.11 ps free-running at code 14, schematic)
+.param code=14
 
 * SUPPLIES
 * The macro's supply feeds the channel and its logic. The tile's reference mirror has a supply

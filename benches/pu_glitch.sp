@@ -3,8 +3,8 @@ merit-stamp low pulses on PU against the bias-ready signal
 .include spice/ms_mgro.sp
 
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
-.param code=8
+* Nominal trim code, the trim bench's code at tt (120.11 ps free-running at code 14, schematic)
+.param code=14
 .csparam vmid={vdd/2}
 
 * SUPPLY AND PINS

@@ -5,8 +5,8 @@ merit-stamp sleep current, PU low, STOP running, IREF sink on, logic as gates
 .include build/logic/ms_logic_gates.sp
 
 .param vcm=1.1 vth_offset=30m
-* Nominal trim code, the trim bench's code at tt (120.10 ps at code 8, schematic)
-.param code=8
+* Nominal trim code, the trim bench's code at tt (120.11 ps free-running at code 14, schematic)
+.param code=14
 
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}

@@ -570,3 +570,93 @@ The same reviewer read the plan change that followed, by arithmetic only:
      - can block dnl
      - Mismatch rows at tt, code 16, ss_cold, code 31 and ff_hot, code 0
      - rows ring_state_mismatch, ring_state_mismatch_slow, ring_state_mismatch_fast
+
+Review of the replica-biased stage
+----------------------------------
+
+The replica-biased stage (doc/plan_changes.md) was read by a reviewer with no part in it, who
+had the requirement and the changed plan. It ran the ring bench at the three corners and at
+27 C, the ff_hot mismatch row, the sleep bench, `make ring-sweep` at ss_cold and ff_hot at their
+trim codes, and scratch decks of the wake-up, a PU glitch, the loop gain and a VBP kick, on the
+stage with a first cut of the amplifier (no start-up help, no PU filter, an unterminated
+replica output).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - After sleep VBP came down from VDD on the amplifier's tail alone. At ss_cold, code 11 it
+       was 168 mV from its settled level at PU + 100 ns and a 130 ns conversion there read
+       14.9 LSB off.
+     - blocks wakeup_error at ss_cold
+     - A start-up pull-down that drives VBP while X is more than about 0.17 V below VREF. The
+       loop settles 54 to 72 ns after PU rises at the three corners, codes 0 and 31
+     - row loop_startup (benches/startup.sp); wakeup bench
+   * - Y2
+     - ms_starve took the raw PU pin. A 2 ns low pulse left PUD high and lifted VBP by 140 mV,
+       and a conversion 10 ns later read 1.6 to 1.8 LSB off.
+     - breaks function
+     - The sleep devices take PU through a 10 ns RC, so pulses that the bias block ignores move
+       VBP by at most 0.1 mV
+     - startup bench sleep level; pu_glitch bench (PUD). VBP itself is not watched by the
+       pu_glitch row
+   * - Y3
+     - The loop's phase margin was 9.4 degrees at tt, code 0, and a 20 fC kick on VBP rang for
+       about 40 ns.
+     - blocks the specification's stability demand
+     - X terminated by 10 kohm to a second VDD/2 divider, a standard-threshold mirror and a
+       1.3 pF decoupling capacitor: 69 to 74 degrees at the three corners, codes 0 and 31
+     - row loop_phase_margin (benches/loop.sp)
+   * - Y4
+     - With the replica's three branches sharing one pair of enables, the loop ran out of
+       headroom at ss, 1.62 V from code 24 up (VBP near 0 V, X 150 to 320 mV below VREF).
+     - costs margin, documentation
+     - Each replica branch has a whole enable of the stage; VBP stays at 0.4 V or more at
+       ss_cold, code 31
+     - loop bench (X against VREF printed at codes 0 and 31)
+   * - Y5
+     - ring_state_mismatch_fast: 6 of 10 seeds over 20% at ff_hot, code 0, worst 36.2%.
+     - blocks ring_state_mismatch_fast
+     - not fixed: the stage's balance drifts with corner and code (doc/design_notes.md,
+       Replica-biased stage)
+     - row ring_state_mismatch_fast, on signoff/pending
+   * - Y6
+     - The decoded states alternate away from tt: `make ring-sweep` read DNL of +-0.50 LSB at
+       ss_cold, code 11 and +-0.75 LSB at ff_hot, code 12, where frozen nodes moved 131 to
+       140 mV and a Q output still crossed 9.18 ns after EN fell. The running widths spread only
+       11.5% at ss_cold, code 11.
+     - blocks dnl and the model's agreement
+     - not fixed. The enables' charge is balanced at tt only, and at ff_hot, 70 C the frozen
+       nodes drift on the enables' leakage before the capture
+     - review_y6_freeze on signoff/pending; `make ring-sweep` at each corner's trim code
+   * - Y7
+     - A START 3.5 ns after re-arm at ss_cold, code 11 read -0.27 LSB against one after a long
+       idle, with VBP 13 mV low.
+     - costs margin
+     - The 1.3 pF decoupling brings the preset kick back within 1% of VBP at PRE at ss_cold
+     - channel_corners STARTs after re-arm at every corner
+   * - Y8
+     - The channel-type decks still held code 8, while the stage trims near code 14 at tt.
+     - documentation, costs margin
+     - Every deck holds the trim bench's code at tt and names its source
+     - the decks' code parameter
+   * - Y9
+     - The pending list and the change's freeze evidence were out of date, and the freeze sweep
+       at tt, code 16 spans 1.11 periods.
+     - documentation
+     - signoff/pending rewritten; the freeze sweeps are run at each corner's trim code
+     - signoff/pending, doc/design_notes.md
+
+The reviewer checked as sound: the trim range (1.620 ns at code 31 at ss, 1.62 V, 27 C and
+2.989 ns at code 0 at ff, 1.98 V, 27 C), sleep current (1.107 uA at ff_hot, 70 C), the loop's
+start-up at tt and ss_cold with no stuck state, the wake-up at tt, code 11 (0.02 LSB), the kicks
+at ff_hot, code 12 (0.04 LSB), ring_state_spread at the three corners, and the active power by
+arithmetic (about 3.25 mW). It did not run the power, wakeup, channel, channel_corners, trim and
+drift benches, the tt and ss_cold mismatch rows, the extracted core, the freeze sweep at tt or
+the logic.
