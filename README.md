@@ -8,8 +8,10 @@ temperature range 0 C to 70 C.
 
 The FT pulse is AC coupled on chip into an NMOS preamplifier and a five-transistor OTA comparator
 with an LVT input pair, whose buffer makes START. START sets the EN flop and STOP clears it. EN runs
-a nine-stage multipath gated ring oscillator (three-input stages, 18 phase states) that is starved
-by a 5-bit binary PMOS current DAC, so the trim code sets the LSB. The logic counts ring periods in
+a nine-stage multipath gated ring oscillator (three-input stages, 18 phase states) whose footers
+are starved by a 5-bit binary PMOS current DAC, so the trim code sets the LSB. A replica of the
+stage and a small amplifier set the headers' bias, so that the pull-up follows the footer current
+at every corner and code. The logic counts ring periods in
 a 6-bit ripple counter, decodes the frozen ring state and forms CODE = 18 x coarse + fine.
 
 ```
@@ -59,8 +61,9 @@ The same run caught both planted faults: a timer resistor drawn a tenth of its l
 failed pu_glitch at every corner, and a missing via in the drawn core failed LVS
 (tests/faults, doc/design_notes.md under Planted faults).
 
-The code of an interval is about (interval + discriminator delay + freeze delay) / LSB, because the
-ring is frozen on STOP_LATE, about 6 ns after STOP rises at tt.
+The code of an interval is about (interval - discriminator delay + freeze delay) / LSB, because the
+ring runs from START to the freeze on STOP_LATE, which rises 7.3 ns after STOP at tt (benches/freeze.sp,
+schematic).
 
 The full list of rows not met yet, with the measured figure and the reason, is signoff/pending.
 CI prints it after every run.
@@ -97,7 +100,7 @@ doc/design_notes.md under Drawn core. A pseudo-differential ring was proposed as
 | TRIM[4:0] | in | DAC code, static |
 | STOP | in | stop clock, 6.25 MHz with a 10 ns high phase in the benches. A START is converted from the freeze delay plus 3 ns after STOP falls, and a high phase shorter than the capture tap only shortens the preset |
 | RST_N | in | asynchronous reset of the logic |
-| TEST | in | 1 makes the ring free-run and the counter count, for trim |
+| TEST | in | 1 makes the ring free-run and the counter count, for trim. A window in which TEST is high at any time between its opening and its capture reads HIT 0, CODE 0 |
 | CODE[10:0] | out | 18 x coarse + fine (0 to 1151), held for one STOP period |
 | HIT, OVF | out | a START was converted in the window, the count passed 1151 (CODE saturates) |
 | MSB | out | counter bit 5, high for exactly 32 ring periods in TEST |
@@ -111,7 +114,7 @@ the next STOP rising edge.
 - STOP rising closes the window to new STARTs. The ring is frozen by STOP_LATE, a copy of STOP
   delayed on chip by ms_stop_delay (18 kit delay cells, 5.1 to 11.6 ns over the corners), so that
   every conversion runs the ring for at least about two periods and its start transient is a
-  fixed offset. The code of an interval T is therefore about (T + delay) / LSB.
+  fixed offset. The code of an interval T is therefore about (T - discriminator delay + delay) / LSB.
 - STOP_CAP, ten delay cells further down the chain (about 4 ns after STOP_LATE at tt), captures the
   ring state and the count into CODE, HIT and OVF, then holds the ring preset and the counter clear
   until EN rises. The window opens again when STOP_LATE has fallen and STOP_CAP has risen, so with
@@ -121,14 +124,19 @@ the next STOP rising edge.
 - PU low puts the channel to sleep. Bias lines go to their rails, the DAC is off, the ring is held in
   preset, the comparator output is clamped, the logic's clocks are gated, and EN, the count and the
   flags are cleared. PUD rises 58.5 to 78 ns after PU (schematic, benches/pu_glitch.sp), once the bias
-  has settled, so a conversion may start 100 ns after PU rises. The bias block filters PU, so a low
+  has settled, so a conversion may start 100 ns after PU rises. The ring's header bias (ms_starve)
+  settles 54 to 72 ns after PU (benches/startup.sp, schematic). The bias block filters PU, so a low
   pulse shorter than about 3 ns leaves the bias and PUD alone, and a longer one also resets the timer.
+  ms_starve takes PU through a 10 ns RC for the same reason.
 - TEST high free-runs the ring. The trim procedure times MSB from its rising to its falling edge
   (32 ring periods) and searches TRIM for 69.12 ns at 27 C, then keeps the nearer of codes c
   and c + 1. The search starts at code 8 and interpolates until two neighbouring codes straddle
   the target, which gives the code of a binary search with fewer timed codes. A result more than
   10% off is a timing fault, unless it is code 0 or 31 and within 20%, which shows a DAC range
   too short for the ring and is reported as such.
+- A window in which TEST is high at any time from its opening to its capture is void (HIT low,
+  CODE 0), so that no conversion spoiled by the free-running ring or the preset after it reads as a
+  hit. A TEST pulse that ends between a capture and the next opening voids neither window.
 
 The changes made to the original plan while building the first cut are listed in
 doc/plan_changes.md, and the review findings with the test or run that covers each are in
@@ -138,7 +146,9 @@ doc/design_review.rst.
 
 The project needs these tools on PATH, as the machine image provides them: `signoff` (the
 project's sign-off command), ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog 13, Yosys
-with read_slang, GNU make, and Python 3 with pytest, numpy and gdstk. signoff's DRC and LVS use
+with read_slang, GNU make, and Python 3 with pip. `make setup` installs the Python packages pinned
+in requirements.txt (pytest, numpy, gdstk) once and writes build/setup.stamp, and `make channel`
+and `make check` run it first. signoff's DRC and LVS use
 Magic, netgen and KLayout from the image. The sky130A PDK must be under
 $PDK_ROOT.
 
@@ -150,14 +160,21 @@ make check        # build, the project's own tests, then signoff run on every co
 ```
 
 `make ring-sweep` (RING_CORNER, RING_CODE) sweeps the freeze of the ring across one period in
-quarter-LSB steps and prints each fine code's width; it is a design run outside CI, and its
-results are recorded in doc/design_notes.md.
+quarter-LSB steps and prints each fine code's width as the logic decodes it; it is a design run
+outside CI, and its results are recorded in doc/design_notes.md.
+
+`make freeze-offset` converts one interval on the whole channel at VDD +-10 mV and at 0, 27 and
+70 C at each corner and prints how the code and the freeze delay move. It is a design run outside
+CI, and its results are in doc/design_notes.md under Freeze offset.
+
+`make sizing` prints the sizing tables of the front end, the ring and the starve bias.
 
 `make crossed` runs disc, offset, sleep, wakeup and trim once at the crossed corners of
 benches/crossed.toml (ff_low, ss_high, tt_rc_high, tt_rc_low). It is a design run outside CI, and
 its results are in doc/design_notes.md under Crossed corners.
 
-`make check` is what CI runs through .ci/run, which installs the packages first. `signoff run`
+`make check` is what CI runs through .ci/run, which installs make and rsync and then runs
+`make setup`. `signoff run`
 ends with a verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending.
 
@@ -165,7 +182,7 @@ that failed is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: ms_coupling, ms_bias, ms_preamp, ms_comp, ms_dac, ms_mgro_stage, ms_mgro, ms_channel (the analog top), ms_stop_delay (the freeze and capture delay of kit cells, part of the logic macro), and ms_tdc_core, the LVS netlist of the drawn core, generated from ms_dac, ms_mgro and ms_mgro_stage |
+| spice/ | one subcircuit a file: ms_coupling, ms_bias, ms_preamp, ms_comp, ms_dac, ms_mgro_stage, ms_mgro_read (the node buffer), ms_starve (the IDAC diode and the replica loop that biases the headers), ms_mgro, ms_channel (the analog top), ms_stop_delay (the freeze and capture delay of kit cells, part of the logic macro), and ms_tdc_core, the LVS netlist of the drawn core, generated from ms_dac, ms_mgro, ms_mgro_stage, ms_mgro_read and ms_starve |
 | layout/ | the gdstk script of the drawn core (ms_tdc_core) and the generator of its LVS netlist |
 | sizing/ | kit sweeps (gm/ID, stage delay against starving current) that compute the sizes |
 | rtl/ | the conversion logic in SystemVerilog and the d_cosim wrapper |

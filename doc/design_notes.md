@@ -682,3 +682,82 @@ setting VBP. Figures are from the schematic.
   cannot see. A ratio of replica to ring current that falls with the DAC current (a fixed
   current subtracted in the replica) would take out the code part, and inputs of matched
   threshold spread the corner part. Neither is built.
+
+## Replica loop
+ms_starve sets VBP so that the replica's output X sits at VDD/2. The loop's gain is taken by
+injecting AC currents into X and into VBP in turn, T = -Zxb Zbx / (Zxx Zbb), because a deck can
+place no L/C break inside the cell; on a scratch copy with a break at the amplifier's gate the
+method gave the same DC gain and a phase margin 0 to 5 degrees lower (benches/loop.sp).
+- **The first cut was unstable.** With X unterminated its resistance was 50 to 370 kohm, and with
+  VBP at about 1.3 pF the loop had two high-impedance poles: phase margin from -8 to 69 degrees,
+  and X 80 mV off VREF at tt, code 8. X is now terminated by a second VDD/2 divider, which draws
+  no current while X sits at VREF. With three replica branches the termination is 10 kohm.
+- **An lvt mirror of L 1** needed 1.41 V of VSG at ss_cold and put the input pair in triode. The
+  mirror is standard-threshold W 4, L 0.5 (offset under 8 mV against 11 to 22 mV with lvt).
+- **Start-up on the tail alone took 95 to 177 ns** at ss_cold, code 31, because VBP leaves sleep at
+  VDD. A detector (XMKS, trips 0.17 V under VREF at ss_cold) turns on a pull-down of 0.3 to
+  0.5 mA while X is far low; the freeze and preset kicks dip X by 100 mV at most and never trip it.
+- **Raw PU glitches moved VBP.** A 2 ns low pulse that the bias block ignores lifted VBP by 120 to
+  190 mV for 16 to 20 ns. The sleep devices take PU through a 10 ns RC.
+- **A 0.85 pF decoupling capacitor** let the ss_cold preset kick take 3.7 to 3.9 ns to recover.
+  At 1.3 pF it is back within 1% of VBP at PRE (scratch copies of the ring bench with VBP saved,
+  code 8): freeze kicks of +8 to +14 mV and preset kicks of -5 to -12 mV at the three corners.
+
+`signoff sim signoff/merit_stamp.toml loop|startup --corner C --samples 0`, schematic, with the
+final replica of three branches:
+
+| Corner | Phase margin, codes 0 / 31 | Unity gain, codes 0 / 31 | X - VREF, codes 0 / 31 | VBP, codes 0 / 31 | startup_ns |
+|---|---|---|---|---|---|
+| tt | 70.3 / 74.1 deg | 52.8 / 57.2 MHz | +7.4 / +6.3 mV | 1.129 / 0.997 V | 61.3 |
+| ss_cold | 74.2 / 87.0 deg | 47.0 / 8.8 MHz | +6.1 / +1.1 mV | 0.812 / 0.489 V | 72.2 |
+| ff_hot | 71.0 / 68.9 deg | 39.9 / 63.1 MHz | +8.7 / +7.8 mV | 1.462 / 1.330 V | 54.3 |
+
+## Trim slope
+- **A transient with a start time stopped at once.** With `.option autostop` the conversion runs
+  of the trim bench ended at 0 s ("Autostop after 0 s"). The conversion runs store every point
+  and have no start time.
+- **A long run of 60 periods** is 129.7 ns at tt, short of the 130 ns conversion, so the slope
+  read 120.157 ps. The limit is 62 periods.
+- **The Icarus shim voided the freeze-offset deck** at ss_cold, 1.61 V, at the capture of window 0.
+  A step hint from 16.5 to 20 ns after each STOP rise removed it, at 24% more time points and
+  with every code unchanged.
+
+## Freeze offset
+`make freeze-offset` converts a 19.95 ns interval in two windows on the whole channel and reads
+STOP rising to STOP_LATE rising (`xlogic.stop_late`). It was run once, on the previous stage
+(codes 8, 12 and 9 at tt, ss_cold and ff_hot), in 57 CPU minutes, schematic. It has not been run
+on the replica-biased stage. The delay chain does not depend on the ring, but the codes do.
+
+| Corner | Code, LSB/mV | Code, LSB per 10 C | STOP_LATE, ps/mV | STOP_LATE, ps per 10 C |
+|---|---|---|---|---|
+| tt | -0.075 | -0.143 | -9.42 | +3.6 |
+| ss_cold | 0.000 | -0.714 | -25.02 | -92.5 |
+| ff_hot | -0.100 | 0.000 | -4.45 | +29.2 |
+
+Whole codes over 20 mV and over 70 C limit the resolution to 0.05 LSB/mV and 0.143 LSB per 10 C.
+At ss_cold the freeze delay alone would move a 257-code interval by about -0.21 LSB/mV, and the
+LSB's own supply sensitivity (-0.615% per 10 mV) cancels most of it. STOP_LATE rises 7.27 ns
+after STOP at tt, 11.77 ns at ss_cold and 5.35 ns at ff_hot.
+
+## Wake-up and power figures
+- **The wake-up figure** is the shift of the whole conversion, START against the FT threshold
+  crossing plus the ring's phase at the freeze from the crossings of Q0 to Q8 (benches/wakeup.py).
+  ngspice's `cutout` with `set cut-tstart` silently copied the whole plot; it needs `let
+  cut-tstart` in the transient plot, and the readout rejects a table that holds other than one
+  FT pulse.
+- **The power bench** fails unless both windows read HIT 1 and OVF 0. A run with no FT pulse
+  (`--at amp=0`) gives no figure; without the check it read 1.74 mW.
+
+## Folded loop placement
+- **Parallel wires up to 8 um apart couple in Magic's extraction.** The first folded drawing gave
+  27.7 to 28.7 fF a node with drops 0.66 um apart. Access points at twice the spacing, 0.14 um
+  lanes at 0.75 um pitch, 0.3 um drops and narrow pin tracks gave 24.4 to 25.4 fF.
+- **Fold turns of equal length collided.** Moving the pin tracks one slot down gave the lanes
+  about 0.6 um.
+- **The upper row of five stages would not fold,** because its drops are short and every other
+  node came out long. The five-stage row is the lower one.
+- **A trim drop crossing the fold's lanes** coupled 1.2 to 1.4 fF into two nodes. The trim pins
+  drop left of the lanes.
+- **`signoff extract` writes no netlist when LVS fails,** so only LVS-clean variants were compared.
+- **The new stage widened the cells** from 9.0 to 12.8 um, and the core grew from 79.6 x 73.2 um
+  to 91.3 x 84.0 um, over the plan's 80 x 80 um.
