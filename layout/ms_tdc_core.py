@@ -24,18 +24,20 @@ TRIM_DRV_N, TRIM_DRV_P = (0.42, 0.15), (0.84, 0.15)   # XMDNk, XMDPk
 SWITCH_N, SWITCH_P = (0.42, 0.15), (0.42, 0.15)       # XMSk, XMUk
 DECAP_PB = (4.0, 4.0)              # XMCPB
 
-# STARVE BIAS (ms_starve; the replica's header, input and enables are the stage's own sizes)
-BIAS_DN, REPLICA_FOOT = (4.0, 0.5), (3.73, 0.5)    # XMDN, the IDAC diode, and XRF
-SLEEP_P, SWITCH_REF = (1.0, 0.15), (1.0, 0.15)     # XMSL, XMSW
-AMP_IN, AMP_LOAD, AMP_TAIL = (2.0, 0.5), (2.0, 0.5), (1.0, 0.5)   # XM1 and XM2 (lvt), XM3 and XM4, XM5
-REF_R = (0.35, 108.0)              # XR1, XR2, res_high_po w and l
-REF_SEGMENTS = 2                   # stripes per resistor, even, interleaved ABBA between two dummies
-CAP_VBP = (10.0, 5.0)              # XMC, lvt
+# STARVE BIAS (ms_starve; the replica's headers and inputs are the stage's own sizes)
+BIAS_DN, REPLICA_FOOT = (4.0, 0.5), (3.73, 0.5)    # XMDN, the IDAC diode, and XRFx
+REPLICA_EN_P, REPLICA_EN_N = (18.0, 0.15), (9.0, 0.15)             # XRPE, XRNE
+AMP_IN, AMP_LOAD, AMP_TAIL = (4.0, 0.5), (4.0, 0.5), (1.0, 0.5)   # XM1 and XM2 (lvt), XM3 and XM4, XM5
+SLEEP_P, SWITCH_REF, SWITCH_TERM = (0.42, 2.0), (0.42, 0.15), (6.0, 0.15)   # XMSL, XMSW, XMST
+KICK_BIAS, KICK_SENSE, KICK_DRIVE = (0.42, 8.0), (0.42, 1.0), (2.0, 0.5)   # XMKB, XMKS (lvt), XMKD
+FILTER_CAP, CAP_VBP = (4.0, 3.0), (10.0, 20.0)     # XMPF, XMC (lvt)
+RES_W = 0.35                                        # every res_high_po
+REF_L, TERM_L, FILTER_L = 394.0, 20.0, 108.0       # XR1 and XR2, XR3 and XR4, XRPF
+REF_SEGMENTS, TERM_SEGMENTS, FILTER_SEGMENTS = 6, 2, 8   # stripes per resistor, even in a pair
 
 # FOLDING (widest finger drawn, so that every diffusion stays within 15 um of a tap for LU.2 and LU.3)
 FINGER_P = 10.0       # P devices of both rows
 FINGER_N = 3.2        # N devices of both rows, so that XMNE is one finger and the footers fold with the headers
-FINGER_CAP = 2.5      # XMC, no taller than the resistors beside it
 FINGER_DAC = 3.0      # DAC units, always an even count so that neighbouring units share VDD
 
 # RING PLACEMENT
@@ -60,6 +62,7 @@ GRID = 0.005
 CUT, CUT_PITCH = 0.17, 0.34   # licon and mcon
 PC_TO_DIFF = 0.24     # poly contact to diffusion (licon.14, 0.235 to P diffusion)
 SD_MIN = 0.42         # gate centre to S/D contact centre, at least
+NOTCH = 0.22          # a long gate's edge to a contact it shares with a wider diffusion (poly.4)
 DIFF_END = 0.06       # diffusion past a contact
 DIFF_GAP = 0.34       # diffusion to diffusion between columns
 FAR_GAP = 0.55        # diffusion far edge to its tap strip, with room for a strap
@@ -120,11 +123,12 @@ def fingers(devices, widest, even=False):
     return n
 
 class Mos:
-    """One transistor: 'n' or 'p', W, L, lvt, its left, gate and right nets, gate contact offset and pitch."""
+    """One transistor: 'n' or 'p', W, L, lvt, its left, gate and right nets, gate contact offset, pitch
+    and the net at both ends when folded evenly."""
 
-    def __init__(self, kind, size, nets, lvt=False, gate_dx=0.0, pitch=SD_MIN):
+    def __init__(self, kind, size, nets, lvt=False, gate_dx=0.0, pitch=SD_MIN, outer=None):
         self.kind, (self.total, self.l), self.lvt = kind, size, lvt
-        self.gate_dx, self.pitch = gate_dx, pitch
+        self.gate_dx, self.pitch, self.outer = gate_dx, pitch, outer
         left, self.gate, right = nets.split()
         self.ends = (left, right)
         self.fold(1)
@@ -132,6 +136,7 @@ class Mos:
     def fold(self, nf, outer=None):
         """Split into nf fingers. An even count puts outer at both ends, by default the net off the rails."""
         a, b = self.ends
+        outer = outer or self.outer
         if nf % 2 == 0:
             if outer is None:
                 outer = a if b in RAILS or a not in RAILS else b
@@ -191,8 +196,9 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=
         d.rect(LI, strapped[0] - CUT / 2, y_in, strapped[-1] + CUT / 2, y_out)
 
     if m.lvt:
-        left = gates[0] - LVT_SHARED if "l" in lvt_sides else xs[0] - end - LVT_OVER
-        right = gates[-1] + LVT_SHARED if "r" in lvt_sides else xs[-1] + end + LVT_OVER
+        reach = max(LVT_SHARED, m.l / 2 + 0.13)
+        left = gates[0] - reach if "l" in lvt_sides else xs[0] - end - LVT_OVER
+        right = gates[-1] + reach if "r" in lvt_sides else xs[-1] + end + LVT_OVER
         d.rect(LVTN, left, edge + face * LVT_OVER, right, far - face * LVT_OVER)
     return pins
 
@@ -356,14 +362,14 @@ def pack(row, items, x, share=False):
     xs = []
     for pdev, ndev in items:
         present = [m for m in (pdev, ndev) if m]
-        nf = fingers(present, lambda m: FINGER_P if m.kind == "p" else FINGER_N)
+        nf = fingers(present, lambda m: FINGER_P if m.kind == "p" else FINGER_N, any(m.outer for m in present))
         for m in present:
             m.fold(nf)
         w = 2 * (nf * max(m.sd() for m in present) + CUT / 2 + DIFF_END)
         last = row.columns[-1] if row.columns else None
-        if share and last and last[2] and last[3] and pdev and ndev \
-                and last[2].right == pdev.left and last[3].right == ndev.left:
-            sd = max(pdev.sd(), ndev.sd())
+        if share and last and all((a is None) == (b is None) and (a is None or a.right == b.left)
+                                  for a, b in zip(last[2:], (pdev, ndev))):
+            sd = max(m.sd() for m in present)
             xs.append(snap(row.outer_x(len(row.columns) - 1, +1) + nf * sd))
             row.add(xs[-1], pdev, ndev, shared=True)
             x = xs[-1] + w / 2 + DIFF_GAP
@@ -377,25 +383,33 @@ def pack(row, items, x, share=False):
 # SHD (VDD) and SHS (VSS) shield the bias lines VBP and IDAC from the enable and preset lines.
 # The pins sit below the middle of the row, so the upper row's drops come out shorter than the
 # lower row's. Every fold is then lengthened rather than shortened, and the fold turns keep apart.
-CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "pd": 5, "T": 5, "M": 5, "PU": 5,
-              "TAIL": 5, "A": 6, "TB": 6, "Q": 6, "RB": 6, "B": 7, "TD": 7, "D1": 7, "C": 8, "G0": 8, "G1": 8,
-              "G2": 8, "G3": 8, "G4": 8, "Gbase": 8, "X": 8, "Y": 9, "VREF": 9, "EN": 10, "PRE": 11,
-              "SHS": 12, "IDAC": 13}
+CORE_SLOTS = {"VBP": 0, "SHD": 1, "ENB": 2, "PREB": 3, "pu": 4, "PB": 4, "PF": 4, "pd": 5, "T": 5, "M": 5,
+              "TAIL": 5, "KQ": 5, "A": 6, "TB": 6, "Q": 6, "RB": 6, "B": 7, "TD": 7, "D1": 7, "RT": 7, "C": 8,
+              "G0": 8, "G1": 8, "G2": 8, "G3": 8, "G4": 8, "Gbase": 8, "VREF": 8, "Y": 9, "X": 9, "EN": 10,
+              "PRE": 11, "SHS": 12, "IDAC": 13}
 CORE_GLOBAL = ["VBP", "SHD", "ENB", "PREB", "EN", "PRE", "SHS", "IDAC"]
 
 # RING CELL
-def cell_columns(k):
-    """Stage k (branch B mirrored, so that it runs in three diffusions) and its ms_mgro_read."""
-    s, high = f"@{k}", k in PRESET_HIGH
+def stage_columns(s, inputs, enables, out, foot=FOOT, p_args={}, n_args={}):
+    """Three starved branches (B mirrored, so that they run in three diffusions) and the enables, with
+    (P gate, N gate) of each input and of the enables."""
     cols = []
-    for inp in "ABC":
-        head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}", lvt=True), Mos("n", FOOT, f"VSS IDAC f{inp}{s}"))
-        branch = (Mos("p", IN_P, f"h{inp}{s} {inp}{s} pu{s}"), Mos("n", IN_N, f"f{inp}{s} {inp}{s} pd{s}", lvt=True))
+    for inp, (gp, gn) in zip("ABC", inputs):
+        head = (Mos("p", HEAD, f"VDD VBP h{inp}{s}", lvt=True), Mos("n", foot, f"VSS IDAC f{inp}{s}"))
+        branch = (Mos("p", IN_P, f"h{inp}{s} {gp} pu{s}", **p_args),
+                  Mos("n", IN_N, f"f{inp}{s} {gn} pd{s}", lvt=True, **n_args))
         if inp == "B":
-            head, branch = [tuple(Mos(m.kind, (m.total, m.l), f"{m.ends[1]} {m.gate} {m.ends[0]}", m.lvt)
-                                  for m in col) for col in (branch, head)]
+            head, branch = [tuple(Mos(m.kind, (m.total, m.l), f"{m.ends[1]} {m.gate} {m.ends[0]}", m.lvt,
+                                      m.gate_dx, m.pitch) for m in col) for col in (branch, head)]
         cols += [head, branch]
-    cols.append((Mos("p", EN_P, f"pu{s} ENB Y{s}"), Mos("n", EN_N, f"pd{s} EN Y{s}")))
+    (size_p, gp), (size_n, gn) = enables
+    cols.append((Mos("p", size_p, f"pu{s} {gp} {out}", **p_args), Mos("n", size_n, f"pd{s} {gn} {out}", **n_args)))
+    return cols
+
+def cell_columns(k):
+    """Stage k and its ms_mgro_read."""
+    s, high = f"@{k}", k in PRESET_HIGH
+    cols = stage_columns(s, [(f"{inp}{s}",) * 2 for inp in "ABC"], ((EN_P, "ENB"), (EN_N, "EN")), f"Y{s}")
     cols.append((Mos("p", PRE_P, f"Y{s} {'PREB' if high else 'VDD'} VDD"),
                  Mos("n", PRE_N, f"Y{s} {'VSS' if high else 'PRE'} VSS")))
     cols.append((Mos("p", READ_P, f"VDD Y{s} M{s}"), Mos("n", READ_N, f"VSS Y{s} M{s}")))
@@ -484,19 +498,24 @@ def draw_ring(d, wires, landings):
         d.via2(x, y)
     return min(xs), max(xs)
 
-# TRIM LOGIC, STARVE BIAS AND DECOUPLING
+# TRIM LOGIC AND STARVE BIAS
 def periphery_columns():
-    """Starve bias and PB decoupling for the lower row, trim logic for the upper row."""
-    # The replica's switches are held on by the shields, with P and N gate contacts set apart to pass.
+    """Amplifier and switches of the starve bias for the lower row, trim logic and replica for the upper."""
+    # amplifier with XMSL and XM5 in one diffusion, then the N switches and caps in one strip
+    bias = [(Mos("p", AMP_LOAD, "D1 D1 VDD", outer="VDD"), Mos("n", AMP_IN, "D1 X TAIL", lvt=True, outer="TAIL")),
+            (Mos("p", AMP_LOAD, "VDD D1 VBP", outer="VDD"), Mos("n", AMP_IN, "TAIL VREF VBP", lvt=True, outer="TAIL")),
+            (Mos("p", SLEEP_P, "VDD PF VBP", pitch=SLEEP_P[1] / 2 + NOTCH), Mos("n", AMP_TAIL, "TAIL IDAC VSS")),
+            (None, Mos("n", KICK_SENSE, "KQ X VSS", lvt=True, pitch=KICK_SENSE[1] / 2 + NOTCH)),
+            (None, Mos("n", SWITCH_TERM, "RT PF VSS", outer="VSS")),
+            (None, Mos("n", FILTER_CAP, "VSS PF VSS", pitch=FILTER_CAP[1] / 2 + NOTCH)),
+            (None, Mos("n", BIAS_DN, "IDAC IDAC VSS", outer="VSS")),
+            (None, Mos("n", KICK_DRIVE, "VBP KQ VSS", outer="VSS", pitch=KICK_DRIVE[1] / 2 + NOTCH)),
+            (None, Mos("n", SWITCH_REF, "VSS PF RB"))]
+
+    # The replica's inputs and enables are held on by the shields, with P and N gate contacts set apart to pass.
     off = {"gate_dx": 0.2, "pitch": 0.6}
-    bias = [(Mos("p", DECAP_PB, "VDD PB VDD"), Mos("n", SWITCH_REF, "VSS PU RB")),
-            (Mos("p", SLEEP_P, "VBP PU VDD"), Mos("n", BIAS_DN, "IDAC IDAC VSS")),
-            (Mos("p", AMP_LOAD, "D1 D1 VDD"), Mos("n", AMP_IN, "D1 X TAIL", lvt=True)),
-            (Mos("p", AMP_LOAD, "VDD D1 VBP"), Mos("n", AMP_IN, "TAIL VREF VBP", lvt=True)),
-            (None, Mos("n", AMP_TAIL, "TAIL IDAC VSS")),
-            (Mos("p", HEAD, "VDD VBP RH", lvt=True), Mos("n", REPLICA_FOOT, "VSS IDAC RF")),
-            (Mos("p", IN_P, "RH SHS RPU", gate_dx=-0.2, pitch=0.6), Mos("n", IN_N, "RF SHD RPD", lvt=True, **off)),
-            (Mos("p", EN_P, "RPU SHS X", gate_dx=-0.2, pitch=0.6), Mos("n", EN_N, "RPD SHD X", **off))]
+    replica = stage_columns("@r", [("SHS", "SHD")] * 3, ((REPLICA_EN_P, "SHS"), (REPLICA_EN_N, "SHD")), "X",
+                            REPLICA_FOOT, {**off, "gate_dx": -0.2}, off)
     trim = []
     for k in range(len(DAC_GROUPS)):
         s = f"@{k}"
@@ -504,7 +523,7 @@ def periphery_columns():
         trim.append((Mos("p", TRIM_DRV_P, f"VDD TB{s} TD{s}"), Mos("n", TRIM_DRV_N, f"VSS TB{s} TD{s}")))
         trim.append((Mos("p", SWITCH_P, f"VDD TD{s} G{k}"), Mos("n", SWITCH_N, f"PB TD{s} G{k}")))
     trim.append((Mos("p", SWITCH_P, "VDD VDD Gbase"), Mos("n", SWITCH_N, "PB VDD Gbase")))
-    return bias, trim
+    return bias, trim, replica
 
 def trim_pins(rows, xs, x_lanes):
     """Gate buses drop over their switches, pins left of their inverters and of the node lanes."""
@@ -515,7 +534,6 @@ def trim_pins(rows, xs, x_lanes):
     assert min(b - a for a, b in zip(drops, drops[1:])) > DROP + 0.3, "trim drops too close"
     rows[1].drops += [(gx, net) for net, gx in per["g_x"].items()]
     rows[1].drops += [(tx, f"T@{k}") for k, tx in enumerate(per["t_x"])] + [(per["pb_x"], "PB")]
-    rows[0].drops.append((per["pb_x"], "PB"))
     return per
 
 # DAC ARRAY
@@ -643,80 +661,137 @@ def draw_dac(d, x0, y0, bus_x, idac_x):
     return {"bus_top": max(tracks[-1].values()) + 0.2, "idac": (idac_x, y0 - 0.3),
             "vdd": (g.vdd_bus, ry0 + 0.3), "box": box}
 
-# REFERENCE BAND
-# XMC and the resistor pair lie under the lower row. The resistors are interleaved ABBA in straight
-# stripes joined at alternate ends, between two dummy stripes tied to VSS.
-REF_HEAD = 2.08       # poly from a resistor's body to its end, over a 2 um licon slot
+# RESISTOR BAND
+# Poly stripes under the lower row, every port on a left head: XRPF below the termination pair on the
+# left, the reference pair on the right. A pair is interleaved ABBA between two dummies tied to VSS.
+# Stripes are joined at alternate ends, in li between neighbours and in met1 over the others.
+RES_HEAD = 2.08       # poly from a resistor's body to its end, over a 2 um licon slot
+RES_PITCH = 0.56
 
-def draw_reference(d, x, lower, taken):
-    """The band from x under the lower row, its drops clear of those taken; returns its bottom and end."""
-    top = lower.y_vss - TAP_H / 2 - 0.6
-    cap = Mos("p", CAP_VBP, "VDD VBP VDD", lvt=True)
-    cap.fold(fingers([cap], lambda m: FINGER_CAP))
-    end, edge = CUT / 2 + DIFF_END, top - 0.6
-    x1, far = x + 2 * (cap.nf * cap.sd() + end), edge - cap.w
-    y_tap = far - FAR_GAP - TAP_H / 2
-    (_, y_gate), _ = draw_mos(d, cap, (x + x1) / 2, edge, +1, cap.sd(), strap="VDD")["g"]
-    tap_strip(d, "n", x, x1, y_tap)
-    d.rect(LI, x + end, y_tap, x1 - end, far - STRAP_GAP)
-    d.rect(PSDM, x - IMPLANT_OVER, far - IMPLANT_OVER, x1 + IMPLANT_OVER, edge + IMPLANT_OVER)
-    d.rect(NWELL, x - WELL_OVER, y_tap - TAP_H / 2 - WELL_OVER, x1 + WELL_OVER, edge + WELL_OVER)
-    d.rect(MET1, x, y_gate - 0.15, x1, y_gate + 0.15)
+def pad(d, h, y):
+    cuts(d, MCON, h, h + 2.0, 1.8, 0.36, y)
+    d.rect(MET1, h - 0.05, y - 0.125, h + 2.05, y + 0.125)
 
-    # stripes bottom up, with the licon slots of their heads at xr + 0.08 and xb
-    (w, l), order = REF_R, "D" + "ABBA" * (REF_SEGMENTS // 2) + "D"
-    xr = x1 + 1.2
-    xb = xr + REF_HEAD + l / REF_SEGMENTS
-    xe, heads = xb + REF_HEAD, (xr + 0.08, xb)
-    ys = [top - 0.46 - w / 2 - (len(order) - 1 - i) * (w + 0.48) for i in range(len(order))]
+def resistors(d, x, ys, order, length):
+    """Stripes from x at each y, each resistor's joined in order, a pair's middle ends too; returns the
+    heads' licon slots, the end and each resistor's first and last stripe."""
+    heads, ends = (x + 0.08, x + RES_HEAD + snap(length / order.count(order[1]))), {}
     for y in ys:
-        for layer, a, b, o in ((POLY, xr, xe, 0), (POLY_RES, xr + REF_HEAD, xb, 0), (NPC, xr, xe, 0.095)):
-            d.rect(layer, a - o, y - w / 2 - o, b + o, y + w / 2 + o)
+        d.rect(POLY, x, y - RES_W / 2, heads[1] + RES_HEAD, y + RES_W / 2)
+        d.rect(POLY_RES, x + RES_HEAD, y - RES_W / 2, heads[1], y + RES_W / 2)
         for h in heads:
             d.rect(LICON, h, y - 0.095, h + 2.0, y + 0.095)
-            d.rect(LI, h - 0.08, y - w / 2, h + 2.08, y + w / 2)
-    d.rect(PSDM, xr - 0.11, ys[0] - w / 2 - 0.11, xe + 0.11, ys[-1] + w / 2 + 0.11)
-    d.rect(RPM, xr - 0.2, ys[0] - w / 2 - 0.46, xe + 0.2, top)
-
-    # joins at alternate ends, in li between neighbours and in met1 over the other resistor's heads
-    def metal(i, h):
-        cuts(d, MCON, h, h + 2.0, 1.8, 0.36, ys[i])
-        d.rect(MET1, h - 0.05, ys[i] - 0.125, h + 2.05, ys[i] + 0.125)
-    chains = [[i for i, c in enumerate(order) if c == name] for name in "AB"]
-    for chain in chains:
+            d.rect(LI, h - 0.08, y - RES_W / 2, h + 2.08, y + RES_W / 2)
+    for name in sorted(set(order) - {"D"}):
+        chain = [i for i, c in enumerate(order) if c == name]
         for j, (a, b) in enumerate(zip(chain, chain[1:])):
             h = heads[j % 2 == 0]
             if b == a + 1:
                 d.rect(LI, h, ys[a], h + 2.0, ys[b])
             else:
-                metal(a, h)
-                metal(b, h)
+                pad(d, h, ys[a])
+                pad(d, h, ys[b])
                 d.rect(MET1, h + 0.87, ys[a], h + 1.13, ys[b])
-    (a_first, a_last), (b_first, b_last) = [(c[0], c[-1]) for c in chains]
-    assert b_last + 1 == a_last, "the VREF ends must be neighbours"
-    d.rect(LI, heads[0], ys[b_last], heads[0] + 2.0, ys[a_last])
-    for i in (a_first, b_first, a_last):
-        metal(i, heads[0])
-    d.rect(MET1, heads[0] + 1.2, y_tap, heads[0] + 1.46, ys[a_first])
-    d.rect(MET1, x1 - 0.3, y_tap - RAIL / 2, heads[0] + 1.46, y_tap + RAIL / 2)
+        ends[name] = (chain[0], chain[-1])
+    if "B" in ends:
+        assert ends["B"][1] + 1 == ends["A"][1], "the middle ends must be neighbours"
+        d.rect(LI, heads[0], ys[ends["B"][1]], heads[0] + 2.0, ys[ends["A"][1]])
+    return heads, heads[1] + RES_HEAD, ends
 
-    # dummies to the guard ring below and to the lower row's VSS strip above
-    bottom = min(y_tap - TAP_H / 2 - WELL_OVER, ys[0] - w / 2 - 0.46) - 0.6
+def lead(d, row, net, taken, x, y, lo, hi):
+    """A met1 run along y from x to a drop placed from lo to hi, and with a row the drop to net's track;
+    returns the drop's x."""
+    y_to = row.slot_y(net) if row else -1e3
+    lx = place_drop(taken, lo, hi, min(y, y_to), max(y, y_to))
+    d.rect(MET1, min(x - 0.15, lx - 0.6), y - 0.125, max(x + 0.15, lx - 0.3), y + 0.125)
+    d.stack13(lx - 0.45, y)
+    if row:
+        drop(d, lx, min(y, y_to) - 0.2, max(y, y_to) + 0.2)
+        row.drops.append((lx, net))
+    return lx
+
+def draw_band(d, x, lower, taken, gx0, x_rt, x_max):
+    """The band from x under the lower row, the guard ring's inner left edge at gx0, drops clear of those
+    taken and left of x_max, RT's right of x_rt; returns its bottom, its end and where PU lands."""
+    top = lower.y_vss - TAP_H / 2 - 0.6
+    ref, term = ["D" + "ABBA" * (n // 2) + "D" for n in (REF_SEGMENTS, TERM_SEGMENTS)]
+    ys = [top - 0.46 - RES_W / 2 - (len(ref) - 1 - i) * RES_PITCH for i in range(len(ref))]
+    low = len(ys) - len(term)
+    assert FILTER_SEGMENTS <= low, "XRPF and the termination pair do not fit beside the reference pair"
+    bottom = ys[0] - RES_W / 2 - 0.46 - 0.6
+
+    # XRPF, and over it the termination pair, its lower dummy tied across to the guard ring
+    filter_heads, filter_end, ends = resistors(d, x, ys[:FILTER_SEGMENTS], "F" * FILTER_SEGMENTS, FILTER_L)
+    left = [("PU", ys[ends["F"][0]]), ("PF", ys[ends["F"][1]])]
+    heads, term_end, ends = resistors(d, x, ys[low:], term, TERM_L)
+    left += [(net, ys[low + ends[r][i]]) for net, r, i in (("SHD", "A", 0), ("RT", "B", 0), ("X", "A", 1))]
     for h in heads:
+        pad(d, h, ys[low])
+    d.rect(MET1, heads[0], ys[low] - 0.125, heads[1] + 2.0, ys[low] + 0.125)
+    d.rect(LI, gx0 - 0.2, ys[low] - RES_W / 2, heads[0], ys[low] + RES_W / 2)
+
+    # reference pair, its dummies tied down to the guard ring and up to the lower row's VSS strip
+    xr = max(filter_end, term_end) + 1.2
+    ref_heads, xe, ends = resistors(d, xr, ys, ref, REF_L)
+    right = [(net, ys[ends[r][i]]) for net, r, i in (("SHD", "A", 0), ("RB", "B", 0), ("VREF", "A", 1))]
+    for h in ref_heads:
         d.rect(LI, h + 0.5, bottom - TAP_H / 2, h + 0.85, ys[0])
+    for h in heads + ref_heads:
         d.rect(LI, h + 0.5, ys[-1], h + 0.85, top + 0.7)
+    for layer, o in ((NPC, 0.095), (PSDM, 0.11)):
+        d.rect(layer, x - o, ys[0] - RES_W / 2 - o, xe + o, ys[-1] + RES_W / 2 + o)
+    d.rect(RPM, x - 0.2, ys[0] - RES_W / 2 - 0.46, xe + 0.2, top)
 
-    # stacks on the resistors' met1 run out from their heads, on XMC's gate and on its tap rail
-    for net, hi, y in (("VREF", xr, ys[a_last]), ("RB", xr, ys[b_first]), ("VBP", x1 - 0.2, y_gate),
-                       ("SHD", x1 - 0.2, y_tap)):
-        lx = place_drop(taken, x + 0.7, hi, y, lower.slot_y(net))
-        d.stack13(lx - 0.45, y)
-        if hi == xr:
-            d.rect(MET1, lx - 0.6, y - 0.125, xr + 0.5, y + 0.125)
-        drop(d, lx, y - 0.2, lower.slot_y(net) + 0.2)
-        lower.drops.append((lx, net))
-    return bottom, xe + 0.2
+    # ports led along their stripes to drops, PU's to the pin below
+    drops = {}
+    for h, ports, hi in ((filter_heads[0], left, heads[1] - 0.5), (xr + 0.08, right, x_max)):
+        for net, y in ports:
+            pad(d, h, y)
+            lo = max(h + 0.55, x_rt if net == "RT" else 0)
+            drops[net] = (lead(d, None if net == "PU" else lower, net, taken, h + 1.0, y, lo, hi), y)
+    return bottom, xe + 0.2, drops["PU"]
 
+# BETWEEN THE ROWS AND BESIDE THE DAC
+def draw_between(d, lower, taken, x, pb_x, lo, hi):
+    """XMCPB from x, its gate on the PB drop at pb_x, and XMKB, on the lower row's VDD strip and in its
+    well drawn up; XMKB's drops stand from lo to hi."""
+    far, x_start = lower.y_vdd + TAP_H / 2 + FAR_GAP, x
+    for m in (Mos("p", DECAP_PB, "VDD PB VDD"), Mos("p", KICK_BIAS, "VDD RB KQ")):
+        span = m.sd() + CUT / 2 + DIFF_END
+        pins = draw_mos(d, m, x + span, far + m.w, +1, m.sd())
+        for i, net in enumerate(m.contacts):
+            (sx, _), _ = pins[i]
+            if net == "VDD":
+                d.rect(LI, sx - CUT / 2, lower.y_vdd, sx + CUT / 2, far)
+            else:
+                d.mcon(sx, far + m.w / 2)
+                lead(d, lower, net, taken, sx, far + m.w / 2, lo, hi)
+        (gx, gy), _ = pins["g"]
+        if m.gate == "PB":
+            lead(d, None, "PB", [], gx, gy, pb_x, pb_x)
+        else:
+            lead(d, lower, m.gate, taken, gx, gy, lo, hi)
+        x += 2 * span + DIFF_GAP
+    top = far + DECAP_PB[0]
+    d.rect(PSDM, x_start - IMPLANT_OVER, far - IMPLANT_OVER, x - DIFF_GAP + IMPLANT_OVER, top + IMPLANT_OVER)
+    d.rect(NWELL, x_start - WELL_OVER, lower.y_top - 0.1, x - DIFF_GAP + WELL_OVER, top + WELL_OVER)
+
+def draw_decap(d, box, x_drop):
+    """XMC turned a quarter right of the DAC box and in its well, S and D on its tap ring, the gate led
+    right to a VBP drop at x_drop; returns the drop's top."""
+    cap = Mos("p", CAP_VBP, "VDD VBP VDD", lvt=True)
+    scratch, half = Drawing("scratch"), cap.sd() + CUT / 2 + DIFF_END
+    (u, v), _ = draw_mos(scratch, cap, 0, 0, -1, cap.sd(), gate_dx=0.3 - cap.l / 2, strap="VDD")["g"]
+    x, y = snap(box[2] + 0.6 + cap.w), snap((box[1] + box[3]) / 2)
+    for shape in scratch.cell.polygons:                 # a quarter turn takes (u, v) to (-v, u)
+        d.cell.add(shape.rotate(math.pi / 2).translate(x, y))
+    d.rect(PSDM, x - cap.w - IMPLANT_OVER, y - half - IMPLANT_OVER, x + IMPLANT_OVER, y + half + IMPLANT_OVER)
+    d.rect(NWELL, box[2] - 0.1, y - half - WELL_OVER, x + 0.7, y + half + WELL_OVER)
+    d.rect(LI, box[2] - WELL_OVER - TAP_H, y - 1.0, x - cap.w - STRAP_GAP, y + 1.0)
+    lead(d, None, "VBP", [], x - v, y + u, x_drop, x_drop)
+    return y + u
+
+# TOP LEVEL
 def place_drop(taken, lo, hi, y0, y1):
     """The first x from lo for a drop from y0 to y1 that keeps clear of those taken (x, y0, y1)."""
     x = snap(lo)
@@ -726,7 +801,6 @@ def place_drop(taken, lo, hi, y0, y1):
     taken.append((x, y0, y1))
     return x
 
-# TOP LEVEL
 def drop(d, x, y0, y1):
     d.rect(MET3, x - DROP / 2, y0, x + DROP / 2, y1)
 
@@ -768,7 +842,7 @@ def pins(d, rows, cells, per, q_y, x0, right, bottom):
         d.rect(MET2, x, y - TRACK / 2, right, y + TRACK / 2)
         d.label(MET2, name, right - 0.3, y)
     ins = [(f"T{k}", x, upper.slot_y("T")) for k, x in enumerate(per["t_x"])]
-    ins += [("PB", per["pb_x"], upper.slot_y("PB")), ("PU", per["pu_x"], lower.slot_y("PU"))]
+    ins += [("PB", per["pb_x"], upper.slot_y("PB")), ("PU", *per["pu"])]
     ins += [(f"Q{LOOP[q]}", cell["q"], lower.slot_y("Q")) for q, cell in enumerate(cells) if cell["row"] == 0]
     for name, x, y in ins:
         drop(d, x, bottom, y + 0.2)
@@ -779,18 +853,22 @@ def pins(d, rows, cells, per, q_y, x0, right, bottom):
 def build_top(d):
     x0 = 0.0
     rows = lower, upper = Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0), Row(d, CORE_SLOTS, CORE_GLOBAL, 0.0)
-    bias, trim = periphery_columns()
+    bias, trim, replica = periphery_columns()
     bias_x, bias_end = pack(lower, bias, x0 + 2.0, share=True)
     trim_x, trim_end = pack(upper, trim, x0 + 2.0, share=True)
+    replica_x, replica_end = pack(upper, replica, trim_end, share=True)
     probe = Row(Drawing("probe"), CORE_SLOTS, [], 0.0)
     pack(probe, cell_columns(0) + cell_columns(1), 0.0, share=True)
     pitch = probe.columns[len(cell_columns(0))][0] - probe.columns[0][0]
     # the trim inputs drop through the lanes' row left of the lanes, so the last inverter stands left of them
-    cells = place_ring(rows, max(bias_end, trim_end - pitch - UPPER_SHIFT, trim_x[-4]) + 1.0, pitch)
+    start = max(bias_end, replica_end - pitch - UPPER_SHIFT, trim_x[-4]) + 1.0
+    cells = place_ring(rows, start, pitch)
     lower.geometry()
     ch = lower.y_vdd + RAIL / 2 + LANE_GAP
     upper.y_vss = snap(ch + 8 * LANE_PITCH + LANE_GAP + RAIL / 2)
     upper.geometry()
+    probe.geometry()
+    assert all((row.n_w, row.p_w) == (probe.n_w, probe.p_w) for row in rows), "the periphery changes the ring rows"
 
     # node lanes, and the shield between the two rows' lanes, tied to the upper VSS rail
     lo, hi = draw_ring(d, *ring_wires(cells, rows, ch))
@@ -800,17 +878,26 @@ def build_top(d):
     d.rect(MET1, hi + 0.45 - STUB / 2, y, hi + 0.45 + STUB / 2, upper.y_vss)
     per = trim_pins(rows, trim_x, lo)
 
-    # the reference band's nets, PU and the links between the rows drop clear of the trim drops
+    # drops of the band, of the devices between the rows and of the row links, clear of the trim drops
     taken = [(x, -1e3, upper.slot_y("T")) for x in per["t_x"] + [per["pb_x"]]]
     taken += [(x, upper.slot_y("G0"), 1e3) for x in [*per["g_x"].values(), DacGeometry(x0 + 1.5, 0).vdd_bus + 0.45]]
-    band_bottom, band_end = draw_reference(d, x0 + 0.5, lower, taken)
-    per["pu_x"] = place_drop(taken, bias_x[0], bias_x[2] - 0.5, -1e3, lower.slot_y("PU"))
-    lower.drops.append((per["pu_x"], "PU"))
+    band_bottom, band_end, per["pu"] = draw_band(d, x0 + 0.5, lower, taken, x0 - 1.0, bias_x[3], start - 0.5)
+    draw_between(d, lower, taken, per["pb_x"] + 1.0, per["pb_x"], bias_x[3], lo - 0.5)
     join_rows(d, lower, upper, taken, lo - 0.5)
 
-    # the DAC's IDAC comes down right of the last upper cell
+    # X runs up to the replica over the upper row's P devices, because a channel track would lie beside EN
+    y_x, x_rep = upper.y_p + 1.0, replica_x[-1]
+    x_cross = place_drop(taken, bias_x[3], lo - 0.5, lower.slot_y("X"), y_x)
+    d.rect(MET2, x_cross - 0.2, y_x - TRACK / 2, x_rep + 0.2, y_x + TRACK / 2)
+    for x, row in ((x_cross, lower), (x_rep, upper)):
+        drop(d, x, row.slot_y("X") - 0.2, y_x + 0.2)
+        d.via2(x, y_x)
+        row.drops.append((x, "X"))
+
+    # the DAC's IDAC comes down right of the last upper cell, and VBP goes up to XMC right of it
     x_idac = cells[LOWER]["q"] + 0.7
-    x1 = max(hi + 1.0, x_idac + 0.8, band_end + 0.8)
+    upper.drops.append((x_idac + 0.7, "VBP"))
+    x1 = max(hi + 1.0, x_idac + 1.5, band_end + 0.8)
     for row in rows:
         row.extra += [(x0 + 1.0, "SHD"), (x0 + 1.6, "SHS")]
         row.draw(x0, x1)
@@ -821,6 +908,7 @@ def build_top(d):
     q_y = [upper.y_top + 0.7 + i * 0.6 for i in range(STAGES - LOWER)]
     dac = draw_dac(d, x0 + 1.5, q_y[-1] + 1.0 + 0.6 + TAP_H + WELL_OVER, per["g_x"], x_idac - 0.45)
     join_dac(d, dac, upper, per)
+    drop(d, x_idac + 0.7, upper.slot_y("VBP") - 0.2, draw_decap(d, dac["box"], x_idac + 0.7) + 0.2)
 
     # p-tap guard ring around everything, tied to both VSS rails
     y_top = dac["box"][3] + 1.5
