@@ -76,6 +76,6 @@ CC58 N5 N8 0.21f
 CC67 N6 N7 0.10f
 CC68 N6 N8 4.30f
 CC78 N7 N8 0.15f
-CWBN IDAC VSS 124f
+CWBN IDAC VSS 128f
 CWBP VBP VSS 92f
 .ends

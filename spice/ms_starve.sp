@@ -63,6 +63,6 @@ XMSL VBP PF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.
 XMC VDD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1.3 pF at tt, keeps the preset kick within 1% of VBP
 
 * ESTIMATED WIRE
-CWX X VSS 2f
-CWR VREF VSS 2f
+CWX X VSS 22f
+CWR VREF VSS 8f
 .ends
