@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tables  # noqa: E402
+
 SETTLE = 8e-9          # start transient left out
 NODES = 9
 STATES = 18
@@ -40,11 +43,7 @@ def read_table(path, columns):
 
 
 def crossings(t, v, level, rising):
-    """Times at which v crosses level in one direction, by linear interpolation."""
-    above = v > level
-    idx = np.where(above[1:] != above[:-1])[0]
-    idx = idx[above[idx + 1] == rising]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    return tables.crossings(t, v, level, 1 if rising else -1)
 
 
 def read_level(t, ramp, out):

@@ -11,6 +11,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tables  # noqa: E402
+
 CODES = (0, 31)
 NODES = ("vdd", "pu", "xring.vbp", "xring.xstarve.x", "xring.xstarve.vref")
 RAMP_END = 110e-9
@@ -26,42 +29,19 @@ PU_TOLERANCE = 5e-9
 CODE_STEP = 0.05              # VBP must settle this much lower at code 31 than at code 0
 
 
-class BenchError(Exception):
-    pass
+BenchError = tables.TableError
 
 
 # TABLES
 def read_table(path):
-    """Columns of one wrdata table by node name, time first."""
-    if not os.path.exists(path):
-        raise BenchError(f"no table at {path}")
-    with open(path) as f:
-        header = f.readline().split()
-        rows = [line.split() for line in f if line.strip()]
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
-    if not names or names[0] != "time":
-        raise BenchError(f"{path}: no time column in the header")
-    missing = [node for node in NODES if node not in names]
-    if missing:
-        raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    if len(rows) < 100 or any(len(row) != len(names) for row in rows):
-        raise BenchError(f"{path}: rows missing or of the wrong length")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as err:
-        raise BenchError(f"{path}: garbled number") from err
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: a value is not finite or time does not rise")
-    if data[-1, 0] < END * 0.999:
-        raise BenchError(f"{path}: ends at {data[-1, 0] * 1e6:.3f} us, before {END * 1e6:.1f} us")
-    return {name: data[:, k] for k, name in enumerate(names)}
+    """Columns of one wrdata table by node name, time first, reaching the end of the run."""
+    table = tables.read_columns(path, NODES, min_rows=100, strictly_rising=True)
+    if table["time"][-1] < END * 0.999:
+        raise BenchError(f"{path}: ends at {table['time'][-1] * 1e6:.3f} us, before {END * 1e6:.1f} us")
+    return table
 
 
-def crossings(time, value, level, direction):
-    above = value > level
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    k = k[above[k + 1]] if direction > 0 else k[~above[k + 1]]
-    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+crossings = tables.crossings
 
 
 # SETTLING

@@ -14,6 +14,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tables  # noqa: E402
+
 WINDOWS = ("wake", "settled")
 NODES = ("vdd", "ft", "vth", "vcm", "xdut.inp", "xdut.pb_dac", "stop", "start", "en", "pre", "hit", "ovf") \
     + tuple(f"q{k}" for k in range(9)) + tuple(f"code{k}" for k in range(11))
@@ -24,45 +27,15 @@ NODE_GAP = 0.5                # a node crossing again within this share of nine 
 WRONG = 1152.0
 
 
-class BenchError(Exception):
-    pass
+BenchError = tables.TableError
 
 
 # TABLES
 def read_table(path):
-    """Columns of one wrdata table by node name, time first."""
-    if not os.path.exists(path):
-        raise BenchError(f"no conversion table at {path}")
-    with open(path) as f:
-        header = f.readline().split()
-        rows = [line.split() for line in f if line.strip()]
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
-    if not names or names[0] != "time":
-        raise BenchError(f"{path}: no time column in the header")
-    missing = [node for node in NODES if node not in names]
-    if missing:
-        raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
-        raise BenchError(f"{path}: rows missing or of the wrong length")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as err:
-        raise BenchError(f"{path}: garbled number") from err
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise BenchError(f"{path}: a value is not finite or time runs backwards")
-    return {name: data[:, k] for k, name in enumerate(names)}
+    return tables.read_columns(path, NODES)
 
 
-# CROSSINGS
-def crossings(time, value, level, direction=0):
-    """Times where value crosses level, interpolated: rising (1), falling (-1) or both (0)."""
-    above = value > level
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        k = k[above[k + 1]]
-    elif direction < 0:
-        k = k[~above[k + 1]]
-    return time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+crossings = tables.crossings
 
 
 def first_after(times, after, before=math.inf):

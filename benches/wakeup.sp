@@ -21,6 +21,11 @@ XSTOP stop 0 tb_clock delay=0 period=160n high=10n
 * Awake, then PU falls at 260 ns in the middle of a conversion (START at 220 ns),
 * and rises again at 1460 ns
 VPU pun 0 PWL(0 0 1n {vdd} 260n {vdd} 261n 0 1460n 0 1461n {vdd})
+* Steps held under one Icarus tick while PU crosses the logic's input buffer, where a rejected
+* step had fallen back past the logic at ss_cold (Icarus shim time reversal at 1460.8 ns)
+XHPU1 0 tb_step_hint t0=0.2n span=1.6n
+XHPU2 0 tb_step_hint t0=260.2n span=1.6n
+XHPU3 0 tb_step_hint t0=1460.2n span=1.6n
 RPU pun pu 1k
 
 * TRIM PINS
@@ -33,9 +38,9 @@ XT4 t4 0 tb_level level={vdd*(floor(code/16)-2*floor(code/32))}
 * FT PULSES
 * 40 ns intervals at PU + 100 ns and again 480 ns later, both ending on a STOP rise
 XFT ft 0 tb_ft
-XP0 ft 0 tb_ft_pulse t0=220n amp={amp}
-XP1 ft 0 tb_ft_pulse t0=1560n amp={amp}
-XP2 ft 0 tb_ft_pulse t0=2040n amp={amp}
+XP0 ft 0 tb_ft_pulse_cosim t0=220n amp={amp}
+XP1 ft 0 tb_ft_pulse_cosim t0=1560n amp={amp}
+XP2 ft 0 tb_ft_pulse_cosim t0=2040n amp={amp}
 
 * CHANNEL AND LOGIC
 XDUT vdd 0 ft vcm vth iref pu t0 t1 t2 t3 t4 en enb pre preb start pud
