@@ -26,6 +26,22 @@ XTEST test 0 tb_level level=0
 * STOP at 110 ns, inside the overflow-free period, so that a START just after STOP falls
 * still converts in range at the slowest untrimmed corner
 XSTOP stop 0 tb_clock delay=100n period=110n high=10n
+* Steps held under one Icarus tick where the logic's inputs switch at ss_cold: the reset
+* release, and STOP_CAP about 18 ns after each STOP rise. Rejected steps there had fallen back
+* past the logic (Icarus shim time reversals at 5.8 ns and at STOP + 18.3 ns).
+XHRST 0 tb_step_hint t0=5.3n span=1.5n
+XHCAP0 0 tb_step_hint t0=116.3n span=4n
+XHCAP1 0 tb_step_hint t0=226.3n span=4n
+XHCAP2 0 tb_step_hint t0=336.3n span=4n
+XHCAP3 0 tb_step_hint t0=446.3n span=4n
+XHCAP4 0 tb_step_hint t0=556.3n span=4n
+XHCAP5 0 tb_step_hint t0=666.3n span=4n
+XHCAP6 0 tb_step_hint t0=776.3n span=4n
+XHCAP7 0 tb_step_hint t0=886.3n span=4n
+XHCAP8 0 tb_step_hint t0=996.3n span=4n
+XHCAP9 0 tb_step_hint t0=1106.3n span=4n
+XHCAP10 0 tb_step_hint t0=1216.3n span=4n
+XHCAP11 0 tb_step_hint t0=1326.3n span=4n
 
 * TRIM PINS
 XT0 t0 0 tb_level level={vdd*(floor(code/1)-2*floor(code/2))}

@@ -17,6 +17,24 @@ XVTH vth 0 tb_level level={vcm+vth_offset}
 XRST rst_n 0 tb_step t0=5n v0=0 v1={vdd}
 XTEST test 0 tb_level level=0
 XSTOP stop 0 tb_clock delay=0 period=160n high=10n
+* Steps held under one Icarus tick where the logic's inputs switch at ss_cold: the reset
+* release, and STOP_CAP about 18 ns after each STOP rise. Rejected steps there had fallen back
+* past the logic (Icarus shim time reversals at 5.8 ns and at STOP + 18.3 ns).
+XHRST 0 tb_step_hint t0=5.3n span=1.5n
+XHCAP0 0 tb_step_hint t0=16.3n span=4n
+XHCAP1 0 tb_step_hint t0=176.3n span=4n
+XHCAP2 0 tb_step_hint t0=336.3n span=4n
+XHCAP3 0 tb_step_hint t0=496.3n span=4n
+XHCAP4 0 tb_step_hint t0=656.3n span=4n
+XHCAP5 0 tb_step_hint t0=816.3n span=4n
+XHCAP6 0 tb_step_hint t0=976.3n span=4n
+XHCAP7 0 tb_step_hint t0=1136.3n span=4n
+XHCAP8 0 tb_step_hint t0=1296.3n span=4n
+XHCAP9 0 tb_step_hint t0=1456.3n span=4n
+XHCAP10 0 tb_step_hint t0=1616.3n span=4n
+XHCAP11 0 tb_step_hint t0=1776.3n span=4n
+XHCAP12 0 tb_step_hint t0=1936.3n span=4n
+XHCAP13 0 tb_step_hint t0=2096.3n span=4n
 
 * Awake, then PU falls at 260 ns in the middle of a conversion (START at 220 ns),
 * and rises again at 1460 ns

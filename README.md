@@ -70,22 +70,24 @@ CI prints it after every run.
 
 ## Drawn core
 
-The trim DAC, starve bias, ring and node buffers are drawn as ms_tdc_core by
-layout/ms_tdc_core.py (142.1 um x 48.8 um, picture in doc/ms_tdc_core_layout.png). The DAC units
-sit in a 16 x 4 common-centroid array inside a ring of dummies, the nine stages are identical and
-in one orientation, every ring node runs on its own full-length track so that all nine carry the
-same wire, and guard rings surround the DAC and the row. The tracks are laid in phase order (N0,
-N2, N4, N6, N8, N1, N3, N5, N7), so that neighbouring tracks switch the same way.
-signoff/ms_tdc_core.toml checks it: DRC is clean in KLayout and Magic and LVS matches
-spice/ms_tdc_core.sp, which layout/core_netlist.py generates from the DAC and ring schematics.
+The trim DAC, the starve bias (ms_starve), the ring and its node buffers are drawn as ms_tdc_core
+by layout/ms_tdc_core.py (97.1 um x 87.2 um, picture in doc/ms_tdc_core_layout.png). The DAC units
+sit in a 16 x 4 common-centroid array inside a ring of dummies, and guard rings surround the DAC
+and the ring. The nine stages are identical and in one orientation, placed in a folded loop
+(0, 7, 5, 3, 1 in the lower row and 8, 6, 4, 2 in the upper), so that the three readers of every
+node sit two, three and four places after its driver. Every node runs over exactly four links on
+lanes that shift by one at each stage, and the folds are stretched so that all nine carry the same
+wire. signoff/ms_tdc_core.toml checks the core: DRC is clean in KLayout and Magic and LVS matches
+spice/ms_tdc_core.sp, which layout/core_netlist.py generates from the schematics.
 
-The extracted ring nodes carry 28.9 to 32.0 fF of wire each, against the 5 fF that the schematic
-estimates. The drawn ring trims at tt and ff_hot but not at ss_cold
-(`signoff sim signoff/ms_tdc_core.toml trim`, extracted), and it runs its 18 states
-alternately short and long (65 and 180 ps at tt, code 31, scratch deck). The channel, trim and
-drift benches therefore still simulate the DAC and ring schematics. The attempts are in
-doc/design_notes.md under Drawn core. A pseudo-differential ring was proposed as the cure
-(doc/plan_changes.md) and rejected by its review (doc/design_review.rst, P1 to P7).
+The extracted ring nodes carry 28.2 to 28.6 fF of wire each (layout/node_wire.py on
+`signoff extract signoff/ms_tdc_core.toml`), 3.5 to 4.4 fF of it to each of the two nodes beside
+a node in the loop. spice/ms_mgro.sp carries these figures, with the node-to-node coupling, as the
+schematic's estimated wire. The drawn core trims on its own at all three corners (core_lsb_trimmed,
+below). The channel, trim, drift and other core benches still simulate the DAC and ring schematics;
+moving them onto the extracted core is the next step (signoff/pending). The core is larger than
+the plan's 80 um x 80 um, because the new stage cells are 12.8 um wide and ms_starve adds a
+replica of three branches, 936 um of poly resistor and a 1.3 pF capacitor.
 
 ## Pins
 

@@ -174,13 +174,18 @@ by a replica loop rather than a fixed diode.
   series. The PMOS inputs are standard-threshold W 2, L 0.15, a third of the old lvt input's gate
   area. The footers carry 0.8 of IDAC. The PMOS enable is W 6 and the NMOS enable W 3, a ratio
   of two, so that both drop nearly the same charge on a node when EN falls (below).
-- **Replica loop (ms_starve).** A replica stage with all three branches switched on and footers
-  7/6 of a ring footer feeds a node X. A five-transistor amplifier compares X with VDD/2 from two
-  matched res_high_po resistors and drives VBP, so the ring headers carry 7/6 of the footer
-  current at every corner, supply, temperature and code. The ratio of 7/6 centres the state
-  spread over codes and corners, because the pull-up of a starved stage is slower than its DC
-  current says. The amplifier's tail, the reference and the replica draw nothing in sleep, where
-  a PMOS holds VBP at VDD. The block's loop has its own stability and start-up benches.
+- **Replica loop (ms_starve).** Three replica branches of the stage, each with both switches on
+  and a whole enable of the stage, feed a node X, and their footers are 7/6 of a ring footer. A
+  five-transistor amplifier compares X with VDD/2 from two matched res_high_po resistors and
+  drives VBP, so the ring headers carry 7/6 of the footer current at every corner, supply,
+  temperature and code. The ratio of 7/6 centres the state spread over codes and corners,
+  because the pull-up of a starved stage is slower than its DC current says. X is terminated by
+  10 kohm to a second VDD/2 divider, which keeps the loop's phase margin near 70 degrees; a
+  detector pulls VBP down while X is far below VREF, so the loop leaves sleep within 75 ns; the
+  sleep devices take PU through a 10 ns RC, so a PU glitch that the bias block ignores leaves VBP
+  alone; and 1.3 pF on VBP absorbs the freeze and preset kicks. In sleep a PMOS holds VBP at
+  VDD and the reference, amplifier and replica draw nothing. The loop's phase margin and start-up
+  are rows of their own (benches/loop.sp, benches/startup.sp).
 - **Read level.** The node buffers are a cell of their own (ms_mgro_read), and the logic reads
   the frozen nodes through them, so a state edge is where a node crosses the buffer's trip level,
   not where the buffered Q crosses mid-rail. The ring bench reads the nodes at that level, which
