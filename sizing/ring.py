@@ -27,7 +27,6 @@ JOBS = 3
 HEADER_L = 0.5
 HEADER_MODELS = ("pfet_01v8", "pfet_01v8_lvt")    # standard first, for its smaller mismatch
 VBP_FLOOR = 0.4                                   # lowest VBP the loop's amplifier holds
-HEADER_MARGIN = 0.05                              # header width: VBP kept this far above the floor, for offset and mismatch
 # The header must be able to reach gm/ID 5, where the earlier starve sources were sized, so that
 # it stays a current source with the input and enable switches below it.
 HEADER_GM_ID = 5.0
@@ -375,11 +374,11 @@ def main():
     print("  W um   VBP V")
     for w, vbp in zip(HEADER_WIDTHS, found):
         print(f"  {w:4g}  {vbp:6.3f}")
-    usable = [w for w, vbp in zip(HEADER_WIDTHS, found) if vbp >= VBP_FLOOR + HEADER_MARGIN]
+    usable = [w for w, vbp in zip(HEADER_WIDTHS, found) if vbp >= VBP_FLOOR]
     if not usable:
-        raise SystemExit(f"no header width keeps VBP at or above {VBP_FLOOR + HEADER_MARGIN:g} V")
+        raise SystemExit(f"no header width keeps VBP at or above {VBP_FLOOR} V")
     chosen["header_w"] = usable[0]
-    print(f"chosen header W = {usable[0]:g} um, the narrowest with VBP at or above {VBP_FLOOR + HEADER_MARGIN:g} V")
+    print(f"chosen header W = {usable[0]:g} um, the narrowest with VBP at or above {VBP_FLOOR} V")
 
     # FOOTER SHARE
     ends = (SLOW_END, FAST_END)

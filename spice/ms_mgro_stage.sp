@@ -2,9 +2,9 @@
 
 * ENABLE
 * Next to Y, so that EN low cuts Y from the branch nodes, which go on moving after the freeze.
-* Their sizes give the least lift of a node frozen mid-swing when EN falls.
-XMPE Y ENB pu VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ pull-up wins at VBP 0.49 V, ss, 1.62 V, code 31
-XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ least lift of a frozen node with XMPE (sizing/ring.py)
+* The two enables switch off with nearly equal charge, so a node frozen mid-swing keeps its level.
+XMPE Y ENB pu VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ twice XMNE, so that both enables drop the same charge on Y
+XMNE Y EN pd VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ enables of W 8 and 3 lifted frozen nodes 130 mV
 
 * ONE STARVED BRANCH PER INPUT
 * Each input has its own header and footer, so pu and pd follow the net current of the majority.
