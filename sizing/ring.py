@@ -27,6 +27,8 @@ JOBS = 3
 HEADER_L = 0.5
 HEADER_MODELS = ("pfet_01v8", "pfet_01v8_lvt")    # standard first, for its smaller mismatch
 VBP_FLOOR = 0.4                                   # lowest VBP the loop's amplifier holds
+HEADER_MARGIN = 0.05                              # header width: VBP kept this far above the floor, for offset and mismatch
+TRIP_TIE = 0.005                                  # node buffer: within this of the best trip error, the lighter gate wins
 # The header must be able to reach gm/ID 5, where the earlier starve sources were sized, so that
 # it stays a current source with the input and enable switches below it.
 HEADER_GM_ID = 5.0
@@ -374,11 +376,11 @@ def main():
     print("  W um   VBP V")
     for w, vbp in zip(HEADER_WIDTHS, found):
         print(f"  {w:4g}  {vbp:6.3f}")
-    usable = [w for w, vbp in zip(HEADER_WIDTHS, found) if vbp >= VBP_FLOOR]
+    usable = [w for w, vbp in zip(HEADER_WIDTHS, found) if vbp >= VBP_FLOOR + HEADER_MARGIN]
     if not usable:
-        raise SystemExit(f"no header width keeps VBP at or above {VBP_FLOOR} V")
+        raise SystemExit(f"no header width keeps VBP at or above {VBP_FLOOR + HEADER_MARGIN:g} V")
     chosen["header_w"] = usable[0]
-    print(f"chosen header W = {usable[0]:g} um, the narrowest with VBP at or above {VBP_FLOOR} V")
+    print(f"chosen header W = {usable[0]:g} um, the narrowest with VBP at or above {VBP_FLOOR + HEADER_MARGIN:g} V")
 
     # FOOTER SHARE
     ends = (SLOW_END, FAST_END)
@@ -451,9 +453,11 @@ def main():
         worst.append((max(abs(e) for e in errors), w))
         print(f"  {w:4g}  {w / drawn['read_n']:4.2f}  " + "  ".join(f"{e * 1e3:+7.1f}" for e in errors)
               + f"  {worst[-1][0] * 1e3:6.1f}")
-    chosen["read_p"] = min(worst)[1]
+    best = min(worst)[0]
+    chosen["read_p"] = min(w for error, w in worst if error <= best + TRIP_TIE)
     print(f"chosen node buffer P W = {chosen['read_p']:g} um (P/N {chosen['read_p'] / drawn['read_n']:.2f}), "
-          "the smallest worst trip error")
+          f"the narrowest within {TRIP_TIE * 1e3:g} mV of the smallest worst trip error, because each node "
+          "drives nine such gates' worth of load")
 
     # REPLICA RATIO
     # More replica current also takes VBP lower, so a ratio must leave VBP at or above the floor.
