@@ -456,8 +456,8 @@ def main():
     best = min(worst)[0]
     chosen["read_p"] = min(w for error, w in worst if error <= best + TRIP_TIE)
     print(f"chosen node buffer P W = {chosen['read_p']:g} um (P/N {chosen['read_p'] / drawn['read_n']:.2f}), "
-          f"the narrowest within {TRIP_TIE * 1e3:g} mV of the smallest worst trip error, because each node "
-          "drives nine such gates' worth of load")
+          f"the narrowest within {TRIP_TIE * 1e3:g} mV of the smallest worst trip error, because its gate "
+          "loads the ring node")
 
     # REPLICA RATIO
     # More replica current also takes VBP lower, so a ratio must leave VBP at or above the floor.
