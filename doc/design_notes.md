@@ -99,8 +99,9 @@ The sweep steps are 0.25 LSB, so DNL within +-0.25 LSB is the resolution of the 
 remaining 80 to 95 mV is an upward step of every node when EN falls: XMPE's gate charge is twice
 XMNE's. The sweep took 379 s and 246 s of ngspice CPU time on a shared host.
 
-`python3 benches/ring_corner.py --corner CORNER --code CODE` runs benches/ring.sp (50 ps edges
-through 100 ohm, 7 fF on each Q) with the kit models at one corner. With the enable next to Y:
+A script of that time (benches/ring_corner.py, since replaced by `signoff sim
+signoff/merit_stamp.toml ring --corner CORNER --at code=N`) ran the ring bench of that time (50 ps
+edges through 100 ohm, 7 fF on each Q, Q read at VDD/2) at one corner. With the enable next to Y:
 
 | Corner | Code | Period | State widths | Widest / narrowest against the mean | Period after a freeze |
 |---|---|---|---|---|---|
