@@ -88,8 +88,8 @@ Aout [ en_d enb_d pre_d preb_d code0_d code1_d code2_d code3_d code4_d code5_d c
 + code3_a code4_a code5_a code6_a code7_a code8_a code9_a code10_a hit_a ovf_a msb_a ] ms_logic_dac
 
 * OUTPUT DRIVERS
-Xout_en en_a VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
-Xout_enb enb_a VSS VSS VDD VDD ENB sky130_fd_sc_hd__buf_2
+Xout_en en_a VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_8
+Xout_enb enb_a VSS VSS VDD VDD ENB sky130_fd_sc_hd__buf_8
 Xout_pre pre_a VSS VSS VDD VDD PRE sky130_fd_sc_hd__buf_2
 Xout_preb preb_a VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_2
 Xout_code0 code0_a VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2

@@ -172,8 +172,8 @@ def deck(corner, code, cycles, raw):
               f"VENB ENB_S 0 {pwl(en_events, False, vdd)}",
               f"VPRE PRE_S 0 {pwl(pre_events, True, vdd)}",
               f"VPREB PREB_S 0 {pwl(pre_events, False, vdd)}"]
-    for pin in ("EN", "ENB", "PRE", "PREB"):
-        lines.append(f"XD{pin} {pin}_S 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2")
+    for pin, cell in (("EN", "buf_8"), ("ENB", "buf_8"), ("PRE", "buf_2"), ("PREB", "buf_2")):
+        lines.append(f"XD{pin} {pin}_S 0 0 VDD VDD {pin} sky130_fd_sc_hd__{cell}")
     lines += ["", "* LOGIC INPUTS", "* Two buf_1 inputs on each Q, with 3 fF on each buffer output"]
     for k in range(9):
         for side in "ab":

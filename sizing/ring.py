@@ -213,7 +213,7 @@ def pwl(levels, vdd):
 
 
 def ring_circuit(sizes, corner, code, temp=None, freezes=(), stop=SPREAD_WINDOW[1]):
-    """Bias, DAC and ring as the ring bench holds them, with the control pins driven by buf_2 cells."""
+    """Bias, DAC and ring as the ring bench holds them, with the control pins driven as the logic drives them."""
     vdd = kit.CORNERS[corner]["vdd"]
     en = [(0, False), (1.5e-9, True)]
     for t in freezes:
@@ -238,7 +238,8 @@ def ring_circuit(sizes, corner, code, temp=None, freezes=(), stop=SPREAD_WINDOW[
               f"VPREB PREB_S 0 {pwl([(0, False), (1e-9, True)], vdd)}",
               f"VEN EN_S 0 {pwl(en, vdd)}",
               f"VENB ENB_S 0 {pwl([(t, not high) for t, high in en], vdd)}"]
-    lines += [f"XD{pin} {pin}_S 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2" for pin in ("PRE", "PREB", "EN", "ENB")]
+    lines += [f"XD{pin} {pin}_S 0 0 VDD VDD {pin} sky130_fd_sc_hd__{cell}"
+              for pin, cell in (("PRE", "buf_2"), ("PREB", "buf_2"), ("EN", "buf_8"), ("ENB", "buf_8"))]
     return "\n".join(lines) + "\n"
 
 
@@ -430,7 +431,7 @@ def main():
     trials = [dict(drawn, enable_p=p, enable_n=n) for p, n in ENABLE_PAIRS]
     found = pool_map(freeze_movement, trials)
     print(f"\nENABLES, L = 0.15 um, nodes caught mid-swing by {len(FREEZES)} freezes at {FREEZE_CORNER}, "
-          f"code {FREEZE_CODE}, EN and ENB from buf_2")
+          f"code {FREEZE_CODE}, EN and ENB from buf_8")
     print("  P/N um  rising mV  falling mV  lift mV  nodes")
     lifts = []
     for (p, n), (rising, falling) in zip(ENABLE_PAIRS, found):

@@ -286,7 +286,8 @@ def test_deck_has_no_xspice_device(tmp_path, counter):
     text = bench.deck("header.spice", str(netlist), 1.8, "count.sp" if counter else None)
     instances = [line for line in text.splitlines() if line and line[0] not in "*.+"]
     assert not [line for line in instances if line[0] in "aA"]
-    assert sum("sky130_fd_sc_hd__buf_2" in line for line in instances) == 4
+    assert sum("sky130_fd_sc_hd__buf_2" in line for line in instances) == 2
+    assert sum("sky130_fd_sc_hd__buf_8" in line for line in instances) == 2
     for k in range(9):
         assert sum(line.split()[1] == f"Q{k}" and "buf_1" in line for line in instances) == 2
     assert ("XCOUNT" in text) == counter

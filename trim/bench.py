@@ -99,7 +99,7 @@ def deck(header, netlist, vdd, counter=None):
                  "XRING VDD 0 IDAC PU EN ENB PRE PREB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 ms_mgro"]),
               "",
               "* RING CONTROL",
-              "* Preset released, then the ring enabled, through the logic's buf_2 output drivers.",
+              "* Preset released, then the ring enabled, through the logic's output drivers (buf_8 on EN and ENB).",
               "* 50 ps edges through 100 ohm at the driver inputs.",
               f"VPRE PRE_S 0 PWL(0 {{vdd}} {PRESET_END} {{vdd}} {PRESET_END + 50e-12} 0)",
               f"VPREB PREB_S 0 PWL(0 0 {PRESET_END} 0 {PRESET_END + 50e-12} {{vdd}})",
@@ -108,8 +108,8 @@ def deck(header, netlist, vdd, counter=None):
               "{freeze_at+50e-12} 0)",
               f"VENB ENB_S 0 PWL(0 {{vdd}} {ENABLE_AT} {{vdd}} {ENABLE_AT + 50e-12} 0 {{freeze_at}} 0 "
               "{freeze_at+50e-12} {vdd})"]
-    for pin in ("PRE", "PREB", "EN", "ENB"):
-        lines += [f"R{pin} {pin}_S {pin}_A 100", buf(f"out_{pin.lower()}", f"{pin}_A", pin, "buf_2")]
+    for pin, cell in (("PRE", "buf_2"), ("PREB", "buf_2"), ("EN", "buf_8"), ("ENB", "buf_8")):
+        lines += [f"R{pin} {pin}_S {pin}_A 100", buf(f"out_{pin.lower()}", f"{pin}_A", pin, cell)]
     lines += ["", "* LOGIC INPUT BUFFERS",
               "* Two buf_1 on every Q, as in ms_logic: the phase and counter copies of Q0, and an input",
               "* and a dummy buffer on Q1 to Q8. 3 fF of logic input and wire on each used output.",
