@@ -82,10 +82,12 @@ sizing: | $(SETUP_STAMP)
 	$(PYTHON) sizing/starve.py
 
 # LAYOUT
-# The core's LVS netlist is generated from the schematics the channel simulates.
-spice/ms_tdc_core.sp: layout/core_netlist.py spice/ms_dac.sp spice/ms_mgro.sp spice/ms_mgro_stage.sp \
-		spice/ms_mgro_read.sp spice/ms_starve.sp
+# The core's LVS netlist is generated from the schematics the channel simulates. It is written on
+# every build, because a fresh checkout gives it the same time as the schematics it comes from.
+spice/ms_tdc_core.sp: FORCE
 	$(PYTHON) layout/core_netlist.py $@
+
+FORCE:
 
 layout: spice/ms_tdc_core.sp | $(SETUP_STAMP)
 	$(PYTHON) layout/ms_tdc_core.py build/gds/ms_tdc_core.gds
