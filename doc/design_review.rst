@@ -660,3 +660,85 @@ at ff_hot, code 12 (0.04 LSB), ring_state_spread at the three corners, and the a
 arithmetic (about 3.25 mW). It did not run the power, wakeup, channel, channel_corners, trim and
 drift benches, the tt and ss_cold mismatch rows, the extracted core, the freeze sweep at tt or
 the logic.
+
+Review of the lvt enable and the code-independent replica current
+------------------------------------------------------------------
+
+Attempt 2 of doc/design_notes.md (Balance over corners and codes) was read by a reviewer with no
+part in it, who had the requirement and the change as a plan text. It ran the ring, loop,
+startup and sleep benches at the three corners, the ring bench at tt_rc_low, tt_rc_high and two
+scratch corners that cross the resistor corner with ss_cold and ff_hot, 5 mismatch seeds at
+ss_cold, code 31 and at ff_hot, code 0 and at ff_hot with the resistors high,
+benches/ring_sweep.py at tt, code 16 and cut to 16 steps at ss_cold and ff_hot, and operating
+points of the replica, all on the schematic. The change was not merged, so no row of main covers
+these findings; the last column names the run that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The lvt PMOS enable lifted every frozen node by 180 to 192 mV at tt, code 16, and the freeze
+       sweep decoded only even fine codes (DNL -1.00 to +1.00 LSB, 8 steps out of order); 214 to
+       224 mV at ss_cold, code 31 and 378 to 383 mV at ff_hot, code 17. With the standard enables
+       of W 6 and W 3 the nodes moved 54 to 62 mV.
+     - blocks dnl
+     - The slow ENB edge behind a buf_2 cell let the pull-up run on after the freeze. With buf_8
+       drivers the same stage moved its frozen nodes 15 to 19 mV (design notes, attempt 4). The
+       change was not merged; main drives EN and ENB with buf_8 cells
+     - `python3 benches/ring_sweep.py --corner C --code N` (`make ring-sweep`)
+   * - Z2
+     - loop_startup read 182.4 ns at ss_cold (code 31), against at most 80 ns.
+     - blocks loop_startup
+     - Attempt 3 (wider headers, footers at 0.75 of IDAC, amplifier tail doubled) read 63.2 to
+       67.2 ns; not merged
+     - `signoff sim signoff/merit_stamp.toml startup --corner ss_cold` on the change
+   * - Z3
+     - At ss_cold, code 31 the replica's header sat at 79 mV of VSD against a VDSAT of 536 mV,
+       VBP at 0.371 V, and the loop's DC gain fell to 23.6 dB with unity gain at 3.0 MHz. The X
+       termination fell from 10 to 6.5 kohm.
+     - cause of Z2
+     - As Z2
+     - loop bench at ss_cold; operating point of the replica
+   * - Z4
+     - The subtracted current follows VDD over the res_high_po sheet resistance, so the balance
+       follows the resistor corner, which the locked corners pair with the MOS corner one way
+       only: even/odd 0.920 at tt_rc_low, 1.092 at tt_rc_high and 1.172 at ff_hot with the
+       resistors high (12.4% spread); 5 seeds there read 14.8% to 17.2%. The ring period also
+       moved with the resistor (3.227 to 3.338 ns at tt, code 0).
+     - costs margin on ring_state_spread and ring_state_mismatch_fast
+     - Not fixed; a current from the bias block's reference in place of the divider would not
+       follow the resistor
+     - ring bench at tt_rc_low and tt_rc_high (benches/crossed.toml) and at scratch crossed
+       corners
+   * - Z5
+     - The drawn core and its LVS netlist still held the old stage, so the extracted trim row
+       would pass on a circuit that was no longer the design.
+     - blocks core_lsb_trimmed on the change
+     - A drawing of attempt 3 was made (104.1 x 87.2 um) but not merged. The Makefile now writes
+       spice/ms_tdc_core.sp on every build, because a fresh checkout gives it the same time as
+       the schematics
+     - `signoff run signoff/ms_tdc_core.toml` (LVS against the generated netlist)
+   * - Z6
+     - The channel-type decks held code 14 while the change trimmed at code 16 at tt.
+     - costs margin
+     - Would have moved with the change; main keeps code 14
+     - trim bench at tt
+   * - Z7
+     - Comments, the plan text and sizing/ring.py did not match the changed circuit (a cited
+       section that did not exist, resistor values given as lengths, ratios off by up to 0.04).
+     - documentation
+     - Not merged; the notes now record the attempt with figures from its runs
+     - doc/design_notes.md, Balance over corners and codes
+
+The reviewer checked as sound on the change: the loop's phase margin (75.3 to 92.4 degrees at
+the three corners, codes 0 and 31), start-up at tt and ff_hot (65.2 and 57.3 ns), sleep current
+at ff_hot (1.082 uA), the running state spread at the locked corners (7.5% to 7.9%), 5 mismatch
+seeds at ss_cold, code 31 and ff_hot, code 0 (8.6% to 13.0%, 6.5% to 14.1%), the trim range by
+the ring bench, the divider's mismatch and the amplifier's offset by arithmetic. It did not run
+the channel, channel_corners, wakeup, trim, drift, power, pu_glitch or the extracted core.

@@ -762,3 +762,69 @@ after STOP at tt, 11.77 ns at ss_cold and 5.35 ns at ff_hot.
 - **`signoff extract` writes no netlist when LVS fails,** so only LVS-clean variants were compared.
 - **The new stage widened the cells** from 9.0 to 12.8 um, and the core grew from 79.6 x 73.2 um
   to 91.3 x 84.0 um, over the plan's 80 x 80 um.
+
+## Balance over corners and codes
+The mismatch rows at the stressed ends of the trim range (ring_state_mismatch_slow at ss_cold,
+code 31 and ring_state_mismatch_fast at ff_hot, code 0) are not met by the stage in main. We tried
+to take the corner and code drift out of its nominal balance first. Figures are the ratio of the
+mean even to the mean odd state width at the node buffers' trip level, from the ring bench
+(`signoff sim signoff/merit_stamp.toml ring --corner C --samples 0`, schematic) run on scratch
+copies of the netlists, which are not in the repository. Main reads:
+
+| Corner | Code 0 | Code 16 | Code 31 |
+|---|---|---|---|
+| tt | 1.084 | 0.943 | 0.863 |
+| ss_cold | 0.919 | 0.853 | 0.827 |
+| ff_hot | 1.311 | 1.112 | 0.988 |
+
+- **Attempt 1, input and enable types.** Standard NMOS inputs took ff_hot, code 0 to 1.92 and
+  ss_cold, code 31 to 1.12, so the corners moved further apart. lvt PMOS inputs of W 2, L 0.35
+  gave 2.40 and 1.17 (the heavier gate slows the falling node), and of W 1, L 0.35 left the
+  pull-up far too weak at ss_cold (0.37). A standard PMOS enable of W 10 gave 1.62 and 1.04. An
+  lvt PMOS enable of W 4, L 0.35 brought the three corners within 0.83 to 1.17 of each other at
+  every code, because its threshold moves with the corner about as little as the lvt NMOS
+  inputs' do. The drift with code remained (tt: 1.10 at code 0, 0.84 at code 31 with the replica
+  ratio of 7/6), since the starved pull-up falls further behind its DC current the higher the
+  current.
+- **Attempt 2, a replica current that does not scale with the code.** Replica footers of 4.84/4
+  of IDAC and an unequal X termination (XR3 of 8.5 um against XR4 of 20 um, about 17 uA a branch
+  into X at tt) gave the ring headers 1.14 times the footer current at code 0 and 1.28 times at
+  code 31 (operating point at tt). With the lvt enable and an NMOS enable of W 4 the ratios lay
+  within 0.95 to 1.09 at every corner and code, the spread within 9.2%, and all three mismatch
+  rows were met: 6.3% to 17.1% at tt, code 16, 7.3% to 17.0% at ss_cold, code 31 and 7.0% to
+  18.4% at ff_hot, code 0 (10 seeds each). But the loop then needed VBP of 0.37 V at ss_cold,
+  code 31. The replica's header sat at 79 mV of VSD in triode, with the standard PMOS input and
+  the enable dropping 0.38 and 0.35 V, and the loop took 182 ns to start against the 80 ns of
+  loop_startup. The review of the change (doc/design_review.rst, Z1 to Z7) also found the frozen
+  nodes lifted by about 190 mV, with every odd fine code missing from the freeze sweep, and the
+  balance following the res_high_po corner (12.4% at ff_hot with the resistors high).
+- **Attempt 3, headroom at ss_cold, code 31.** Headers of W 18, ring footers at 0.75 of IDAC,
+  replica footers of 4.54/4 less about 16 uA a branch, and an amplifier tail of IDAC/2 brought
+  VBP to 0.58 V and the start-up to 67.2 ns at ss_cold (startup bench), with the spread within
+  9.8% and the mismatch rows met again, narrowly: 7.6% to 19.3% at tt, code 16, 5.7% to 18.5% at
+  ss_cold, code 31 and 6.9% to 18.8% at ff_hot, code 0. With the footers still at 0.8 of IDAC,
+  headers of W 16 or 18 took 88 to 155 ns, whether or not the amplifier tail was doubled, the
+  termination put back at 10 kohm or the VBP capacitor cut to 0.6 pF. The frozen nodes
+  still moved 188 mV (benches/ring_sweep.py cut to 16 steps, tt, code 16). An NMOS enable of W 6,
+  standard or lvt, cut it only to 132 to 138 mV. An lvt PMOS enable of W 3 or W 2.5 brought it to
+  80 and 55 mV, but took the ratios down to 0.73 to 0.93 at every code, and centring them again
+  needs more header current at ss_cold, code 31 than the switches pass within the start-up row.
+- **Attempt 4, the enable drivers.** The lift came from the drivers rather than the enables'
+  charge. With EN and ENB behind buf_8 cells in place of buf_2 the stage of attempt 3 moved its
+  frozen nodes by 15 to 19 mV and decoded fine codes 13 to 16 in order over the 16 steps (scratch
+  copy of benches/ring_sweep.py, tt, code 16): the heavier lvt gates slow ENB, and the pull-up
+  runs on until it turns off. But with the sizes written into the netlists with their junction
+  areas and the wire of the core drawn for them (29.1 to 29.6 fF a node), the nominal spread rose
+  to 9.3% at tt, code 16 and 11.2% to 12.0% at the three corners, and the mismatch rows missed
+  again: 10.1% to 22.9% at tt, code 16 (3 of 10 out), 7.1% to 20.2% at ss_cold, code 31 (1 out)
+  and 7.3% to 25.0% at ff_hot, code 0 (2 out). The tt row, which the stage in main meets, would
+  have been lost.
+- **Where this leaves the stage.** The lvt enable and the code-independent replica current take
+  the corner and code drift out of the nominal balance, but mismatch alone spreads the states by
+  about 11 to 13 points over 10 seeds, so the nominal balance must stay within about 5% at every
+  stressed end, and the change held that only on scratch netlists. It was not merged: main keeps
+  the standard enable of W 6, the replica ratio of 7/6 and its drawn core. The buf_8 drivers of
+  EN and ENB were taken into main (below). A core drawn for attempt 3 (104.1 x 87.2 um, DRC and
+  LVS clean) is on the branch layout6. The next attempt has to cut the mismatch itself, starting
+  with which devices set it (the footers of W 3.2, L 0.5 and the NMOS inputs of W 0.84, L 0.15
+  are the smallest in the branch).
