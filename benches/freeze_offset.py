@@ -16,7 +16,7 @@ import conversions  # noqa: E402
 CONFIG = "benches/freeze.toml"
 LIMITS = os.path.join(ROOT, "signoff", "merit_stamp.limits.toml")
 # The trim bench's codes of the DAC and ring schematics at 27 C
-TRIM_CODES = {"tt": 8, "ss_cold": 12, "ff_hot": 9}
+TRIM_CODES = {"tt": 14, "ss_cold": 17, "ff_hot": 14}
 SUPPLY_STEP = 0.01
 TEMPERATURES = (0, 27, 70)
 WINDOWS = 2
