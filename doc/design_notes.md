@@ -828,3 +828,10 @@ copies of the netlists, which are not in the repository. Main reads:
   LVS clean) is on the branch layout6. The next attempt has to cut the mismatch itself, starting
   with which devices set it (the footers of W 3.2, L 0.5 and the NMOS inputs of W 0.84, L 0.15
   are the smallest in the branch).
+- **The enable drivers in main.** With the standard enables and EN and ENB behind buf_8 cells,
+  `make ring-sweep` (full 72 steps, schematic) moved the frozen nodes by a median of 18.2 mV at
+  tt, code 14, 12.5 mV at ss_cold, code 11 and 57.3 mV at ff_hot, code 12, against 55 and 131 to
+  140 mV behind buf_2. The decoded DNL read -0.25 to +0.25 LSB at tt, -0.75 to +0.50 LSB at
+  ss_cold and -0.75 to +0.25 LSB at ff_hot, against +-0.50 and +-0.75 LSB before, so review Y6
+  stays open: Q outputs still cross 3954 ps (ss_cold) and 7048 ps (ff_hot) after EN falls, where
+  a node frozen near a buffer's trip level resolves slowly and, at 70 C, drifts on leakage.
