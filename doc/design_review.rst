@@ -742,3 +742,96 @@ at ff_hot (1.082 uA), the running state spread at the locked corners (7.5% to 7.
 seeds at ss_cold, code 31 and ff_hot, code 0 (8.6% to 13.0%, 6.5% to 14.1%), the trim range by
 the ring bench, the divider's mismatch and the amplifier's offset by arithmetic. It did not run
 the channel, channel_corners, wakeup, trim, drift, power, pu_glitch or the extracted core.
+
+Review of the change with buf_8 enable drivers
+----------------------------------------------
+
+Attempt 3 of the design notes with the buf_8 drivers of attempt 4 (branch exp) was read by a
+second reviewer with no part in it. It ran 15 schematic runs one at a time: freeze sweeps cut to
+16 steps of 0.5 LSB, some with the synthesised gate path from the EN flop to the ring (en_flop,
+nand3b_1, then o21a_1 for EN and o21ai_0 for ENB, then the buf_8 drivers) or with the EN and ENB
+wire of the drawn core, the loop, startup, ring and trim benches, and LVS and DRC of that core.
+Only the buf_8 drivers were merged, so most rows below name the change's branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AA1
+     - The logic makes ENB from its own cell (o21ai_0) beside EN's (o21a_1), so ENB reaches the
+       ring 50 to 139 ps after EN over the corners; no bench sees it, because d_cosim and the
+       sweeps switch both together. On the change this lifted the frozen nodes 128 to 278 mV and
+       lost the odd fine codes. On main (scratch copy of the cut sweep with the gate path): tt,
+       code 14 reads 71 ps of skew and 82 mV of movement with buf_8 (91 ps and 67 mV with buf_2),
+       and odd codes read once in 16 half-LSB steps where even ones read three times; ss_cold,
+       code 17 with buf_8 moves 155 mV and skips two steps.
+     - blocks dnl
+     - Not fixed. ENB should be made beside the ring from one EN pin, or both from matched cells,
+       and checked at ss_cold and ff_hot with the drawn wire
+     - review_aa1_enable_skew on signoff/pending
+   * - AA2
+     - The schematic carries no wire on EN and ENB. The drawn core of the change has 58.4 and
+       63.7 fF and couples 0.5 to 1.7 fF into every ring node; with it alone the skew reached
+       39 ps and the movement 61 to 67 mV at tt.
+     - costs dnl margin
+     - Not fixed; the same holds for the core in main
+     - review_aa1_enable_skew on signoff/pending
+   * - AA3
+     - At ff_hot the frozen nodes drift on leakage by about 14 mV/ns, and Q outputs still cross
+       8 ns after EN falls.
+     - costs dnl margin
+     - Not fixed (review Y6)
+     - review_y6_freeze on signoff/pending
+   * - AA4
+     - On the change, ff_hot with the resistors high read a nominal spread of 19.4%.
+     - would block ring_state_mismatch_fast
+     - Not merged
+     - ring bench at a crossed corner
+   * - AA5
+     - On the redrawn wire the change's balance was centred high (even/odd 1.168 at tt, code 0).
+     - costs margin
+     - Not merged
+     - ring bench at tt
+   * - AA6
+     - The change's footers at 0.75 of IDAC left 2% at the slow end of the trim range (1.9599 ns
+       at ss, 1.62 V, 27 C, code 31).
+     - costs margin
+     - Not merged; main reads 1.8002 ns
+     - row trim_range_slow
+   * - AA7
+     - The change's decks first held code 14 while it trimmed near 19, which would have turned
+       the channel's full-scale window into an ordinary point.
+     - coverage
+     - The branch moved its decks to code 19; main trims at 14
+     - trim bench at tt
+   * - AA8
+     - The drivers imply a limit of about 25 ps on EN to ENB skew at the core pins at every
+       corner, which no constraint, flow or datasheet line enforces.
+     - blocks dnl on silicon
+     - As AA1
+     - review_aa1_enable_skew on signoff/pending
+   * - AA9
+     - The freeze delay through the gate path is 527, 797 and 405 ps at tt, ss_cold and ff_hot,
+       about 3.3 LSB over the corners, which the zero-delay d_cosim leaves out of the freeze
+       offset.
+     - documentation, margin
+     - Not fixed; the freeze offset figures (design notes, Freeze offset) exclude it
+     - make freeze-offset
+   * - AA10
+     - Stale comments: the gates netlist's driver label, the enables' charge comment, and the
+       sweep's HOLD comment (the capture is on STOP_CAP about 4 ns after the freeze).
+     - documentation
+     - The gates netlist label now names the buf_8 drivers; the others are listed here
+     - logic/gates.py
+
+The reviewer checked as sound on the change: the freeze with EN and ENB switched together (4 to
+7 ps of skew, 6 to 20 mV at tt and ss_cold), the loop at ss_cold (VBP 0.584 V, 9.0 MHz, 87.8
+degrees at code 31), start-up at ss_cold (63.19 ns), LVS and DRC of its core, the sleep leakage
+of the two buf_8 cells by the Liberty (about 13 nA), and the arithmetic of its ratios. It did not
+run the channel, channel_corners, wakeup, power, sleep, pu_glitch or drift benches, the mismatch
+rows, the extracted trim or pytest.

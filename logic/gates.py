@@ -34,8 +34,9 @@ INTERNAL = {"STOP_LATE": "XSTOP_DELAY VDD VSS STOP PU STOP_LATE STOP_CAP ms_stop
 # Q0 reaches the phase register and the counter through two buffers of its own.
 Q0_COPIES = {"Q0": "q0_phase", "Q0_COUNT": "q0_count"}
 
-# The ring controls leave through buf_2 drivers, as in the d_cosim view, because
-# the synthesised cell that makes them also feeds the decoder gating.
+# The ring controls leave through drivers of their own (buf_8 on EN and ENB, buf_2 on PRE and
+# PREB), as in the d_cosim view, because the synthesised cell that makes them also feeds the
+# decoder gating.
 DRIVEN = ("EN", "ENB", "PRE", "PREB")
 
 WIRE_BASE_FF = 1.0

@@ -40,22 +40,28 @@ named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| Trimmed LSB, 27 C (trim bench) | 116.4 to 123.6 ps | 120.10 ps (code 8), 119.83 ps (code 12), 120.94 ps (code 9) | tt, ss_cold, ff_hot | met on the schematic |
-| LSB supply sensitivity at the trimmed code | (printed) | +0.006, -0.615, +0.189 % per 10 mV | tt, ss_cold, ff_hot | printed |
-| LSB drift to 0 C / 70 C, code held | +-10% | -0.144 / +0.083%, +0.115 / -0.035%, -0.068 / -0.041% | tt, ss_cold, ff_hot | met |
-| Wake-up error at PU + 100 ns | <= 1 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot | met |
-| Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met |
-| Offset sigma, no trim | <= 5 mV | 2.85 mV (30 samples) | tt mismatch | met |
-| Active power | <= 3.6 mW | 2.10 mW (logic 0.22 mW, as gates) | tt | met |
-| Sleep current, 70 C | <= 2 uA | 0.108, 0.031, 0.856 uA | tt, ss_cold, ff_hot | met |
-| Channel linearity | <= 1.5 LSB | 1.000 LSB (20 windows, intervals 0.5 to 136 ns, HIT and OVF right in every one) | tt | met |
-| Channel linearity, every corner | <= 1.5 LSB | 0.667, 0.851, 0.767 LSB (11 windows each, STARTs 0.2 to 17 ns after STOP falls among them) | tt, ss_cold, ff_hot | met |
+| Trimmed LSB, 27 C (trim bench, transfer slope) | 116.4 to 123.6 ps | 120.09 ps (code 14), 120.22 ps (code 17), 120.48 ps (code 14) | tt, ss_cold, ff_hot | met on the schematic |
+| LSB supply sensitivity at the trimmed code | (printed) | -0.007, -0.285, +0.192 % per 10 mV | tt, ss_cold, ff_hot | printed |
+| LSB drift to 0 C / 70 C, code held | +-10% | -0.147 / -0.091%, -0.452 / +0.727%, -0.093 / -0.147% | tt, ss_cold, ff_hot | met on the schematic |
+| Wake-up error at PU + 100 ns | <= 1 LSB | 0.007, 0.124, 0.104 LSB | tt, ss_cold, ff_hot | met on the schematic |
+| Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met on the schematic |
+| Offset sigma, no trim | <= 5 mV | 2.85 mV (30 samples) | tt mismatch | met on the schematic |
+| Active power | <= 3.6 mW | 2.87 mW (logic as gates) | tt | met on the schematic |
+| Sleep current, 70 C | <= 2 uA | 0.114, 0.025, 1.069 uA | tt, ss_cold, ff_hot | met on the schematic |
+| Channel linearity | <= 1.5 LSB | 0.992 LSB (intervals 0.5 to 136 ns, HIT and OVF right in every window) | tt | met on the schematic |
+| Channel linearity, every corner | <= 1.5 LSB | 0.667, 0.906, 0.828 LSB (STARTs 0.2 to 17 ns after STOP falls among the windows) | tt, ss_cold, ff_hot | met on the schematic |
 | PUD never high on an unsettled bias, PU low pulses of 0.2 to 20 ns | 0 ns | 0 ns | tt, ss_cold, ff_hot | met (project row) |
-| Widest ring state against the mean | <= 20% | 8.3%, 32.9%, 37.6% | tt, ss_cold, ff_hot | not met at ss_cold, ff_hot (project row) |
-| The same, 10 mismatch seeds | <= 20% | 18.2% to 46.5% | tt | not met (project row) |
+| Ring period at code 31, ss, 1.62 V, 27 C | <= 2.0 ns | 1.8005 ns | ss_cold | met (project row) |
+| Ring period at code 0, ff, 1.98 V, 27 C | >= 2.35 ns | 3.1353 ns | ff_hot | met (project row) |
+| Starve loop phase margin, codes 0 and 31 | >= 45 degrees | 68.4, 72.0, 68.2 degrees | tt, ss_cold, ff_hot | met (project row) |
+| Starve loop start-up from a VDD ramp and from sleep | <= 80 ns | 64.9, 73.3, 54.5 ns | tt, ss_cold, ff_hot | met (project row) |
+| Widest ring state against the mean, codes 0, 16 and 31 | <= 20% | 11.8%, 14.9%, 18.1% | tt, ss_cold, ff_hot | met (project row) |
+| The same, 10 mismatch seeds, code 16 | <= 20% | 7.9% to 18.3% | tt | met (project row) |
+| The same, 10 mismatch seeds, code 31 | <= 20% | 10.7% to 22.1%, 3 seeds out | ss_cold | not met (project row) |
+| The same, 10 mismatch seeds, code 0 | <= 20% | 18.5% to 36.0%, 9 seeds out | ff_hot | not met (project row) |
 | Logic bench, reset test | 0, 0 | 0 failures (three builds: two freeze delays and a 2 ns STOP high phase), 0 unknown outputs | RTL in Icarus | met |
-| Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 122.63 ps (code 31) at tt, 119.49 ps (code 24) at ff_hot; 156.91 ps at code 31 at ss_cold, so the search there gives no code | tt, ss_cold, ff_hot | not met at ss_cold, extracted |
-| Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 6908 um2 | | met |
+| Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 119.31 ps (code 8), 120.61 ps (code 12), 119.05 ps (code 7) | tt, ss_cold, ff_hot | met, extracted |
+| Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 8377 um2 | | met |
 
 The same run caught both planted faults: a timer resistor drawn a tenth of its length in ms_bias
 failed pu_glitch at every corner, and a missing via in the drawn core failed LVS
@@ -84,7 +90,8 @@ The extracted ring nodes carry 28.2 to 28.6 fF of wire each (layout/node_wire.py
 `signoff extract signoff/ms_tdc_core.toml`), 3.5 to 4.4 fF of it to each of the two nodes beside
 a node in the loop. spice/ms_mgro.sp carries these figures, with the node-to-node coupling, as the
 schematic's estimated wire. The drawn core trims on its own at all three corners (core_lsb_trimmed,
-below). The channel, trim, drift and other core benches still simulate the DAC and ring schematics;
+below), at codes 8, 12 and 7 against the schematic's 14, 17 and 14 at tt, ss_cold and ff_hot, so
+the schematic with its estimated wire runs slower than the extracted core. The channel, trim, drift and other core benches still simulate the DAC and ring schematics;
 moving them onto the extracted core is the next step (signoff/pending). The core is larger than
 the plan's 80 um x 80 um, because the new stage cells are 12.8 um wide and ms_starve adds a
 replica of three branches, 936 um of poly resistor and a 1.3 pF capacitor.
@@ -113,6 +120,8 @@ One interval is converted per STOP period, from the first START rising edge of t
 the next STOP rising edge.
 - EN is a flop clocked by START rising, with D = ARMED, and cleared while STOP is high. A START still
   high when STOP falls gives no edge and sets nothing. A second START in a window is ignored.
+  EN and ENB leave the logic through buf_8 cells, because together they carry the nine stages'
+  enable gates, and behind buf_2 cells the later ENB edge let the pull-ups run on after the freeze.
 - STOP rising closes the window to new STARTs. The ring is frozen by STOP_LATE, a copy of STOP
   delayed on chip by ms_stop_delay (18 kit delay cells, 5.1 to 11.6 ns over the corners), so that
   every conversion runs the ring for at least about two periods and its start transient is a
@@ -157,7 +166,7 @@ $PDK_ROOT.
 On a fresh machine two commands do the work:
 
 ```
-make channel      # the whole channel converting intervals at tt (about 29 CPU minutes)
+make channel      # the whole channel converting intervals at tt (about 50 CPU minutes)
 make check        # build, the project's own tests, then signoff run on every configuration
 ```
 
@@ -197,29 +206,31 @@ that failed is listed in signoff/pending.
 
 ## CPU time
 
-Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone
-with 8 cores, from each run's folder times and, for trim and drift, the CPU time the bench
-prints. The whole `.ci/run` took 43.1 minutes of wall time and 171 CPU minutes (user and system
-time of the shell), inside the 200 CPU minutes and 60 minutes that CI must hold. On 2 cores it
-would take about 90 minutes (an estimate from the CPU time, not a run), under the 120 at which CI
-is stopped. The channel bench alone, 29.2 minutes, is the longest run, and the two
-configurations run one after the other. The cut from 251 CPU minutes came from the interpolating
-trim search, trim transients that end on the MSB edge, and KLU in the channel, power, wakeup,
-sleep and pu_glitch decks (doc/design_notes.md, CI budget).
+Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone of
+commit 2ff52a6 with 8 cores, from each run's folder times. Two scratch sweeps shared the machine
+for the first 10 minutes and a reviewer's single runs for part of it. The whole `.ci/run` took
+89.4 minutes of wall time and 376 CPU minutes (user and system time of the shell), over the
+200 CPU minutes and 60 minutes that CI must hold (ci_budget on signoff/pending). On 2 cores it
+would take about 190 minutes (an estimate from the CPU time, not a run), over the 120 at which CI
+is stopped. The channel bench alone, 50.2 minutes, is the longest run, and the two
+configurations run one after the other. The replica-biased stage roughly doubled the run time of
+every deck that holds the ring (171 CPU minutes before it).
 
 | Configuration | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|---|
-| merit_stamp | channel | 1 | 29.2 | 29.2 |
-| merit_stamp | channel_corners | 3 | 17.3 | 47.4 |
-| merit_stamp | drift | 6 | 4.5 | 21.8 |
-| merit_stamp | wakeup | 3 | 6.3 | 16.9 |
-| merit_stamp | trim | 3 | 4.3 | 11.2 |
-| merit_stamp | power | 1 | 8.6 | 8.6 |
-| merit_stamp | pu_glitch | 3 | 2.2 | 6.2 |
-| merit_stamp | pu_glitch on the planted fault_circuit | 3 | 1.5 | 4.3 |
-| merit_stamp | ring | 13 | 0.4 | 4.7 |
-| merit_stamp | sleep | 3 | 1.4 | 4.0 |
-| merit_stamp | disc | 3 | 0.5 | 1.3 |
-| merit_stamp | offset | 30 | 0.04 | 1.1 |
+| merit_stamp | channel_corners | 3 | 34.1 | 92.3 |
+| merit_stamp | drift | 6 | 10.6 | 57.9 |
+| merit_stamp | channel | 1 | 50.2 | 50.2 |
+| merit_stamp | trim | 3 | 16.8 | 47.3 |
+| merit_stamp | wakeup | 3 | 13.1 | 38.0 |
+| merit_stamp | ring | 33 | 1.6 | 21.3 |
+| merit_stamp | power | 1 | 12.5 | 12.5 |
+| merit_stamp | pu_glitch | 3 | 3.9 | 11.7 |
+| merit_stamp | pu_glitch on the planted fault_circuit | 3 | | 3.3 (the fault check's 199 s) |
+| merit_stamp | sleep | 3 | 3.2 | 7.1 |
+| merit_stamp | startup | 3 | 1.2 | 3.2 |
+| merit_stamp | disc | 3 | 0.7 | 2.1 |
+| merit_stamp | offset | 30 | 0.1 | 1.7 |
+| merit_stamp | loop | 3 | 0.2 | 0.4 |
 | merit_stamp | logic, logic_reset | 2 | 0.1 | 0.1 |
-| ms_tdc_core | trim (extracted) | 3 | 5.6 | 13.2 |
+| ms_tdc_core | trim (extracted) | 3 | 10.8 | 30.3 |

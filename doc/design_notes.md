@@ -551,6 +551,11 @@ CI run.
 - **The next CI run took 171 CPU minutes and 43.1 minutes of wall time** (`bash .ci/run` in a
   clean clone on 8 cores), with KLU in the channel decks and the step hint at every START as
   well (Time reversal at the START edge, below). The README's CPU table gives each bench.
+- **The replica-biased stage doubled it.** The clean-clone run of commit 2ff52a6 took 376 CPU
+  minutes and 89.4 minutes of wall time on 8 cores. Every deck that holds the ring slowed by about
+  two (channel 29.2 to 50.2 minutes, channel_corners 47.4 to 92.3, drift 21.8 to 57.9), the trim
+  bench's slope conversions added to trim and drift, and the 30 mismatch runs of the ring rows
+  added 20 minutes. CI is over budget again (ci_budget on signoff/pending).
 
 ## Planted faults
 Each fault is a patch in tests/faults that signoff applies to a copy of the tree, named by a
