@@ -35,8 +35,8 @@ a 6-bit ripple counter, decodes the frozen ring state and forms CODE = 18 x coar
 
 The figures of the channel's rows are from schematic simulations, with the DAC and ring
 schematics and their estimated wire (the drawn core is described below). They come from one
-`signoff run signoff/merit_stamp.toml`, called by `bash .ci/run` in a clean clone, at the corners
-named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
+`signoff run signoff/merit_stamp.toml`, called by `bash .ci/run` in a clean clone of commit 2ff52a6
+(the run of the CPU table below), at the corners named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
