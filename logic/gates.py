@@ -18,9 +18,9 @@ KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 BUFFER = "sky130_fd_sc_hd__buf_1"
 DRIVER = "sky130_fd_sc_hd__buf_2"
-# EN and ENB carry the ring's nine enable gates and must switch within a few tens of ps of each
-# other. Behind buf_2 cells the slower ENB edge let the pull-up run on after the freeze and lifted
-# every frozen node by about 190 mV.
+# EN and ENB carry the ring's nine enable gates. Switched together behind buf_2 cells they left
+# the frozen nodes 55 to 140 mV off over the corners, and behind buf_8 cells 12 to 57 mV. The
+# synthesised ENB still trails EN by 50 to 139 ps, which these drivers do not cure (review AA1).
 ENABLE_DRIVER = "sky130_fd_sc_hd__buf_8"
 RAILS = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
 

@@ -194,6 +194,7 @@ by a replica loop rather than a fixed diode.
   EN falls. With enables of W 8 and 3 every node rose by about 130 mV and the decoded states
   alternated by 0.75 LSB (`make ring-sweep`, tt, code 16). With W 6 and 3 the nodes moved about
   55 mV and the sweep read within its 0.25 LSB step. The logic drives EN and ENB with buf_8
-  cells, whose sharper edges cut the movement to 12 to 57 mV at the three corners.
+  cells, whose sharper edges cut the movement to 12 to 57 mV at the three corners when EN and ENB
+  switch together; the synthesised ENB still trails EN (doc/design_review.rst, AA1).
 - **Mismatch rows.** ring_state_mismatch is judged at the end of the trim range that each corner
   stresses: code 16 at tt, code 31 at ss_cold and code 0 at ff_hot, with 10 seeds each.
