@@ -308,11 +308,13 @@ behaviour in any mode. Its findings:
    * - G1
      - The latch closes before the ring stops, and the project's ring model stops on the same
        event, so the lead is never tested. In a scratch bench every code was right with leads up
-       to 605 ps and 24 of 288 were 18 codes low at 700 ps (freezes at fine 5 and 14).
-     - costs margin
-     - A ring model with EN and Q0_COUNT delays of about 300 ps and a sweep over all 18 states,
-       and the lead measured at ss_cold; not done yet
-     - not covered yet (signoff/pending)
+       to 605 ps and 24 of 288 were 18 codes low at 700 ps (freezes at fine 5 and 14). The
+       synthesised logic on the extracted core fails at tt and ss_cold, reading one coarse count
+       low.
+     - breaks conversions at tt and ss_cold
+     - not fixed. The RTL bench still lacks a ring model with EN and Q0_COUNT delays of about
+       300 ps, swept over all 18 states
+     - fails at transistor level, and no CI bench sees it (signoff/pending)
    * - G2
      - The pending list and the design notes disagreed about whether the creep was fixed, and no
        transistor run with the latch was recorded.
@@ -378,6 +380,8 @@ Its findings:
 
 The reviewer also measured the decoder settling at ss_cold: the code was valid 5.12 ns after
 STOP_LATE rose, 0.32 ns ahead of the capture with the eight-cell tap. The tap now has ten cells.
+This holds only where the count and the phase agree. Where the counter latch misses a Q0 edge
+(G1), the decoder was still settling at tt and at ss_cold when STOP_CAP loaded CODE.
 It checked as sound: PU or RST_N low at the capture and during the preset, a START exactly at
 STOP_CAP rising, the PB_DAC sink's headroom (0.274 V at ss_cold) and the DAC units' headroom.
 

@@ -62,8 +62,10 @@ module ms_ctrl (
   // COUNTER CLOCK HOLD
   // A ring node frozen mid-swing keeps its buffers near their threshold, and the counter
   // copy of Q0 can creep over it nanoseconds after the freeze. The copy is therefore latched
-  // while the ring is neither running nor preset. The latch closes a little before the ring
-  // stops, and the coarse correction covers a Q0 rise missed that way.
+  // while the ring is neither running nor preset. The latch closes before the ring's enables
+  // are off, and the coarse correction recovers a Q0 rise missed that way only where the ring
+  // stops at fine 0 to 4 or 14 to 17. At tt and ss_cold the drawn ring can step past those
+  // windows, and the conversion reads one coarse count low (design review G1, not fixed).
   always_latch
     if (run | pre) q0_held = q0_count;
 

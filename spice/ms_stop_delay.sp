@@ -7,8 +7,10 @@ XGATE STOP PU VSS VSS VDD VDD s0 sky130_fd_sc_hd__and2_1
 
 * DELAY CHAIN
 * 18 clkdlybuf4s50_1 and the gates give 5.1 ns at ff, 1.98 V, about 2.4 trimmed ring periods,
-* and 7.2 ns at tt, which keeps a 130 ns interval in range there. clkdlybuf4s50 is used because the
-* L = 0.5 hvt PMOS of dlygate4sd3 has a model bin that ngspice rejects at ss.
+* and 7.2 ns at tt, with the kit's plain cell netlists, which carry no junction areas or cell
+* parasitics. The extracted cells run longer, which shortens the longest interval in range.
+* clkdlybuf4s50 is used because the L = 0.5 hvt PMOS of dlygate4sd3 has a model bin that ngspice
+* rejects at ss.
 XD1 s0 VSS VSS VDD VDD s1 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD2 s1 VSS VSS VDD VDD s2 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD3 s2 VSS VSS VDD VDD s3 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -30,7 +32,8 @@ XD18 s17 VSS VSS VDD VDD s18 sky130_fd_sc_hd__clkdlybuf4s50_1
 XOUT s18 VSS VSS VDD VDD STOP_LATE sky130_fd_sc_hd__buf_1
 
 * CAPTURE TAP
-* Ten more stages, 4 ns at tt, for the ripple counter and the decoder to settle before the capture.
+* Ten more stages, 4 ns at tt with the plain cell netlists and longer with the extracted cells,
+* for the ripple counter and the decoder to settle before the capture.
 XD19 s18 VSS VSS VDD VDD s19 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD20 s19 VSS VSS VDD VDD s20 sky130_fd_sc_hd__clkdlybuf4s50_1
 XD21 s20 VSS VSS VDD VDD s21 sky130_fd_sc_hd__clkdlybuf4s50_1

@@ -10,9 +10,10 @@ The FT pulse is AC coupled on chip into an NMOS preamplifier and a five-transist
 with an LVT input pair, whose buffer makes START. START sets the EN flop and STOP clears it. EN runs
 a nine-stage multipath gated ring oscillator (three-input stages, 18 phase states) whose footers
 are starved by a 5-bit binary PMOS current DAC, so the trim code sets the LSB. A replica of the
-stage and a small amplifier set the headers' bias, so that the pull-up follows the footer current
-at every corner and code. The logic counts ring periods in
-a 6-bit ripple counter, decodes the frozen ring state and forms CODE = 18 x coarse + fine.
+stage and a small amplifier set the headers' bias, so that the pull-up follows the footer current.
+On the drawn core at ss, 1.62 V the loop runs out of range at the top of the trim range. The logic
+counts ring periods in a 6-bit ripple counter, decodes the frozen ring state and forms
+CODE = 18 x coarse + fine.
 
 ```
           Cc (MIM)           +---------+ OP/ON +------------+ CO  +-----+
@@ -44,18 +45,18 @@ schematics and their estimated wire (the drawn core is described below). They co
 | LSB supply sensitivity at the trimmed code | (printed) | -0.007, -0.285, +0.192 % per 10 mV | tt, ss_cold, ff_hot | printed |
 | LSB drift to 0 C / 70 C, code held | +-10% | -0.147 / -0.091%, -0.452 / +0.727%, -0.093 / -0.147% | tt, ss_cold, ff_hot | met on the schematic |
 | Wake-up error at PU + 100 ns | <= 1 LSB | 0.007, 0.124, 0.104 LSB | tt, ss_cold, ff_hot | met on the schematic |
-| Discriminator delay, 20 mV overdrive | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met on the schematic |
+| Discriminator delay, 20 mV overdrive, 50 mV threshold | <= 2 ns | 1.29, 1.34, 1.52 ns | tt, ss_cold, ff_hot | met on the schematic |
 | Offset sigma, no trim | <= 5 mV | 2.85 mV (30 samples) | tt mismatch | met on the schematic |
 | Active power | <= 3.6 mW | 2.87 mW (logic as gates) | tt | met on the schematic |
 | Sleep current, 70 C | <= 2 uA | 0.114, 0.025, 1.069 uA | tt, ss_cold, ff_hot | met on the schematic |
-| Channel linearity | <= 1.5 LSB | 0.992 LSB (intervals 0.5 to 136 ns, HIT and OVF right in every window) | tt | met on the schematic |
-| Channel linearity, every corner | <= 1.5 LSB | 0.667, 0.906, 0.828 LSB (STARTs 0.2 to 17 ns after STOP falls among the windows) | tt, ss_cold, ff_hot | met on the schematic |
+| Channel linearity | <= 1.5 LSB | 0.992 LSB (intervals 0.5 to 136 ns, HIT and OVF right in every window) | tt | met on the schematic, logic as RTL through d_cosim with no delay between the counter latch and the ring's stop (review_g1_latch_lead) |
+| Channel linearity, every corner | <= 1.5 LSB | 0.667, 0.906, 0.828 LSB (STARTs 0.2 to 17 ns after STOP falls among the windows) | tt, ss_cold, ff_hot | met on the schematic, logic as RTL through d_cosim with no delay between the counter latch and the ring's stop (review_g1_latch_lead) |
 | PUD never high on an unsettled bias, PU low pulses of 0.2 to 20 ns | 0 ns | 0 ns | tt, ss_cold, ff_hot | met (project row) |
 | Ring period at code 31, ss, 1.62 V, 27 C | <= 2.0 ns | 1.8005 ns | ss_cold | met (project row) |
 | Ring period at code 0, ff, 1.98 V, 27 C | >= 2.35 ns | 3.1353 ns | ff_hot | met (project row) |
-| Starve loop phase margin, codes 0 and 31 | >= 45 degrees | 68.4, 72.0, 68.2 degrees | tt, ss_cold, ff_hot | met (project row) |
+| Starve loop phase margin, codes 0 and 31 | >= 45 degrees | 68.4, 72.0, 68.2 degrees | tt, ss_cold, ff_hot | met on the schematic, fails on the drawn core at ss_cold and at ss, 1.62 V, 27 C, code 31 (project row) |
 | Starve loop start-up from a VDD ramp and from sleep | <= 80 ns | 64.9, 73.3, 54.5 ns | tt, ss_cold, ff_hot | met (project row) |
-| Widest ring state against the mean, codes 0, 16 and 31 | <= 20% | 11.8%, 14.9%, 18.1% | tt, ss_cold, ff_hot | met (project row) |
+| Widest ring state against the mean, codes 0, 16 and 31 | <= 20% | 11.8%, 14.9%, 18.1% | tt, ss_cold, ff_hot | met on the schematic, fails on the drawn core at tt and ss_cold, code 31 (project row) |
 | The same, 10 mismatch seeds, code 16 | <= 20% | 7.9% to 18.3% | tt | met (project row) |
 | The same, 10 mismatch seeds, code 31 | <= 20% | 10.7% to 22.1%, 3 seeds out | ss_cold | not met (project row) |
 | The same, 10 mismatch seeds, code 0 | <= 20% | 18.5% to 36.0%, 9 seeds out | ff_hot | not met (project row) |
@@ -63,13 +64,18 @@ schematics and their estimated wire (the drawn core is described below). They co
 | Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 119.31 ps (code 8), 120.61 ps (code 12), 119.05 ps (code 7) | tt, ss_cold, ff_hot | met, extracted |
 | Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 8377 um2 | | met |
 
+The channel, channel_corners and wakeup benches run the logic as RTL in Icarus through d_cosim,
+where the counter latch closes on the same event that stops the ring. With the synthesised logic
+on the extracted core the latch closes before the ring stops, and conversions at tt and ss_cold
+read one coarse count (18 codes) low. This is review_g1_latch_lead on signoff/pending.
+
 The same run caught both planted faults: a timer resistor drawn a tenth of its length in ms_bias
 failed pu_glitch at every corner, and a missing via in the drawn core failed LVS
 (tests/faults, doc/design_notes.md under Planted faults).
 
 The code of an interval is about (interval - discriminator delay + freeze delay) / LSB, because the
 ring runs from START to the freeze on STOP_LATE, which rises 7.3 ns after STOP at tt (benches/freeze.sp,
-schematic).
+with the kit's plain cell netlists).
 
 The full list of rows not met yet, with the measured figure and the reason, is signoff/pending.
 CI prints it after every run.
@@ -103,7 +109,7 @@ replica of three branches, 936 um of poly resistor and a 1.3 pF capacitor.
 | VDD, VSS | supply | 1.62 V to 1.98 V, one supply for analog and logic |
 | FT | in | SiPM fast terminal, AC coupled on chip |
 | VCM | in | rest level of INP through Rb, 1.1 V (0.99 V to 1.44 V works at every corner) |
-| VTH | in | reference input of the preamp, threshold = VTH - VCM |
+| VTH | in | reference input of the preamp, threshold = VTH - VCM. The discriminator delay row is measured at a 50 mV threshold. The delay grows with the threshold and passes 2 ns at thresholds well above the 30 and 50 mV that the benches use |
 | IREF | in | 20 uA sunk by the tile's reference, opened and clamped to VSS in sleep |
 | PU | in | 1 is awake, 0 is sleep |
 | TRIM[4:0] | in | DAC code, static |
@@ -123,15 +129,19 @@ the next STOP rising edge.
   EN and ENB leave the logic through buf_8 cells, because together they carry the nine stages'
   enable gates, and behind buf_2 cells the later ENB edge let the pull-ups run on after the freeze.
 - STOP rising closes the window to new STARTs. The ring is frozen by STOP_LATE, a copy of STOP
-  delayed on chip by ms_stop_delay (18 kit delay cells, 5.1 to 11.6 ns over the corners), so that
+  delayed on chip by ms_stop_delay (18 kit delay cells, 5.1 to 11.6 ns over the corners with the
+  kit's plain cell netlists, which carry no junction areas or cell parasitics), so that
   every conversion runs the ring for at least about two periods and its start transient is a
   fixed offset. The code of an interval T is therefore about (T - discriminator delay + delay) / LSB.
-- STOP_CAP, ten delay cells further down the chain (about 4 ns after STOP_LATE at tt), captures the
-  ring state and the count into CODE, HIT and OVF, then holds the ring preset and the counter clear
-  until EN rises. The window opens again when STOP_LATE has fallen and STOP_CAP has risen, so with
-  the 10 ns high phase the ring is preset for 3.5 to 6 ns before any START can arm it, and the
-  starve bias has recovered from the preset's kick. ARMED is set only when the ring shows the
-  preset pattern, the count is zero and the bias is ready (PUD).
+  With the kit's extracted cell views the chain runs longer at every corner, which raises the code
+  offset, shortens the longest interval in range and lengthens the dead time after STOP falls.
+- STOP_CAP, ten delay cells further down the chain (about 4 ns after STOP_LATE at tt with the plain
+  cell netlists, longer with the extracted cells), captures the ring state and the count into CODE,
+  HIT and OVF, then holds the ring preset and the counter clear until EN rises. The window opens
+  again when STOP_LATE has fallen and STOP_CAP has risen, so with the 10 ns high phase the ring is
+  preset for 3.5 to 6 ns (plain cell netlists, less with the extracted cells) before any START can
+  arm it, and the starve bias has recovered from the preset's kick. ARMED is set only when the ring
+  shows the preset pattern, the count is zero and the bias is ready (PUD).
 - PU low puts the channel to sleep. Bias lines go to their rails, the DAC is off, the ring is held in
   preset, the comparator output is clamped, the logic's clocks are gated, and EN, the count and the
   flags are cleared. PUD rises 58.5 to 78 ns after PU (schematic, benches/pu_glitch.sp), once the bias

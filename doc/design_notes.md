@@ -268,12 +268,18 @@ Failures met on the way:
   rising edge 3.5 ns after the freeze, so the count gained one while the phase copy read fine 8.
   The hard freeze keeps such a node at mid-rail, where the soft freeze let it finish its swing.
   The logic now latches the counter copy of Q0 while the ring is neither running nor preset
-  (one dlxtp cell after synthesis). The latch closes about two LSB before the ring stops, which
-  the coarse correction covers. The RTL bench has a ring model whose counter copy creeps high
-  3 ns after a freeze, and that case fails without the latch. In the CI run with the latch,
-  window 0 of channel_corners at ff_hot reads 62 against 80 before, and the row reads 1.779 LSB,
-  because windows 3 and 4 now read 624 and 752 where the run without the latch read 626 and 750.
-  The cause of that 2-code change is not found yet.
+  (one dlxtp cell after synthesis). The latch closes before the ring stops, which the coarse
+  correction covers only within its windows (Counter latch lead, below). The RTL bench has a
+  ring model whose counter copy creeps high 3 ns after a freeze, and that case fails without
+  the latch. In the CI run with the latch, window 0 of channel_corners at ff_hot reads 62 against
+  80 before, and the row reads 1.779 LSB, because windows 3 and 4 now read 624 and 752 where the
+  run without the latch read 626 and 750. The cause of that 2-code change is not found yet.
+- **The freeze delay and the capture tap are the cells' schematic figures.** Every deck that
+  holds ms_stop_delay includes the kit's plain cell netlists, which carry no junction areas or
+  cell parasitics. With the kit's extracted cell views both the freeze delay and the capture tap
+  run longer at every corner, which raises the code offset, shortens the longest interval in
+  range and lengthens the dead time after STOP falls. The figures in the README and in
+  spice/ms_stop_delay.sp are labelled as the plain netlists' figures.
 
 ## Crossed corners
 The locked corners pair the slow process with low supply and cold, and the fast process with high
@@ -767,6 +773,15 @@ after STOP at tt, 11.77 ns at ss_cold and 5.35 ns at ff_hot.
 - **`signoff extract` writes no netlist when LVS fails,** so only LVS-clean variants were compared.
 - **The new stage widened the cells** from 9.0 to 12.8 um, and the core grew from 79.6 x 73.2 um
   to 91.3 x 84.0 um, over the plan's 80 x 80 um.
+- **The drawn core misses two project rows at code 31.** On the extracted core, biased from
+  ms_bias and the tile reference, with the enables and the preset through buf_8 and buf_2 cells
+  and the Q pins loaded by the logic's inputs, the replica loop does not regulate at ss_cold and
+  at ss, 1.62 V, 27 C, code 31. X stays below VREF, the start-up pull-down holds VBP near VSS and
+  the loop gain stays below one, so loop_phase_margin has no crossover. At ss_cold it is still
+  short of VREF at code 24 and regulates at code 12. The widest free-running state is more than
+  20% off the mean at tt and ss_cold, code 31 (ring_state_spread). The schematic netlist of the
+  core regulates at code 31, and the codes that the trim finds at ss, 1.62 V lie lower. The cause
+  is not found yet, and both rows stay on the ms_tdc_core row of signoff/pending.
 
 ## Balance over corners and codes
 The mismatch rows at the stressed ends of the trim range (ring_state_mismatch_slow at ss_cold,
@@ -840,3 +855,17 @@ copies of the netlists, which are not in the repository. Main reads:
   ss_cold and -0.75 to +0.25 LSB at ff_hot, against +-0.50 and +-0.75 LSB before, so review Y6
   stays open: Q outputs still cross 3954 ps (ss_cold) and 7048 ps (ff_hot) after EN falls, where
   a node frozen near a buffer's trip level resolves slowly and, at 70 C, drifts on leakage.
+
+## Counter latch lead
+- **The counter latch's lead over the ring stop breaks conversions at tt and ss_cold.** A
+  transistor run of the synthesised logic (kit cells with their extracted views) with the
+  extracted core, ms_bias and the tile reference, one START through a buf_2 and STOP with a
+  10 ns high phase, read one coarse count (18 codes) low at tt, code 8 and at ss_cold, code 12.
+  The latch gate (run | pre) falls before EN reaches the core, q0_count trails Q0 through its
+  input buffer, and the ring steps on until its enables are off. A Q0 rise in that lead is lost
+  to the counter, and the correction recovers it only where the ring stops at fine 0 to 4 or
+  14 to 17. In one ss_cold case the Q0-fall parity flop missed the last fall instead, and the
+  correction took one count off a right count. Where the count and the phase disagreed, the
+  decoder was still settling when STOP_CAP loaded CODE, so CODE held neither value. The channel
+  benches cannot show this, because in d_cosim the latch and EN change together. Not fixed
+  (review_g1_latch_lead on signoff/pending).

@@ -81,12 +81,14 @@ STARTs. The rules are:
 - The chain input is gated with PU, so it does not toggle in sleep.
 
 The freeze delay is 7.2 ns at tt, 11.6 ns at ss_cold, 5.1 to 5.3 ns at ff_hot and 9.4 to 9.6 ns at
-tt with 1.62 V (a deck of the chain alone with ngspice's model check on, schematic). The code of an
-interval T is about (T + discriminator delay + freeze delay) / LSB, so the shortest conversion
-reads about 45 to 100 codes, and the longest interval that stays in range is 138.24 ns less the
-two delays (about 130 ns at tt). The dead time after STOP falls is the capture delay plus the
-re-arm. The overflow-free STOP period is unchanged, because the delay is added to the run and to
-the dead time alike.
+tt with 1.62 V (a deck of the chain alone with ngspice's model check on, with the kit's plain cell
+netlists, which carry no junction areas or cell parasitics). With the kit's extracted cell views
+the chain runs longer at every corner. The code of an interval T is about
+(T - discriminator delay + freeze delay) / LSB, so the shortest conversion reads about 45 to 100
+codes, and the longest interval that stays in range is 138.24 ns less the freeze delay plus the
+discriminator delay (about 132 ns at tt with the plain netlists, less with the extracted cells).
+The dead time after STOP falls is the capture delay plus the re-arm. The overflow-free STOP period
+is unchanged, because the delay is added to the run and to the dead time alike.
 
 The whole-channel readout judges whether a window must convert from its START edge: a START
 before STOP_LATE falls or more than 0.2 ns after STOP rises must not convert, one within 3 ns
@@ -106,13 +108,14 @@ counter after the freeze.
 
 ## Capture on a second tap of the STOP delay
 ms_stop_delay has a second output, STOP_CAP, ten more clkdlybuf4s50_1 cells down the chain
-(about 4 ns after STOP_LATE at tt). The capture and the start of the re-arm move from STOP_LATE
-falling to STOP_CAP rising. The window opens when STOP_LATE has fallen and STOP_CAP has risen,
-whichever is later: a capture-pending flag, set by STOP rising and cleared by STOP_CAP rising,
-keeps it closed with a STOP high phase shorter than the tap. With the 10 ns high phase the ring
-is preset for about 6 ns at tt and 3.5 ns at ss_cold before any START can arm it, and it stays
-frozen for 4 to 6.5 ns instead of 10 ns. A high phase of at least the tap plus 5 ns (about 11 ns
-at ss_cold) keeps the full benefit.
+(about 4 ns after STOP_LATE at tt with the plain cell netlists, longer with the extracted cells).
+The capture and the start of the re-arm move from STOP_LATE falling to STOP_CAP rising. The
+window opens when STOP_LATE has fallen and STOP_CAP has risen, whichever is later: a
+capture-pending flag, set by STOP rising and cleared by STOP_CAP rising, keeps it closed with a
+STOP high phase shorter than the tap. With the 10 ns high phase and the plain cell netlists the
+ring is preset for about 6 ns at tt and 3.5 ns at ss_cold before any START can arm it, and it
+stays frozen for 4 to 6.5 ns instead of 10 ns. A high phase of at least the tap plus 5 ns
+(about 11 ns at ss_cold) keeps the full benefit.
 
 The preset starts the branch currents of every stage at once, and the starve bias takes a few
 ns to recover from that kick. In a scratch deck of the DAC and ring alone at tt (ring frozen for
@@ -177,10 +180,12 @@ by a replica loop rather than a fixed diode.
 - **Replica loop (ms_starve).** Three replica branches of the stage, each with both switches on
   and a whole enable of the stage, feed a node X, and their footers are 7/6 of a ring footer. A
   five-transistor amplifier compares X with VDD/2 from two matched res_high_po resistors and
-  drives VBP, so the ring headers carry 7/6 of the footer current at every corner, supply,
-  temperature and code. The ratio of 7/6 centres the state spread over codes and corners,
-  because the pull-up of a starved stage is slower than its DC current says. X is terminated by
-  10 kohm to a second VDD/2 divider, which keeps the loop's phase margin near 70 degrees; a
+  drives VBP, so the ring headers carry 7/6 of the footer current. On the schematic the loop
+  regulates at codes 0 and 31 at tt, ss_cold and ff_hot (benches/loop.sp). On the drawn core at
+  ss, 1.62 V it runs out of range at the top of the trim range (code 31), where X stays below
+  VREF. The ratio of 7/6 centres the state spread over codes and corners, because the pull-up of
+  a starved stage is slower than its DC current says. X is terminated by 10 kohm to a second
+  VDD/2 divider, which keeps the loop's phase margin near 70 degrees; a
   detector pulls VBP down while X is far below VREF, so the loop leaves sleep within 75 ns; the
   sleep devices take PU through a 10 ns RC, so a PU glitch that the bias block ignores leaves VBP
   alone; and 1.3 pF on VBP absorbs the freeze and preset kicks. In sleep a PMOS holds VBP at
