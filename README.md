@@ -64,10 +64,9 @@ schematics and their estimated wire (the drawn core is described below). They co
 | Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 119.31 ps (code 8), 120.61 ps (code 12), 119.05 ps (code 7) | tt, ss_cold, ff_hot | met, extracted |
 | Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 8377 um2 | | met |
 
-The channel, channel_corners and wakeup benches run the logic as RTL in Icarus through d_cosim,
-where the counter latch closes on the same event that stops the ring. With the synthesised logic
-on the extracted core the latch closes before the ring stops, and conversions at tt and ss_cold
-read one coarse count (18 codes) low. This is review_g1_latch_lead on signoff/pending.
+The wakeup bench runs the logic in the same way as the channel rows. With the synthesised logic on
+the extracted core the counter latch closes before the ring stops, and conversions at tt and
+ss_cold read one coarse count (18 codes) low (review_g1_latch_lead on signoff/pending).
 
 The same run caught both planted faults: a timer resistor drawn a tenth of its length in ms_bias
 failed pu_glitch at every corner, and a missing via in the drawn core failed LVS
@@ -220,9 +219,11 @@ Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` o
 commit 2ff52a6 with 8 cores, from each run's folder times. Two scratch sweeps shared the machine
 for the first 10 minutes and a reviewer's single runs for part of it. The whole `.ci/run` took
 89.4 minutes of wall time and 376 CPU minutes (user and system time of the shell), over the
-200 CPU minutes and 60 minutes that CI must hold (ci_budget on signoff/pending). On 2 cores it
-would take about 190 minutes (an estimate from the CPU time, not a run), over the 120 at which CI
-is stopped. The channel bench alone, 50.2 minutes, is the longest run, and the two
+200 CPU minutes and 60 minutes that CI must hold (ci_budget on signoff/pending). A later
+clean-clone run on commit ef2f11b, whose circuits and benches are the same, took 394 CPU minutes
+and 80.0 minutes of wall time, also over. On 2 cores it would take about 190 minutes (an
+estimate from the CPU time, not a run), over the 120 at which CI is stopped. The channel bench
+alone, 50.2 minutes, is the longest run, and the two
 configurations run one after the other. The replica-biased stage roughly doubled the run time of
 every deck that holds the ring (171 CPU minutes before it).
 

@@ -19,6 +19,10 @@ runs at the corner named.
   13 mV. The sweep source now carries the disc rest level as its DC value.
 - **First discriminator delay was 1.62 ns at tt**, mostly the load of an L = 1 gate on CO. After
   resizing it is 1.29 ns.
+- **The discriminator delay grows with the threshold.** The delay row is measured at the disc
+  bench's 50 mV threshold, and at thresholds well above the benches' 30 and 50 mV the delay at
+  20 mV overdrive passes 2 ns, so a tile that sets a large threshold misses the row. Not fixed,
+  and no bench sweeps the threshold.
 - **The PB_DAC diode of four pfet_01v8 W = 2 L = 1 could not carry 100 uA at ss_cold.** It needs
   about 1.66 V of VSG, so the sink below it fell into triode and the branch carried 68 uA. The diode
   is now 60 copies of the DAC unit, so that every DAC unit mirrors 100 uA / 60 at its own current
