@@ -202,7 +202,7 @@ that failed is listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: ms_coupling, ms_bias, ms_preamp, ms_comp, ms_dac, ms_mgro_stage, ms_mgro_read (the node buffer), ms_starve (the IDAC diode and the replica loop that biases the headers), ms_mgro, ms_channel (the analog top), ms_stop_delay (the freeze and capture delay of kit cells, part of the logic macro), and ms_tdc_core, the LVS netlist of the drawn core, generated from ms_dac, ms_mgro, ms_mgro_stage, ms_mgro_read and ms_starve |
+| spice/ | one subcircuit a file: ms_coupling, ms_bias, ms_preamp, ms_comp, ms_dac, ms_mgro_stage, ms_mgro_read (the node buffer), ms_starve (the IDAC diode and the replica loop that biases the headers), ms_mgro, ms_channel (the analog top), ms_stop_delay (the freeze and capture delay of kit cells, part of the logic macro), and ms_tdc_core, the LVS netlist of the drawn core, generated from ms_dac, ms_mgro, ms_mgro_stage, ms_mgro_read and ms_starve, whose devices it holds without their estimated wire as ms_tdc_core_stage, ms_tdc_core_read and ms_tdc_core_starve |
 | layout/ | the gdstk script of the drawn core (ms_tdc_core) and the generator of its LVS netlist |
 | sizing/ | kit sweeps (gm/ID, stage delay against starving current) that compute the sizes |
 | rtl/ | the conversion logic in SystemVerilog and the d_cosim wrapper |
