@@ -30,4 +30,3 @@ def definitions():
 def test_each_subcircuit_defined_once():
     twice = {name: where for name, where in definitions().items() if len(where) > 1}
     assert not twice, f"subcircuits defined more than once in spice/: {twice}"
-
