@@ -74,7 +74,8 @@ SLOT = 0.48           # channel track pitch
 RAIL = 0.48           # met1 rail height
 TAP_H = 0.41          # tap strip height
 WELL_OVER, IMPLANT_OVER = 0.18, 0.125   # nwell over P diffusion and N tap, nsdm/psdm over diffusion
-LVT_OVER, LVT_SHARED = 0.18, 0.38       # lvt over diffusion, or from the gate centre beside a non-lvt device
+LVT_OVER, LVT_SHARED = 0.18, 0.38       # lvt over diffusion and past a gate edge (lvtn.4b), or at least from
+                                        # the gate centre beside a non-lvt device
 
 # PRIMITIVES
 def snap(v):
@@ -196,7 +197,7 @@ def draw_mos(d, m, x, edge, face, sd, gate_dx=0.0, skip=(), lvt_sides=(), strap=
         d.rect(LI, strapped[0] - CUT / 2, y_in, strapped[-1] + CUT / 2, y_out)
 
     if m.lvt:
-        reach = max(LVT_SHARED, m.l / 2 + 0.13)
+        reach = max(LVT_SHARED, m.l / 2 + LVT_OVER)
         left = gates[0] - reach if "l" in lvt_sides else xs[0] - end - LVT_OVER
         right = gates[-1] + reach if "r" in lvt_sides else xs[-1] + end + LVT_OVER
         d.rect(LVTN, left, edge + face * LVT_OVER, right, far - face * LVT_OVER)

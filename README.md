@@ -62,7 +62,7 @@ schematics and their estimated wire (the drawn core is described below). They co
 | The same, 10 mismatch seeds, code 0 | <= 20% | 18.5% to 36.0%, 9 seeds out | ff_hot | not met (project row) |
 | Logic bench, reset test | 0, 0 | 0 failures (three builds: two freeze delays and a 2 ns STOP high phase), 0 unknown outputs | RTL in Icarus | met |
 | Trimmed LSB on the drawn core, 27 C | 116.4 to 123.6 ps | 119.31 ps (code 8), 120.61 ps (code 12), 119.05 ps (code 7) | tt, ss_cold, ff_hot | met, extracted |
-| Drawn core DRC and LVS | clean, match | clean in KLayout and Magic, LVS match, 8377 um2 | | met |
+| Drawn core DRC and LVS | clean, match | clean in KLayout (sky130A_mr.drc) and Magic, LVS match, 8377 um2 | | met |
 
 The wakeup bench runs the logic in the same way as the channel rows. With the synthesised logic on
 the extracted core the counter latch closes before the ring stops, and conversions at tt and
@@ -88,8 +88,13 @@ and the ring. The nine stages are identical and in one orientation, placed in a 
 (0, 7, 5, 3, 1 in the lower row and 8, 6, 4, 2 in the upper), so that the three readers of every
 node sit two, three and four places after its driver. Every node runs over exactly four links on
 lanes that shift by one at each stage, and the folds are stretched so that all nine carry the same
-wire. signoff/ms_tdc_core.toml checks the core: DRC is clean in KLayout and Magic and LVS matches
-spice/ms_tdc_core.sp, which layout/core_netlist.py generates from the schematics.
+wire. signoff/ms_tdc_core.toml checks the core: DRC is clean under the kit's KLayout deck
+sky130A_mr.drc and in Magic, and LVS matches spice/ms_tdc_core.sp, which layout/core_netlist.py
+generates from the schematics. The kit's other KLayout deck, sky130A.lydrc with its front-end
+rules switched on, was run by hand on the core (`klayout -b`, one copy of the deck with
+FEOL = true). It marks no lvtn.4b, and still marks lvtn.3b (8 places, an lvtn edge 0.16 um from
+P diffusion), licon.7 (56, the 2.0 um contacts of the poly resistors) and licon.12 (1, the
+capacitor XMC); these are not worked on yet, and no CI check runs that deck.
 
 The extracted ring nodes carry 28.2 to 28.6 fF of wire each (layout/node_wire.py on
 `signoff extract signoff/ms_tdc_core.toml`), 3.5 to 4.4 fF of it to each of the two nodes beside

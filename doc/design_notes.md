@@ -775,6 +775,13 @@ after STOP at tt, 11.77 ns at ss_cold and 5.35 ns at ff_hot.
 - **A trim drop crossing the fold's lanes** coupled 1.2 to 1.4 fF into two nodes. The trim pins
   drop left of the lanes.
 - **`signoff extract` writes no netlist when LVS fails,** so only LVS-clean variants were compared.
+- **The LVT implant stood 0.13 um past the long lvt gates.** Where an lvt device shares a
+  diffusion with a standard one, its lvtn edge sat max(0.38, L/2 + 0.13) um from the gate centre,
+  which leaves 0.13 um past a gate of L = 0.5 or 1 (the ring and replica headers XMHx and XRHx,
+  the amplifier input XM2 and the kick sense device XMKS: 32 places).
+  The kit's KLayout deck sky130A.lydrc with its front-end rules on marks this as lvtn.4b, which
+  asks for 0.18 um; the deck signoff runs, sky130A_mr.drc, has no such rule. The edge now stands
+  at the larger of 0.38 um and L/2 + 0.18 um from the gate centre.
 - **The new stage widened the cells** from 9.0 to 12.8 um, and the core grew from 79.6 x 73.2 um
   to 91.3 x 84.0 um, over the plan's 80 x 80 um.
 - **The drawn core misses two project rows at code 31.** On the extracted core, biased from
