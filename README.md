@@ -36,8 +36,8 @@ CODE = 18 x coarse + fine.
 
 The figures of the channel's rows are from schematic simulations, with the DAC and ring
 schematics and their estimated wire (the drawn core is described below). They come from one
-`signoff run signoff/merit_stamp.toml`, called by `bash .ci/run` in a clean clone of commit 2ff52a6
-(the run of the CPU table below), at the corners named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
+`signoff run signoff/merit_stamp.toml`, called by `bash .ci/run` in a clean clone of commit 2ff52a6,
+at the corners named (tt: 1.8 V, 27 C; ss_cold: 1.62 V, 0 C; ff_hot: 1.98 V, 70 C).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -221,32 +221,33 @@ that failed is listed in signoff/pending.
 ## CPU time
 
 Run time of each run (one ngspice thread each) in the CI run of `bash .ci/run` on a clean clone of
-commit 2ff52a6 with 8 cores, from each run's folder times. Two scratch sweeps shared the machine
-for the first 10 minutes and a reviewer's single runs for part of it. The whole `.ci/run` took
-89.4 minutes of wall time and 376 CPU minutes (user and system time of the shell), over the
-200 CPU minutes and 60 minutes that CI must hold (ci_budget on signoff/pending). A later
-clean-clone run on commit ef2f11b, whose circuits and benches are the same, took 394 CPU minutes
-and 80.0 minutes of wall time, also over. On 2 cores it would take about 190 minutes (an
-estimate from the CPU time, not a run), over the 120 at which CI is stopped. The channel bench
-alone, 50.2 minutes, is the longest run, and the two
-configurations run one after the other. The replica-biased stage roughly doubled the run time of
-every deck that holds the ring (171 CPU minutes before it).
+commit 21bf25d with 8 cores, from each run's folder times. The whole `.ci/run` took 47.4 minutes
+of wall time and 210.5 CPU minutes (user and system time of the shell): within the 60 minutes, and
+over the 200 CPU minutes that CI must hold (ci_budget on signoff/pending). The circuits and benches
+are those of the earlier clean-clone runs on commits 2ff52a6 (376 CPU minutes, 89.4 minutes) and
+ef2f11b (394 CPU minutes, 80.0 minutes), in which each run took about twice as long. Two scratch
+sweeps and a reviewer's single runs shared the machine during the 2ff52a6 run; the cause of the
+rest of the difference was not looked into. On 2 cores the
+21bf25d run would take about 105 minutes (an estimate from the CPU time, not a run), and about
+twice that if the runs are as slow as those of ef2f11b, against the 120 at which CI is stopped. The
+channel bench alone, 26.8 minutes, is the longest run, and the two configurations run one after
+the other.
 
 | Configuration | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|---|
-| merit_stamp | channel_corners | 3 | 34.1 | 92.3 |
-| merit_stamp | drift | 6 | 10.6 | 57.9 |
-| merit_stamp | channel | 1 | 50.2 | 50.2 |
-| merit_stamp | trim | 3 | 16.8 | 47.3 |
-| merit_stamp | wakeup | 3 | 13.1 | 38.0 |
-| merit_stamp | ring | 33 | 1.6 | 21.3 |
-| merit_stamp | power | 1 | 12.5 | 12.5 |
-| merit_stamp | pu_glitch | 3 | 3.9 | 11.7 |
-| merit_stamp | pu_glitch on the planted fault_circuit | 3 | | 3.3 (the fault check's 199 s) |
-| merit_stamp | sleep | 3 | 3.2 | 7.1 |
-| merit_stamp | startup | 3 | 1.2 | 3.2 |
-| merit_stamp | disc | 3 | 0.7 | 2.1 |
-| merit_stamp | offset | 30 | 0.1 | 1.7 |
-| merit_stamp | loop | 3 | 0.2 | 0.4 |
+| merit_stamp | channel_corners | 3 | 18.0 | 49.3 |
+| merit_stamp | channel | 1 | 26.8 | 26.8 |
+| merit_stamp | drift | 6 | 4.6 | 23.8 |
+| merit_stamp | wakeup | 3 | 7.8 | 22.2 |
+| merit_stamp | trim | 3 | 8.0 | 21.1 |
+| merit_stamp | ring | 33 | 0.8 | 11.5 |
+| merit_stamp | power | 1 | 9.2 | 9.2 |
+| merit_stamp | pu_glitch | 3 | 1.9 | 5.7 |
+| merit_stamp | pu_glitch on the planted fault_circuit | 3 | 1.7 | 4.8 (the fault check's 103 s) |
+| merit_stamp | sleep | 3 | 2.1 | 4.8 |
+| merit_stamp | startup | 3 | 0.6 | 1.6 |
+| merit_stamp | disc | 3 | 0.5 | 1.4 |
+| merit_stamp | offset | 30 | 0.1 | 1.1 |
+| merit_stamp | loop | 3 | 0.1 | 0.2 |
 | merit_stamp | logic, logic_reset | 2 | 0.1 | 0.1 |
-| ms_tdc_core | trim (extracted) | 3 | 10.8 | 30.3 |
+| ms_tdc_core | trim (extracted) | 3 | 10.2 | 25.8 |
