@@ -225,9 +225,9 @@ commit 21bf25d with 8 cores, from each run's folder times. The whole `.ci/run` t
 of wall time and 210.5 CPU minutes (user and system time of the shell): within the 60 minutes, and
 over the 200 CPU minutes that CI must hold (ci_budget on signoff/pending). The circuits and benches
 are those of the earlier clean-clone runs on commits 2ff52a6 (376 CPU minutes, 89.4 minutes) and
-ef2f11b (394 CPU minutes, 80.0 minutes), in which each run took about twice as long. Two scratch
-sweeps and a reviewer's single runs shared the machine during the 2ff52a6 run; the cause of the
-rest of the difference was not looked into. On 2 cores the
+ef2f11b (394 CPU minutes, 80.0 minutes). In the 2ff52a6 run each bench took about twice as long
+(channel 50.2, channel_corners 92.3 minutes); two scratch sweeps and a reviewer's single runs
+shared the machine then, and the cause of the rest of the difference was not looked into. On 2 cores the
 21bf25d run would take about 105 minutes (an estimate from the CPU time, not a run), and about
 twice that if the runs are as slow as those of ef2f11b, against the 120 at which CI is stopped. The
 channel bench alone, 26.8 minutes, is the longest run, and the two configurations run one after
